@@ -1,0 +1,52 @@
+"""Session fixtures shared by every sign-off test."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kontaktlint import tech
+
+REPO = Path(__file__).resolve().parent.parent
+BUILD = REPO / "build"
+CELLS = ("kontakt_sc__inv_2", "kontakt_sc__tap_1")
+
+
+@pytest.fixture(scope="session")
+def kit() -> dict[str, Path]:
+    try:
+        return tech.pdk_paths()
+    except tech.NoKit as exc:
+        pytest.fail(str(exc))
+
+
+@pytest.fixture(scope="session")
+def built(kit) -> Path:
+    """build/gds as written by `python3 -m cells.build build/gds` (the Makefile runs it before pytest)."""
+    gds = BUILD / "gds"
+    missing = [c for c in CELLS + ("kontakt_sc",) if not (gds / f"{c}.gds").exists()]
+    if missing:
+        pytest.fail(f"cells not built ({', '.join(missing)}): run `make test`, which builds them first")
+    return gds
+
+
+def _worker() -> str:
+    return os.environ.get("PYTEST_XDIST_WORKER", "main")
+
+
+@pytest.fixture(scope="session")
+def run_dir():
+    """Factory: a fresh folder build/run/<worker>/<name>/ for one tool run."""
+
+    def make(name: str) -> Path:
+        safe = re.sub(r"[^A-Za-z0-9_.-]+", "_", name)
+        path = BUILD / "run" / _worker() / safe
+        if path.exists():
+            shutil.rmtree(path)
+        path.mkdir(parents=True)
+        return path
+
+    return make
