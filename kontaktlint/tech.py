@@ -123,6 +123,8 @@ class Row:
     psdm_bottom: float = 1.355           # p implant band of the PMOS half
     psdm_top: float = 2.91
     rail_implant_band: float = 0.19      # taps: opposite implant over the rails, +-0.19 um
+    npc_bottom: float = 0.975            # npc band for poly contacts between the halves, full width
+    npc_top: float = 1.345
 
 
 ROW = Row()

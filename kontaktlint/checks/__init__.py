@@ -1,0 +1,24 @@
+"""QA checks of kontaktlint. Every check returns a list of Finding."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Finding:
+    check: str              # "contact_count", "lef_vs_gds", "kit_xor"
+    kind: str               # what went wrong, e.g. "single_licon_diff"
+    cell: str
+    node: str               # net name (label or generated "$n"), or "" when not about a node
+    layer: str              # tech.LAYERS key (or derived layer name) the finding is on
+    x: float                # location in um (cell coordinates)
+    y: float
+    count: int | None = None
+    detail: str = ""
+
+    def line(self) -> str:
+        where = f"({self.x:.3f}, {self.y:.3f})"
+        count = "" if self.count is None else f" count={self.count}"
+        node = f" node={self.node}" if self.node else ""
+        detail = f"  {self.detail}" if self.detail else ""
+        return f"{self.kind}: {self.cell}{node} layer={self.layer} at {where}{count}{detail}"

@@ -1,0 +1,13 @@
+# Magic LVS extraction of the routed block; the standard cells are taken from the GDS as they are.
+# Run with cwd = its own run folder (.ext files land there).
+# env: KONTAKT_GDS_IN, KONTAKT_TOP, KONTAKT_SPICE_OUT
+gds readonly true
+gds read $::env(KONTAKT_GDS_IN)
+set top $::env(KONTAKT_TOP)
+load $top
+select top cell
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o $::env(KONTAKT_SPICE_OUT)
+quit -noprompt
