@@ -23,3 +23,25 @@ def lvs(layout_spice: Path, top: str, schematic_spice: Path, run: Path) -> tuple
     if "Final result" not in text:
         raise ToolError(f"netgen wrote no final result into {report}")
     return bool(MATCH.search(text)), report
+
+
+def subckt(spice: Path, top: str) -> tuple[list[str], list[str]]:
+    """(ports, element lines) of `.subckt top` in a SPICE file (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(spice).read_text())
+    body = re.search(rf"^\.subckt\s+{re.escape(top)}\b(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not body:
+        raise ToolError(f"no .subckt {top} in {spice}")
+    elements = [l.strip() for l in body.group(2).splitlines() if l.strip() and l.strip()[0] not in "*."]
+    return body.group(1).split(), elements
+
+
+def device_free_match(layout_spice: Path, top: str, schematic_spice: Path) -> bool:
+    """LVS for a cell without devices (a well tap). netgen reports such a cell as `Not checked`
+    and calls the pin lists equivalent even when VPWR and VGND are shorted; here the extracted
+    subckt must have exactly the schematic's ports in the same order (a short merges two ports)
+    and, like the schematic, no element."""
+    lay_ports, lay_elems = subckt(layout_spice, top)
+    sch_ports, sch_elems = subckt(schematic_spice, top)
+    if sch_elems:
+        raise ValueError(f"{schematic_spice}: {top} has devices, use lvs()")
+    return lay_ports == sch_ports and not lay_elems

@@ -27,15 +27,17 @@ foreach sl @SLEWS@
     let t1 = 1e-11
     let t2 = t1 + half
     let tend = t2 + half
+    let tstop = tend + 1e-12
     set ramp = "$&ramp"
     set width = "$&width"
     set tmax = "$&tmax"
     set t1 = "$&t1"
     set t2 = "$&t2"
     set tend = "$&tend"
+    set tstop = "$&tstop"
     alter cload = $cl
     alter @vin[pulse] = [ 0 $vdd $t1 $ramp $ramp $width 1 ]
-    tran $tmax $tend 0 $tmax
+    tran $tmax $tstop 0 $tmax
     meas tran dfall trig v(a) val=@VIN_TH@ rise=1 targ v(y) val=@VOUT_TH@ fall=1
     meas tran drise trig v(a) val=@VIN_TH@ fall=1 targ v(y) val=@VOUT_TH@ rise=1
     meas tran tfall trig v(y) val=@V_HI@ fall=1 targ v(y) val=@V_LO@ fall=1

@@ -28,6 +28,13 @@ LAYOUTS = {
 }
 
 
+# Top-level labels, for LVS of the tap in its use (cell, index in row 0, label, layer, x, y in the cell)
+TOP_LABELS = {
+    "inv_2_between_taps": [(1, "A", (67, 5), 0.23, 1.19), (1, "Y", (67, 5), 1.15, 1.19),
+                           (0, "VPWR", (68, 5), 0.23, ROW.height), (0, "VGND", (68, 5), 0.23, 0.0)],
+}
+
+
 def _width(cell: db.Cell) -> float:
     """Cell width from areaid.standardc (the kit's and ours alike)."""
     layout = cell.layout()
@@ -52,7 +59,7 @@ def write_arrays(gds_dir: Path, out_dir: Path) -> dict[str, tuple[Path, str]]:
         top = layout.create_cell(f"array_{name}")
         for r, row in enumerate(rows):
             x = 0.0
-            for cell_name, mirror_x in row:
+            for k, (cell_name, mirror_x) in enumerate(row):
                 cell = layout.cell(cell_name)
                 w = _width(cell)
                 if r == 0:
@@ -61,6 +68,11 @@ def write_arrays(gds_dir: Path, out_dir: Path) -> dict[str, tuple[Path, str]]:
                     trans = (db.DTrans(db.DTrans.R180, x + w, 2 * ROW.height) if mirror_x
                              else db.DTrans(db.DTrans.M0, x, 2 * ROW.height))
                 top.insert(db.DCellInstArray(cell.cell_index(), trans))
+                for index, text, lay, lx, ly in TOP_LABELS.get(name, []):
+                    if r == 0 and index == k:
+                        top.shapes(layout.layer(*lay)).insert(db.DText(text, db.DTrans(x + lx, ly)))
+                        pin = layout.layer(lay[0], 16)       # the pin purpose under the label
+                        top.shapes(pin).insert(db.DBox(x + lx - 0.085, ly - 0.085, x + lx + 0.085, ly + 0.085))
                 x += w
         path = out_dir / f"array_{name}.gds"
         opts = db.SaveLayoutOptions()

@@ -1,0 +1,293 @@
+"""ngspice characterization of the kontakt_sc cells from their R+C extracted netlists.
+
+One ngspice session per cell and corner: the bench (signoff/ngspice/*_bench.sp) loops in its
+.control block over every input slew and output load (alter/let), so the models load once.
+
+Conventions, the same as the kit's Liberty (sky130_fd_sc_hd, checked in tests/test_60_liberty.py):
+- delays from 50 % of the input to 50 % of the output (input/output_threshold_pct_* = 50);
+- transitions 20 % -> 80 % of the swing, reported as measured (slew_derate_from_library = 1.0,
+  slew_lower/upper_threshold_pct_* = 20/80); the input ramp is linear, its 20-80 % time is the
+  table's input slew, so the full ramp lasts slew / 0.6;
+- internal energy per output edge = energy drawn from VPWR during that edge minus the load's share
+  1/2 C_load Vdd^2 (the kit's tables follow it: fall_power tends to -1/2 C Vdd^2 at large loads);
+  leakage during the edge (< 1e-6 pJ) is not subtracted;
+- pin capacitance from charge integration: C = Q(input source over one edge) / Vdd, at the middle
+  table point [3][3];
+- leakage power = power delivered by every source (VPWR, VPB and the input) at DC, per input state.
+
+Units in the result: ns, pF, pJ, nW (the Liberty units).
+
+CLI (the Makefile's main build): `python3 -m signoff.characterize GDS_DIR LIB_DIR CELLS_DIR`
+extracts every cell (Magic R+C), characterizes it at every corner, writes LIB_DIR/kontakt_sc__<corner>.lib
+and CELLS_DIR/<inv|tap>/<cell>.v.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from kontaktlint import tech
+from kontaktlint.tech import Corner
+
+BENCHES = Path(__file__).resolve().parent / "ngspice"
+REPO = Path(__file__).resolve().parent.parent
+
+# What each cell is: the bench that characterizes it.
+CELL_KIND = {"kontakt_sc__inv_2": "inverter", "kontakt_sc__tap_1": "tap"}
+CELL_DIRS = {"kontakt_sc__inv_2": "inv", "kontakt_sc__tap_1": "tap"}
+
+# NLDM index values per corner: they equal the kit's sky130_fd_sc_hd__inv_2 timing tables in
+# sky130_fd_sc_hd__<corner>.lib (index_1: input slew, ns; index_2: output load, pF), so our
+# numbers compare point by point (tests/test_60_liberty.py checks them against the kit).
+INDEX = {
+    "tt_025C_1v80": (
+        (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5),
+        (0.0005, 0.00147641, 0.00435958, 0.012873, 0.0380118, 0.112242, 0.331431),
+    ),
+    "ss_100C_1v60": (
+        (0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5.0),
+        (0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966),
+    ),
+}
+MID = 3                       # the middle table point [3][3]: pin capacitance, Verilog, sanity checks
+
+# Thresholds, as fractions of Vdd (the kit's Liberty header)
+DELAY_TH = 0.5
+SLEW_LO, SLEW_HI = 0.2, 0.8
+NOMINAL_VDD = 1.8             # tap leakage is also reported here, whatever the corner
+
+
+class CharError(RuntimeError):
+    """ngspice failed, a measurement is missing or the output did not settle."""
+
+
+def corner_by_name(name: str) -> Corner:
+    for corner in tech.CORNERS:
+        if corner.name == name:
+            return corner
+    raise KeyError(f"unknown corner {name}")
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    """Port names of `.subckt cell ...` in netlist (continuation lines `+` joined)."""
+    lines: list[str] = []
+    for raw in Path(netlist).read_text().splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [w for w in words[2:] if "=" not in w]
+    raise CharError(f"{netlist}: no .subckt {cell}")
+
+
+def _fill(template: str, values: dict[str, object]) -> str:
+    text = (BENCHES / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in text.replace("@vin[pulse]", ""):
+        raise CharError(f"{template}: unfilled placeholder")
+    return text
+
+
+def _run_ngspice(deck_text: str, run: Path) -> tuple[list[list[str]], float]:
+    """Write run/bench.sp and .spiceinit, run ngspice once; the echoed result lines, seconds."""
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text((BENCHES / ".spiceinit").read_text())
+    (run / "bench.sp").write_text(deck_text)
+    env = dict(os.environ, TMPDIR="/tmp", OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    proc = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run, env=env, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, errors="replace")
+    seconds = time.monotonic() - start
+    log = proc.stdout + proc.stderr
+    (run / "ngspice.out").write_text(log)
+    rows = [line.split() for line in proc.stdout.splitlines()
+            if line.split() and line.split()[0] in ("POINT", "LEAK", "DONE")]
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    if proc.returncode != 0 or errors or not rows or rows[-1] != ["DONE"]:
+        tail = "\n".join((errors or log.splitlines())[-20:])
+        raise CharError(f"ngspice failed in {run} (exit {proc.returncode}):\n{tail}")
+    return rows[:-1], seconds
+
+
+def _floats(row: list[str], n: int, run: Path) -> list[float]:
+    try:
+        values = [float(v) for v in row]
+    except ValueError:
+        values = []
+    if len(values) != n:
+        raise CharError(f"{run}: bad result line {' '.join(row)!r}")
+    return values
+
+
+def _deck_values(cell: str, netlist: Path, corner: Corner) -> dict[str, object]:
+    ports = subckt_ports(netlist, cell)
+    return {
+        "MODELS": tech.pdk_paths()["models"], "PROCESS": corner.process, "TEMP": corner.temp_c,
+        "NETLIST": Path(netlist).resolve(), "CELL": cell, "VDD": corner.vdd,
+        "PORTS": " ".join(p.lower() for p in ports),
+    }
+
+
+def characterize_inverter(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
+    slews, loads = INDEX[corner.name]
+    vdd = corner.vdd
+    values = _deck_values(cell, netlist, corner)
+    values.update({
+        # slews and loads in seconds and farads, written so the echo gives them back unchanged
+        "SLEWS": " ".join(f"{s:g}e-9" for s in slews),
+        "LOADS": " ".join(f"{c:g}e-12" for c in loads),
+        "RAMP_FRACTION": SLEW_HI - SLEW_LO,
+        "VIN_TH": vdd * DELAY_TH, "VOUT_TH": vdd * DELAY_TH,
+        "V_LO": round(vdd * SLEW_LO, 6), "V_HI": round(vdd * SLEW_HI, 6),
+    })
+    rows, seconds = _run_ngspice(_fill("inv_bench.sp", values), run)
+
+    n = len(slews)
+    tables = {k: [[0.0] * n for _ in range(n)] for k in
+              ("cell_fall", "cell_rise", "fall_transition", "rise_transition", "fall_power",
+               "rise_power")}
+    charge = {}
+    seen = set()
+    slew_key = {f"{s:g}e-9": i for i, s in enumerate(slews)}
+    load_key = {f"{c:g}e-12": j for j, c in enumerate(loads)}
+    leak = {}
+    for row in rows:
+        if row[0] == "POINT":
+            i, j = slew_key[row[1]], load_key[row[2]]
+            dfall, drise, tfall, trise, efall, erise, qrise, qfall, ylow, yhigh = \
+                _floats(row[3:], 10, run)
+            if not (ylow < 0.01 * vdd and yhigh > 0.99 * vdd):
+                raise CharError(f"{run}: output not settled at slew {row[1]}, load {row[2]} "
+                                f"(v(y) {ylow:.4g} V, {yhigh:.4g} V)")
+            switching = 0.5 * loads[j] * 1e-12 * vdd ** 2          # J
+            tables["cell_fall"][i][j] = dfall * 1e9
+            tables["cell_rise"][i][j] = drise * 1e9
+            tables["fall_transition"][i][j] = tfall * 1e9
+            tables["rise_transition"][i][j] = trise * 1e9
+            # i(vpwr) is negative while VPWR delivers current
+            tables["fall_power"][i][j] = (-efall * vdd - switching) * 1e12
+            tables["rise_power"][i][j] = (-erise * vdd - switching) * 1e12
+            charge[(i, j)] = (-qrise, qfall)                         # C into the pin, out of it
+            seen.add((i, j))
+        elif row[0] == "LEAK":
+            vy, ipwr, ipb, iin = _floats(row[2:], 4, run)
+            state = int(row[1])
+            if (vy > 0.9 * vdd) != (state == 0):
+                raise CharError(f"{run}: inverter output {vy:.4g} V at A={state}")
+            vin = vdd * state
+            leak["A" if state else "!A"] = -(vdd * ipwr + vdd * ipb + vin * iin) * 1e9   # nW
+    if len(seen) != n * n or len(leak) != 2:
+        raise CharError(f"{run}: {len(seen)} of {n * n} table points, {len(leak)} of 2 leakage states")
+    q_rise, q_fall = charge[(MID, MID)]
+    rise_cap = q_rise / vdd * 1e12                                    # pF
+    fall_cap = q_fall / vdd * 1e12
+    return {
+        "cell": cell, "kind": "inverter", "corner": corner.name, "vdd": vdd, "temp": corner.temp_c,
+        "netlist": str(netlist), "index_1": list(slews), "index_2": list(loads),
+        "tables": tables,
+        "pins": {"A": {"rise_capacitance": rise_cap, "fall_capacitance": fall_cap,
+                       "capacitance": 0.5 * (rise_cap + fall_cap)}},
+        "function": {"Y": "!A"}, "related_pin": "A",
+        "leakage": leak, "leakage_avg": 0.5 * (leak["A"] + leak["!A"]),
+        "ngspice_seconds": seconds,
+    }
+
+
+def characterize_tap(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
+    values = _deck_values(cell, netlist, corner)
+    values["VNOM"] = NOMINAL_VDD
+    rows, seconds = _run_ngspice(_fill("tap_bench.sp", values), run)
+    current = {row[1]: _floats(row[2:], 1, run)[0] for row in rows if row[0] == "LEAK"}
+    if set(current) != {"corner", "nominal"}:
+        raise CharError(f"{run}: missing tap leakage results")
+    return {
+        "cell": cell, "kind": "tap", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp_c,
+        "netlist": str(netlist),
+        "leakage_current_a": -current["corner"],                        # VPWR -> VGND, A
+        "leakage_current_1v8_a": -current["nominal"],
+        "leakage_avg": -current["corner"] * corner.vdd * 1e9,           # nW at the corner
+        "leakage_1v8_nw": -current["nominal"] * NOMINAL_VDD * 1e9,
+        "ngspice_seconds": seconds,
+    }
+
+
+def characterize(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
+    """Characterize cell from its extracted netlist at corner, in ONE ngspice session in run/."""
+    kind = CELL_KIND.get(cell)
+    if kind == "inverter":
+        return characterize_inverter(cell, netlist, corner, run)
+    if kind == "tap":
+        return characterize_tap(cell, netlist, corner, run)
+    raise CharError(f"no characterization bench for {cell}")
+
+
+# ---------------------------------------------------------------------------------------------
+# The whole library: extraction, characterization at every corner, Liberty and Verilog
+# ---------------------------------------------------------------------------------------------
+def characterize_library(gds_dir: Path, cells_dir: Path, run: Path,
+                         corners=tech.CORNERS, jobs: int | None = None) -> dict[str, list[dict]]:
+    """Extract every cell (R+C) and characterize it at every corner, one ngspice process per
+    (cell, corner) in its own run folder, min(nproc, jobs) at a time. {corner name: [results]}."""
+    from signoff.magic import extract_rc            # helper A's driver
+
+    run = Path(run)
+    cells = list(CELL_KIND)
+    workers = min(os.cpu_count() or 1, jobs or len(cells) * len(corners))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        netlists = dict(zip(cells, pool.map(
+            lambda c: extract_rc(Path(gds_dir) / f"{c}.gds", c,
+                                 Path(cells_dir) / CELL_DIRS[c] / f"{c}.spice", run / c / "extract"),
+            cells)))
+        points = [(c, k) for k in corners for c in cells]
+        results = list(pool.map(
+            lambda p: characterize(p[0], netlists[p[0]], p[1], run / p[0] / p[1].name), points))
+    by_corner: dict[str, list[dict]] = {k.name: [] for k in corners}
+    for (cell, corner), result in zip(points, results):
+        by_corner[corner.name].append(result)
+    return by_corner
+
+
+def build(gds_dir: Path, lib_dir: Path, cells_dir: Path, run: Path, jobs: int | None = None) -> list[Path]:
+    """The main build's step: Liberty per corner into lib_dir, Verilog models into cells_dir."""
+    from signoff import liberty, verilog
+
+    by_corner = characterize_library(gds_dir, cells_dir, run, jobs=jobs)
+    areas = {cell: liberty.cell_area(Path(gds_dir) / f"{cell}.gds", cell) for cell in CELL_KIND}
+    written = []
+    for corner in tech.CORNERS:
+        written.append(liberty.write_liberty(by_corner[corner.name], areas, corner,
+                                             Path(lib_dir) / liberty.lib_name(corner)))
+    tt = Path(lib_dir) / liberty.lib_name(corner_by_name("tt_025C_1v80"))
+    for cell in CELL_KIND:
+        written.append(verilog.write_model(tt, cell, Path(cells_dir) / CELL_DIRS[cell] / f"{cell}.v"))
+    for corner, results in by_corner.items():
+        for r in results:
+            print(f"{r['cell']} {corner}: ngspice {r['ngspice_seconds']:.1f} s")
+    return written
+
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m signoff.characterize", description=__doc__.split("\n")[0])
+    parser.add_argument("gds_dir", type=Path)
+    parser.add_argument("lib_dir", type=Path)
+    parser.add_argument("cells_dir", type=Path)
+    parser.add_argument("--run", type=Path, default=REPO / "build" / "run" / "characterize")
+    parser.add_argument("--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+    for path in build(args.gds_dir, args.lib_dir, args.cells_dir, args.run, args.jobs):
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
