@@ -139,6 +139,18 @@ def extract(layout: db.Layout, cell: db.Cell | str) -> CellNets:
     return CellNets(cell.name, cell_bbox(layout, cell), layout.dbu, flat, nodes)
 
 
+def standard_cells(layout: db.Layout) -> list[str]:
+    """Cells carrying areaid.sc (else prBoundary); when none does, the top cells."""
+    for key in ("areaid_sc", "prboundary"):
+        index = layout.find_layer(*tech.LAYERS[key])
+        if index is None:
+            continue
+        names = [c.name for c in layout.each_cell() if not c.bbox_per_layer(index).empty()]
+        if names:
+            return sorted(names)
+    return sorted(c.name for c in layout.top_cells())
+
+
 def read(gds_path: str) -> db.Layout:
     layout = db.Layout()
     layout.read(str(gds_path))

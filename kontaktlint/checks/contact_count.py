@@ -127,17 +127,8 @@ def check_layout(layout: db.Layout, cells: list[str] | None = None) -> tuple[int
     """Run over `cells` (default: every cell with areaid.sc, else every top cell).
 
     Returns (number of cells checked, findings)."""
-    names = cells if cells is not None else standard_cells(layout)
+    names = cells if cells is not None else layout_nets.standard_cells(layout)
     findings: list[Finding] = []
     for name in names:
         findings += check(layout_nets.extract(layout, name))
     return len(names), findings
-
-
-def standard_cells(layout: db.Layout) -> list[str]:
-    """Cells carrying areaid.sc; when none does, the top cells."""
-    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
-    names = []
-    if index is not None:
-        names = [c.name for c in layout.each_cell() if not c.bbox_per_layer(index).empty()]
-    return sorted(names) if names else sorted(c.name for c in layout.top_cells())

@@ -28,6 +28,8 @@ foreach sl @SLEWS@
     let t2 = t1 + half
     let tend = t2 + half
     let tstop = tend + 1e-12
+    let t1r = t1 + ramp
+    let t2r = t2 + ramp
     set ramp = "$&ramp"
     set width = "$&width"
     set tmax = "$&tmax"
@@ -35,6 +37,8 @@ foreach sl @SLEWS@
     set t2 = "$&t2"
     set tend = "$&tend"
     set tstop = "$&tstop"
+    set t1r = "$&t1r"
+    set t2r = "$&t2r"
     alter cload = $cl
     alter @vin[pulse] = [ 0 $vdd $t1 $ramp $ramp $width 1 ]
     tran $tmax $tstop 0 $tmax
@@ -44,8 +48,8 @@ foreach sl @SLEWS@
     meas tran trise trig v(y) val=@V_LO@ rise=1 targ v(y) val=@V_HI@ rise=1
     meas tran efall integ i(vpwr) from=$t1 to=$t2
     meas tran erise integ i(vpwr) from=$t2 to=$tend
-    meas tran qrise integ i(vin) from=$t1 to=$t2
-    meas tran qfall integ i(vin) from=$t2 to=$tend
+    meas tran qrise integ i(vin) from=$t1 to=$t1r
+    meas tran qfall integ i(vin) from=$t2 to=$t2r
     meas tran ylow find v(y) at=$t2
     meas tran yhigh find v(y) at=$tend
     echo "POINT $sl $cl $&dfall $&drise $&tfall $&trise $&efall $&erise $&qrise $&qfall $&ylow $&yhigh"

@@ -1,0 +1,98 @@
+"""Damaged copies of the built views, each to be caught by the check named for it (tests/test_99_damage.py).
+
+Every function reads a built view and writes a damaged copy into `out`, returning its path.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+from kontaktlint.tech import LAYERS, RULES
+
+
+def _load(gds: Path) -> tuple[db.Layout, db.Cell]:
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, layout.top_cell()
+
+
+def _save(layout: db.Layout, path: Path) -> Path:
+    opts = db.SaveLayoutOptions()
+    opts.gds2_write_timestamps = False
+    layout.write(str(path), opts)
+    return path
+
+
+def _shapes(cell: db.Cell, name: str) -> list[db.Shape]:
+    return list(cell.shapes(cell.layout().layer(*LAYERS[name])).each())
+
+
+def li1_spacing_below_rule(inv_gds: Path, out: Path) -> Path:
+    """DRC: widen inv_2's Y strip towards the right source strap until li1 spacing is 0.16 um (li.3: 0.17)."""
+    layout, cell = _load(inv_gds)
+    li = db.Region(cell.shapes(layout.layer(*LAYERS["li1"])))
+    y_strip = [p for p in li.each() if p.bbox().top - p.bbox().bottom > 2000 and p.bbox().left > 500]
+    assert len(y_strip) == 1, "expected one tall li1 strip (Y)"
+    box = y_strip[0].bbox()
+    neighbours = [p.bbox() for p in li.each() if p.bbox().left > box.right and p.bbox().bottom < box.top]
+    gap_to = min(b.left for b in neighbours)
+    cut = round((RULES.li_space - 0.01) / layout.dbu)
+    cell.shapes(layout.layer(*LAYERS["li1"])).insert(db.Box(box.right, box.bottom + 400, gap_to - cut, box.top - 400))
+    return _save(layout, out / inv_gds.name)
+
+
+def only_ptap_licon_removed(tap_gds: Path, out: Path) -> Path:
+    """LVS: tap_1's p tap has one licon (one fits); without it VGND no longer ties the substrate."""
+    layout, cell = _load(tap_gds)
+    tap = db.Region(cell.shapes(layout.layer(*LAYERS["tap"])))
+    lowest = min(tap.each(), key=lambda p: p.bbox().bottom)
+    licons = [s for s in _shapes(cell, "licon") if lowest.bbox().contains(s.bbox().center())]
+    assert len(licons) == 1, f"p tap should hold exactly one licon, holds {len(licons)}"
+    licons[0].delete()
+    return _save(layout, out / tap_gds.name)
+
+
+def one_of_two_poly_licons_removed(inv_gds: Path, out: Path) -> Path:
+    """Contact count: drop one of A's two poly licons; DRC stays clean, the node keeps one contact."""
+    layout, cell = _load(inv_gds)
+    npc = db.Region(cell.shapes(layout.layer(*LAYERS["npc"])))
+    poly_licons = [s for s in _shapes(cell, "licon") if npc.interacting(db.Region(s.bbox())).count()]
+    assert len(poly_licons) == 2, f"A should have two poly licons, has {len(poly_licons)}"
+    max(poly_licons, key=lambda s: s.bbox().left).delete()
+    return _save(layout, out / inv_gds.name)
+
+
+def lef_pin_moved_off_li1(lef: Path, out: Path, pin: str = "A", dx_um: float = 1.0) -> Path:
+    """LEF check: shift every RECT of one pin by dx_um, off its li1 shape."""
+    text = lef.read_text()
+    start = text.index(f"PIN {pin}\n")
+    end = text.index(f"END {pin}\n", start)
+
+    def shift(m: re.Match) -> str:
+        x0, y0, x1, y1 = (float(v) for v in m.group(2, 3, 4, 5))
+        return f"{m.group(1)}RECT {x0 + dx_um:.3f} {y0:.3f} {x1 + dx_um:.3f} {y1:.3f} ;"
+
+    body = re.sub(r"(\s*)RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", shift, text[start:end])
+    assert body != text[start:end], f"pin {pin} has no RECT"
+    path = out / lef.name
+    path.write_text(text[:start] + body + text[end:])
+    return path
+
+
+def liberty_delay_halved(lib: Path, out: Path, cell: str = "kontakt_sc__inv_2", table: str = "cell_rise") -> Path:
+    """Liberty regeneration check: halve every value of one delay table of one cell."""
+    text = lib.read_text()
+    start = text.index(f"cell (\"{cell}\")") if f"cell (\"{cell}\")" in text else text.index(f"cell ({cell})")
+    t0 = text.index(f"{table} (", start)
+    v0 = text.index("values (", t0)
+    v1 = text.index(");", v0)
+
+    def half(m: re.Match) -> str:
+        return f"{float(m.group(0)) / 2:.6g}"
+
+    values = re.sub(r"-?\d+\.\d+(?:[eE][-+]?\d+)?", half, text[v0:v1])
+    path = out / lib.name
+    path.write_text(text[:v0] + values + text[v1:])
+    return path
