@@ -38,7 +38,7 @@ def pin(cell: db.Cell, name: str, layer: str, x: float, y: float, pin_box: Box |
     layout = cell.layout()
     label_layer = {"li1": "li1_label", "met1": "met1_label", "nwell": "nwell_label", "pwell": "pwell_label"}[layer]
     cell.shapes(layout.layer(*_layer(label_layer))).insert(db.DText(name, db.DTrans(x, y)))
-    pin_layer = {"li1": "li1_pin", "met1": "met1_pin", "nwell": "nwell_pin"}.get(layer)
+    pin_layer = {"li1": "li1_pin", "met1": "met1_pin", "nwell": "nwell_pin", "pwell": "pwell_pin"}[layer]
     if pin_layer:
         half = RULES.licon_size / 2
         box = pin_box or Box(snap(x - half), snap(y - half), snap(x + half), snap(y + half))

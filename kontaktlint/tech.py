@@ -27,6 +27,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "nwell_pin": (64, 16),
     "nwell_label": (64, 5),
     "pwell_label": (64, 59),   # substrate (VNB) label purpose
+    "pwell_pin": (122, 16),    # substrate (VNB) pin shape, as the kit draws it
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),

@@ -11,8 +11,8 @@ Conventions, the same as the kit's Liberty (sky130_fd_sc_hd, checked in tests/te
 - internal energy per output edge = energy drawn from VPWR during that edge minus the load's share
   1/2 C_load Vdd^2 (the kit's tables follow it: fall_power tends to -1/2 C Vdd^2 at large loads);
   leakage during the edge (< 1e-6 pJ) is not subtracted;
-- pin capacitance from charge integration: C = Q(input source over one edge) / Vdd, at the middle
-  table point [3][3];
+- pin capacitance from charge integration: C = Q / Vdd, Q the charge the input source delivers
+  during its own ramp (0-100 %), at the middle table point [3][3] (rise: A rising; fall: A falling);
 - leakage power = power delivered by every source (VPWR, VPB and the input) at DC, per input state.
 
 Units in the result: ns, pF, pJ, nW (the Liberty units).
@@ -166,7 +166,7 @@ def characterize_inverter(cell: str, netlist: Path, corner: Corner, run: Path) -
             i, j = slew_key[row[1]], load_key[row[2]]
             dfall, drise, tfall, trise, efall, erise, qrise, qfall, ylow, yhigh = \
                 _floats(row[3:], 10, run)
-            if not (ylow < 0.01 * vdd and yhigh > 0.99 * vdd):
+            if not (ylow < 0.005 * vdd and yhigh > 0.995 * vdd):
                 raise CharError(f"{run}: output not settled at slew {row[1]}, load {row[2]} "
                                 f"(v(y) {ylow:.4g} V, {yhigh:.4g} V)")
             switching = 0.5 * loads[j] * 1e-12 * vdd ** 2          # J
@@ -177,7 +177,7 @@ def characterize_inverter(cell: str, netlist: Path, corner: Corner, run: Path) -
             # i(vpwr) is negative while VPWR delivers current
             tables["fall_power"][i][j] = (-efall * vdd - switching) * 1e12
             tables["rise_power"][i][j] = (-erise * vdd - switching) * 1e12
-            charge[(i, j)] = (-qrise, qfall)                         # C into the pin, out of it
+            charge[(i, j)] = (-qrise, qfall)     # C into the pin while A rises, out while it falls
             seen.add((i, j))
         elif row[0] == "LEAK":
             vy, ipwr, ipb, iin = _floats(row[2:], 4, run)

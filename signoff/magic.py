@@ -10,7 +10,6 @@ committed LEF views CELLS_DIR/inv/kontakt_sc__inv_2.lef and CELLS_DIR/tap/kontak
 from __future__ import annotations
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path

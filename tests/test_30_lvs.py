@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from signoff import magic, netgen
+from tests.cases.arrays import write_arrays
 
 REPO = Path(__file__).resolve().parent.parent
 SCHEMATICS = {"kontakt_sc__inv_2": REPO / "cells/inv/kontakt_sc__inv_2.spice",
@@ -27,6 +28,17 @@ def test_lvs(built, run_dir, cell):
         assert "has no elements" in report.read_text()
         assert netgen.device_free_match(layout, cell, schematic), (
             f"{cell}: extracted {netgen.subckt(layout, cell)} vs schematic {netgen.subckt(schematic, cell)}")
+
+
+def test_lvs_tap_in_use(built, run_dir):
+    """inv_2 between two tap_1: only working taps tie VPB to VPWR and VNB to VGND, as the
+    hand-written schematic of the row says; netgen must match it uniquely."""
+    run = run_dir("lvs_inv_2_between_taps")
+    gds, top = write_arrays(built, run / "gds")["inv_2_between_taps"]
+    schematic = REPO / "tests/cases/array_inv_2_between_taps.spice"
+    layout = magic.extract_lvs(gds, top, schematic, run)
+    match, report = netgen.lvs(layout, top, schematic, run)
+    assert match, f"netgen: {top} does not match uniquely, see {report}"
 
 
 def test_lvs_sees_a_swapped_connection(built, run_dir):

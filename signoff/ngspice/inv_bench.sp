@@ -9,7 +9,7 @@ Vpwr vpwr 0 @VDD@
 Vpb vpb 0 @VDD@
 Vgnd vgnd 0 0
 Vnb vnb 0 0
-* Linear ramp: the table's slew is the 20-80 % time, so the full 0-100 % ramp lasts slew/0.6
+* Linear ramp: the table slew is the 20-80 % time, so the full 0-100 % ramp lasts slew/0.6
 Vin a 0 DC 0 PULSE(0 @VDD@ 1e-11 1e-11 1e-11 1e-9 1)
 Xdut @PORTS@ @CELL@
 Cload y 0 1e-15
@@ -18,10 +18,10 @@ set vdd = @VDD@
 foreach sl @SLEWS@
   foreach cl @LOADS@
     * t1: input starts rising; t2: input starts falling; tend: end of the run.
-    * Each half lasts the ramp plus 30 ns/pF of load: the output settles to the rail within it
+    * Each half lasts the ramp plus 40 ns/pF of load: the output settles to the rail within it
     * (checked: the bench reads v(y) at t2 and tend).
     let ramp = $sl / @RAMP_FRACTION@
-    let half = ramp + 1e-10 + $cl * 3e4
+    let half = ramp + 1e-10 + $cl * 4e4
     let width = half - ramp
     let tmax = (ramp + $cl * 5e3) / 40
     let t1 = 1e-11

@@ -1,0 +1,96 @@
+"""Level 90: a block placed and routed by OpenROAD-flow-scripts with our cells, signed off.
+
+The flow and every sign-off step run once for the module (signoff.block.run_block); each test below
+checks one result of that run.
+"""
+from __future__ import annotations
+
+import json
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from signoff import block
+
+REPO = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def blk(kit, built, run_dir):
+    paths = block.run_block(REPO, built, run_dir("block_kontakt_ring"))
+    summary = json.loads(paths["summary"].read_text())
+    return paths, summary
+
+
+def _step_ok(summary: dict, name: str) -> None:
+    assert name not in summary["errors"], f"{name} failed: {summary['errors'][name]}"
+
+
+def test_flow_finished_with_routed_gds(blk):
+    paths, summary = blk
+    assert paths["gds"].name == "6_final.gds" and paths["gds"].stat().st_size > 0
+    assert paths["odb"].exists()
+    log = paths["flow_log"].read_text(errors="replace")
+    assert "6_final.gds" in log
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    assert layout.has_cell(block.TOP)
+    # routed: the top carries met2 wiring beyond the PDN (the PDN has no met2)
+    met2 = layout.layer(69, 20)
+    assert not layout.cell(block.TOP).shapes(met2).is_empty(), "no met2 routing in the top cell"
+
+
+def _gds_instances(paths, cell: str) -> int:
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    assert layout.has_cell(cell), f"{cell} is not in the merged GDS"
+    index = layout.cell(cell).cell_index()
+    return sum(inst.size() for inst in layout.cell(block.TOP).each_inst() if inst.cell_index == index)
+
+
+def test_at_least_20_inv_2(blk):
+    paths, summary = blk
+    _step_ok(summary, "odb")
+    n_odb = summary["masters"].get(block.INV, {}).get("count", 0)
+    n_verilog = len(re.findall(rf"^\s*{block.INV}\s", paths["pwr_v"].read_text(), re.M))
+    n_gds = _gds_instances(paths, block.INV)
+    assert n_odb >= block.MIN_INVS, f"{n_odb} {block.INV} in the final ODB"
+    assert n_odb == n_verilog == n_gds, (n_odb, n_verilog, n_gds)
+
+
+def test_only_our_tap_cell(blk):
+    paths, summary = blk
+    _step_ok(summary, "odb")
+    masters = summary["masters"]
+    kit_taps = [m for m in masters if block.KIT_TAP_PATTERN.match(m)]
+    assert not kit_taps, f"kit tap cells in the block: {kit_taps}"
+    welltaps = {m for m, info in masters.items() if "WELLTAP" in info["type"]}
+    assert welltaps == {block.TAP}, f"well-tap masters in the block: {welltaps}"
+    assert masters[block.TAP]["count"] > 0
+    assert _gds_instances(paths, block.TAP) == masters[block.TAP]["count"]
+
+
+def test_magic_drc_full_zero(blk):
+    paths, summary = blk
+    _step_ok(summary, "magic_drc")
+    errors = summary["magic_drc"]
+    shown = "\n".join(f"  {why} at {box}" for why, box in errors[:30])
+    assert not errors, f"Magic drc(full) on the flattened block: {len(errors)} error boxes\n{shown}"
+
+
+def test_klayout_deck_zero(blk):
+    paths, summary = blk
+    _step_ok(summary, "klayout_drc")
+    assert paths["klayout_drc"].exists()
+    assert summary["klayout_drc"] == {}, f"sky130A_mr.drc: {summary['klayout_drc']}"
+
+
+def test_lvs_match(blk):
+    paths, summary = blk
+    _step_ok(summary, "extract")
+    _step_ok(summary, "lvs")
+    text = paths["lvs"].read_text(errors="replace")
+    assert block.MATCH.search(text), f"netgen: no unique match, see {paths['lvs']}"
+    assert summary["lvs_match"] is True

@@ -1,0 +1,84 @@
+"""LEF against GDS (kontaktlint.checks.lef_vs_gds): our LEFs match our GDS, and a moved pin or a
+missing OBS rectangle is found (shown on our inv_2 and on the kit's inv_2 read at run time)."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from kontaktlint import layout_nets
+from kontaktlint.checks import lef_vs_gds
+
+REPO = Path(__file__).resolve().parent.parent
+OURS = {"kontakt_sc__inv_2": REPO / "cells/inv/kontakt_sc__inv_2.lef",
+        "kontakt_sc__tap_1": REPO / "cells/tap/kontakt_sc__tap_1.lef"}
+KIT_INV = "sky130_fd_sc_hd__inv_2"
+
+
+def macro_text(lef_text: str, name: str) -> str:
+    match = re.search(rf"^MACRO {name}\n.*?^END {name}\n", lef_text, re.M | re.S)
+    assert match, f"no macro {name}"
+    return match.group(0)
+
+
+def move_pin(text: str, pin: str, dx: float) -> str:
+    """The macro text with every RECT of PIN `pin` moved by dx um."""
+    block = re.search(rf"  PIN {pin}\n.*?  END {pin}\n", text, re.S).group(0)
+
+    def shift(m):
+        x1, y1, x2, y2 = (float(v) for v in m.group(1).split())
+        return f"RECT {x1 + dx:.3f} {y1:.3f} {x2 + dx:.3f} {y2:.3f} ;"
+
+    moved = re.sub(r"RECT ([-\d. ]+?) ;", shift, block)
+    assert moved != block
+    return text.replace(block, moved)
+
+
+def drop_first_obs_rect(text: str, layer: str) -> str:
+    obs = re.search(r"  OBS\n.*?  END\n", text, re.S).group(0)
+    new = re.sub(rf"(LAYER {layer} ;\n)\s+RECT [^;]+;\n", r"\1", obs, count=1)
+    assert new != obs
+    return text.replace(obs, new)
+
+
+def kinds(findings):
+    return sorted({(f.kind, f.node) for f in findings})
+
+
+def run(layout, cell, text):
+    macro = lef_vs_gds.parse_lef(text)[cell]
+    return lef_vs_gds.check(layout_nets.extract(layout, cell), macro)[0]
+
+
+def test_our_lefs_match_our_gds(built):
+    layout = layout_nets.read(built / "kontakt_sc.gds")
+    for cell, lef in OURS.items():
+        macros = lef_vs_gds.parse_lef(lef)
+        assert cell in macros, f"{lef} has no macro {cell}"
+        pins = set(macros[cell].pins)
+        assert {"VPWR", "VGND"} <= pins
+        findings, _ = lef_vs_gds.check(layout_nets.extract(layout, cell), macros[cell])
+        assert findings == [], "\n".join(f.line() for f in findings)
+
+
+def test_moved_pin_is_found_on_our_inv(built):
+    layout = layout_nets.read(built / "kontakt_sc.gds")
+    cell = "kontakt_sc__inv_2"
+    text = OURS[cell].read_text()
+    macro = lef_vs_gds.parse_lef(text)[cell]
+    width = macro.pins["A"].shapes["li1"].bbox().width() * layout.dbu
+    moved = run(layout, cell, move_pin(macro_text(text, cell), "A", width + 0.17))
+    assert ("pin_off_metal", "A") in kinds(moved), moved
+    # the li1 the pin no longer covers is now hidden metal
+    assert ("metal_not_in_lef", "A") in kinds(moved), moved
+
+
+def test_kit_inv_clean_and_broken(kit):
+    layout = layout_nets.read(kit["kit_gds"])
+    text = macro_text(kit["kit_lef"].read_text(), KIT_INV)
+    assert run(layout, KIT_INV, text) == []
+    moved = run(layout, KIT_INV, move_pin(text, "A", 0.5))
+    assert ("pin_off_metal", "A") in kinds(moved), moved
+    no_obs = run(layout, KIT_INV, drop_first_obs_rect(text, "li1"))
+    assert [f.kind for f in no_obs] == ["metal_not_in_lef"], no_obs
+    renamed = run(layout, KIT_INV, text.replace("PIN Y\n", "PIN Z\n").replace("END Y\n", "END Z\n"))
+    assert ("label_without_pin", "Y") in kinds(renamed) and ("pin_net_missing", "Z") in kinds(renamed), renamed
