@@ -31,7 +31,7 @@ liberty: gds
 
 # Short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's.
 reports: gds
-	$(PYTHON) -m kontaktlint kit --out reports
+	$(PYTHON) -m kontaktlint kit --out reports --ours $(GDS)/kontakt_sc.gds
 	$(PYTHON) -m kontaktlint --gds $(GDS)/kontakt_sc.gds --lef cells/inv/kontakt_sc__inv_2.lef --lef cells/tap/kontakt_sc__tap_1.lef
 
 test: gds
