@@ -1,0 +1,72 @@
+"""Damaged copies of the built cells (tests/cases/damage.py), each caught by the check named for it.
+
+The Liberty damage (a delay halved) is caught by the regeneration check in test_60_liberty.py, where
+the regenerated Liberty already is.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as db
+
+from kontaktlint.checks import contact_count, lef_vs_gds
+from signoff import magic, netgen
+from tests.cases import damage
+from tests.cases.arrays import INV, TAP, write_arrays
+
+REPO = Path(__file__).resolve().parent.parent
+
+
+def _gds_dir_with(built: Path, damaged: Path, run: Path) -> Path:
+    """A copy of build/gds in `run` with one cell's GDS replaced by its damaged copy."""
+    gds_dir = run / "gds"
+    gds_dir.mkdir()
+    for cell in (INV, TAP):
+        src = damaged if damaged.name == f"{cell}.gds" else built / f"{cell}.gds"
+        (gds_dir / f"{cell}.gds").write_bytes(src.read_bytes())
+    return gds_dir
+
+
+def test_spacing_below_rule_caught_by_drc(built, run_dir):
+    run = run_dir("damage_drc")
+    bad = damage.li1_spacing_below_rule(built / f"{INV}.gds", run)
+    gds, top = write_arrays(_gds_dir_with(built, bad, run), run / "arrays")["inv_2_between_taps"]
+    errors = magic.drc(gds, top, run / "magic")
+    assert any("li.3" in rule for rule, _ in errors), errors
+
+
+def test_only_contact_removed_caught_by_lvs(built, run_dir):
+    run = run_dir("damage_lvs")
+    bad = damage.only_ptap_licon_removed(built / f"{TAP}.gds", run)
+    gds, top = write_arrays(_gds_dir_with(built, bad, run), run / "arrays")["inv_2_between_taps"]
+    schematic = REPO / "tests/cases/array_inv_2_between_taps.spice"
+    (run / "lvs").mkdir()
+    layout = magic.extract_lvs(gds, top, schematic, run / "lvs")
+    match, report = netgen.lvs(layout, top, schematic, run / "lvs")
+    assert not match, f"LVS still matches without the p tap's licon: {report}"
+
+
+def test_one_of_two_contacts_removed_caught_by_contact_count(built, run_dir):
+    run = run_dir("damage_contacts")
+    bad = damage.one_of_two_poly_licons_removed(built / f"{INV}.gds", run)
+    gds, top = write_arrays(_gds_dir_with(built, bad, run), run / "arrays")["inv_2_between_taps"]
+    assert magic.drc(gds, top, run / "magic") == [], "the damage must leave DRC clean"
+    layout = db.Layout()
+    layout.read(str(bad))
+    _, findings = contact_count.check_layout(layout, [INV])
+    assert [(f.kind, f.node) for f in findings] == [("single_licon_poly", "A")], findings
+    intact = db.Layout()
+    intact.read(str(built / f"{INV}.gds"))
+    assert contact_count.check_layout(intact, [INV])[1] == []
+
+
+def test_lef_pin_moved_caught_by_lef_check(built, run_dir):
+    run = run_dir("damage_lef")
+    lef = REPO / "cells/inv/kontakt_sc__inv_2.lef"
+    bad = damage.lef_pin_moved_off_li1(lef, run, pin="A")
+    layout = db.Layout()
+    layout.read(str(built / f"{INV}.gds"))
+    _, findings, _ = lef_vs_gds.check_layout(layout, lef_vs_gds.parse_lef(bad), [INV])
+    assert any(f.kind == "pin_off_metal" and f.node == "A" for f in findings), findings
+    _, clean, _ = lef_vs_gds.check_layout(layout, lef_vs_gds.parse_lef(lef), [INV])
+    assert clean == []
