@@ -26,3 +26,8 @@ def view(cell: str, suffix: str) -> Path:
 def pins(cell: str) -> dict[str, tuple[str, str]]:
     """Pin -> (direction, use) as the LEF and Liberty give them."""
     return module(cell).PINS
+
+
+def lef_class(cell: str) -> str:
+    """LEF CLASS: CORE, or what the cell's source says (CORE WELLTAP for a tap)."""
+    return getattr(module(cell), "LEF_CLASS", "CORE")

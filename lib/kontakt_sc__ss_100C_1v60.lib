@@ -86,9 +86,9 @@ library ("kontakt_sc__ss_100C_1v60") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0045027250;
-            rise_capacitance : 0.0046787750;
-            fall_capacitance : 0.0043266750;
+            capacitance : 0.0045058781;
+            rise_capacitance : 0.0046823250;
+            fall_capacitance : 0.0043294312;
             max_transition : 5.0000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -97,7 +97,7 @@ library ("kontakt_sc__ss_100C_1v60") {
             direction : output;
             function : "(!A)";
             max_capacitance : 0.7049660000;
-            max_transition : 5.4839600000;
+            max_transition : 5.4797500000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             power_down_function : "(!VPWR + VGND)";
@@ -108,46 +108,46 @@ library ("kontakt_sc__ss_100C_1v60") {
                 cell_fall ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0016743100, 0.0056066400, 0.0187745000, 0.0628688000, 0.2105240000, 0.7049660000");
-                    values("0.0187182000, 0.0221758000, 0.0329895000, 0.0678224000, 0.1836120000, 0.5713650000, 1.8695700000", \
-                        "0.0258259000, 0.0293143000, 0.0403461000, 0.0754630000, 0.1912280000, 0.5784700000, 1.8767300000", \
-                        "0.0405536000, 0.0464621000, 0.0612294000, 0.0970233000, 0.2131530000, 0.6000180000, 1.8966900000", \
-                        "0.0615545000, 0.0724334000, 0.0993156000, 0.1550960000, 0.2748150000, 0.6622470000, 1.9567500000", \
-                        "0.0834089000, 0.1039330000, 0.1540310000, 0.2563260000, 0.4418530000, 0.8367840000, 2.1330300000", \
-                        "0.0774403000, 0.1141780000, 0.2084730000, 0.3995300000, 0.7390300000, 1.3206800000, 2.6253400000", \
-                        "-0.0552377000, 0.0078277800, 0.1811390000, 0.5363020000, 1.1691100000, 2.2263400000, 4.0126800000");
+                    values("0.0186898000, 0.0221508000, 0.0329761000, 0.0678344000, 0.1835940000, 0.5713700000, 1.8695600000", \
+                        "0.0258074000, 0.0293002000, 0.0403401000, 0.0754810000, 0.1912940000, 0.5784880000, 1.8767600000", \
+                        "0.0405759000, 0.0464971000, 0.0612572000, 0.0970488000, 0.2132260000, 0.6002480000, 1.8967200000", \
+                        "0.0617538000, 0.0725713000, 0.0994743000, 0.1552220000, 0.2748800000, 0.6624770000, 1.9574200000", \
+                        "0.0841813000, 0.1045160000, 0.1546080000, 0.2565980000, 0.4420990000, 0.8369870000, 2.1337600000", \
+                        "0.0785270000, 0.1165870000, 0.2108040000, 0.4014070000, 0.7398490000, 1.3216000000, 2.6260500000", \
+                        "-0.0521182000, 0.0153778000, 0.1865560000, 0.5416570000, 1.1726000000, 2.2288900000, 4.0154500000");
                 }
                 cell_rise ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0016743100, 0.0056066400, 0.0187745000, 0.0628688000, 0.2105240000, 0.7049660000");
-                    values("0.0318152000, 0.0391086000, 0.0618229000, 0.1344980000, 0.3752580000, 1.1809000000, 3.8781000000", \
-                        "0.0394349000, 0.0466047000, 0.0695234000, 0.1428620000, 0.3839130000, 1.1897200000, 3.8870400000", \
-                        "0.0638937000, 0.0710829000, 0.0935271000, 0.1670760000, 0.4089860000, 1.2141800000, 3.9124700000", \
-                        "0.1127580000, 0.1267930000, 0.1611890000, 0.2376160000, 0.4798030000, 1.2860700000, 3.9838900000", \
-                        "0.2011160000, 0.2280290000, 0.2935950000, 0.4246700000, 0.6814320000, 1.4880600000, 4.1854400000", \
-                        "0.3629630000, 0.4129960000, 0.5340560000, 0.7841410000, 1.2188900000, 2.0590300000, 4.7559200000", \
-                        "0.6968110000, 0.7753640000, 0.9832590000, 1.4417900000, 2.2647300000, 3.6184700000, 6.3668700000");
+                    values("0.0317945000, 0.0390963000, 0.0618231000, 0.1345200000, 0.3751840000, 1.1807700000, 3.8781200000", \
+                        "0.0394185000, 0.0465959000, 0.0695281000, 0.1428850000, 0.3839930000, 1.1895300000, 3.8868300000", \
+                        "0.0638915000, 0.0710789000, 0.0935285000, 0.1671050000, 0.4090830000, 1.2143700000, 3.9123800000", \
+                        "0.1128770000, 0.1269010000, 0.1612480000, 0.2376540000, 0.4799010000, 1.2863700000, 3.9835500000", \
+                        "0.2013860000, 0.2282310000, 0.2938740000, 0.4249480000, 0.6815670000, 1.4884300000, 4.1855700000", \
+                        "0.3648230000, 0.4134170000, 0.5357860000, 0.7850430000, 1.2197600000, 2.0594300000, 4.7570200000", \
+                        "0.6973060000, 0.7779740000, 0.9889370000, 1.4444800000, 2.2677800000, 3.6206200000, 6.3684100000");
                 }
                 fall_transition ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0016743100, 0.0056066400, 0.0187745000, 0.0628688000, 0.2105240000, 0.7049660000");
-                    values("0.0110031000, 0.0151970000, 0.0291909000, 0.0759104000, 0.2322760000, 0.7557770000, 2.5088100000", \
-                        "0.0116365000, 0.0153740000, 0.0291698000, 0.0759169000, 0.2322520000, 0.7556820000, 2.5088000000", \
-                        "0.0210575000, 0.0248405000, 0.0350385000, 0.0763400000, 0.2322470000, 0.7558530000, 2.5086800000", \
-                        "0.0422534000, 0.0485411000, 0.0639636000, 0.0995477000, 0.2338890000, 0.7559730000, 2.5088800000", \
-                        "0.0881705000, 0.0984695000, 0.1253530000, 0.1825350000, 0.2992660000, 0.7582700000, 2.5093200000", \
-                        "0.1880740000, 0.2092600000, 0.2575310000, 0.3547930000, 0.5399710000, 0.9224720000, 2.5089600000", \
-                        "0.3952320000, 0.4601360000, 0.5414610000, 0.7202350000, 1.0424000000, 1.6210200000, 2.8934900000");
+                    values("0.0109926000, 0.0151949000, 0.0292064000, 0.0759431000, 0.2322940000, 0.7556950000, 2.5088500000", \
+                        "0.0115955000, 0.0153398000, 0.0291784000, 0.0759479000, 0.2323040000, 0.7557680000, 2.5083300000", \
+                        "0.0209203000, 0.0246666000, 0.0348698000, 0.0762572000, 0.2322640000, 0.7556470000, 2.5084500000", \
+                        "0.0416113000, 0.0477204000, 0.0633795000, 0.0991722000, 0.2336220000, 0.7557110000, 2.5086800000", \
+                        "0.0863775000, 0.0973097000, 0.1239930000, 0.1806150000, 0.2984230000, 0.7573910000, 2.5087800000", \
+                        "0.1814030000, 0.2025550000, 0.2524970000, 0.3506430000, 0.5357250000, 0.9189850000, 2.5087000000", \
+                        "0.3809170000, 0.4216630000, 0.5201090000, 0.7082820000, 1.0294700000, 1.6106600000, 2.8805900000");
                 }
                 rise_transition ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0016743100, 0.0056066400, 0.0187745000, 0.0628688000, 0.2105240000, 0.7049660000");
-                    values("0.0242097000, 0.0332596000, 0.0636446000, 0.1654730000, 0.5065000000, 1.6483600000, 5.4720600000", \
-                        "0.0241634000, 0.0332386000, 0.0636510000, 0.1654750000, 0.5064910000, 1.6484300000, 5.4720900000", \
-                        "0.0294467000, 0.0364159000, 0.0637399000, 0.1654890000, 0.5065100000, 1.6483900000, 5.4723200000", \
-                        "0.0565450000, 0.0651902000, 0.0860549000, 0.1689560000, 0.5065630000, 1.6485100000, 5.4722500000", \
-                        "0.1124250000, 0.1273810000, 0.1647220000, 0.2404030000, 0.5157740000, 1.6487300000, 5.4725100000", \
-                        "0.2219040000, 0.2518670000, 0.3218740000, 0.4586050000, 0.7095440000, 1.6634700000, 5.4729700000", \
-                        "0.4327920000, 0.4885590000, 0.6215460000, 0.8896730000, 1.3402400000, 2.1509500000, 5.4839600000");
+                    values("0.0242192000, 0.0332689000, 0.0636513000, 0.1654820000, 0.5064960000, 1.6484300000, 5.4722900000", \
+                        "0.0241566000, 0.0332401000, 0.0636471000, 0.1654770000, 0.5065000000, 1.6483700000, 5.4721900000", \
+                        "0.0293463000, 0.0362808000, 0.0636810000, 0.1654790000, 0.5064930000, 1.6484300000, 5.4721900000", \
+                        "0.0560038000, 0.0643679000, 0.0857349000, 0.1687200000, 0.5065030000, 1.6483700000, 5.4723200000", \
+                        "0.1107550000, 0.1258230000, 0.1622770000, 0.2395660000, 0.5150260000, 1.6484000000, 5.4722400000", \
+                        "0.2146860000, 0.2447130000, 0.3162780000, 0.4532320000, 0.7066240000, 1.6608500000, 5.4721300000", \
+                        "0.4138920000, 0.4675550000, 0.6042520000, 0.8767800000, 1.3274600000, 2.1420600000, 5.4797500000");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("kontakt_sc__ss_100C_1v60") {
                 fall_power ("kontakt_power_7x7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0016743100, 0.0056066400, 0.0187745000, 0.0628688000, 0.2105240000, 0.7049660000");
-                    values("-0.0028916000, -0.0042594208, -0.0091291872, -0.0259079840, -0.0822775680, -0.2712624480, -0.9041359680", \
-                        "-0.0033143200, -0.0046299008, -0.0093592192, -0.0259754080, -0.0823283200, -0.2712842080, -0.9041583840", \
-                        "-0.0037497280, -0.0050932608, -0.0097757792, -0.0262023840, -0.0824039520, -0.2712972800, -0.9041662560", \
-                        "-0.0039616320, -0.0053879328, -0.0102109472, -0.0265982400, -0.0825956640, -0.2713752960, -0.9041610240", \
-                        "-0.0036793440, -0.0052134688, -0.0102334912, -0.0269190720, -0.0829139200, -0.2715270720, -0.9042425440", \
-                        "-0.0021834256, -0.0038289728, -0.0091408352, -0.0263602880, -0.0829282400, -0.2716747360, -0.9043077600", \
-                        "0.0031330080, 0.0013025312, -0.0045586272, -0.0227944752, -0.0808413984, -0.2708925920, -0.9040774720");
+                    values("-0.0028914400, -0.0042581248, -0.0091268672, -0.0258811360, -0.0822786880, -0.2712610720, -0.9041545600", \
+                        "-0.0033109920, -0.0046281408, -0.0093582912, -0.0259784640, -0.0823373920, -0.2712844000, -0.9041645440", \
+                        "-0.0037547520, -0.0050998048, -0.0097759872, -0.0262046080, -0.0824005280, -0.2713092160, -0.9041659360", \
+                        "-0.0039604480, -0.0053931008, -0.0102068032, -0.0266017920, -0.0825964960, -0.2713823520, -0.9041718880", \
+                        "-0.0036885760, -0.0052104128, -0.0102395232, -0.0269208320, -0.0829172000, -0.2715259840, -0.9042385120", \
+                        "-0.0021795872, -0.0038229728, -0.0091490592, -0.0263707360, -0.0829373760, -0.2716796480, -0.9043116960", \
+                        "0.0030480960, 0.0012085312, -0.0046221152, -0.0228541920, -0.0808767456, -0.2709174608, -0.9040941440");
                 }
                 rise_power ("kontakt_power_7x7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0016743100, 0.0056066400, 0.0187745000, 0.0628688000, 0.2105240000, 0.7049660000");
-                    values("0.0120187200, 0.0137137792, 0.0190134208, 0.0360334400, 0.0925167360, 0.2813612800, 0.9136435200", \
-                        "0.0116391360, 0.0133071712, 0.0186703808, 0.0358611200, 0.0923615360, 0.2813516800, 0.9136275200", \
-                        "0.0113842400, 0.0129849312, 0.0182566208, 0.0355219200, 0.0922463360, 0.2810476800, 0.9136435200", \
-                        "0.0113504800, 0.0128887392, 0.0180014208, 0.0351236800, 0.0919487360, 0.2809660800, 0.9136115200", \
-                        "0.0117070880, 0.0131491872, 0.0181684608, 0.0350139200, 0.0916063360, 0.2807900800, 0.9134995200", \
-                        "0.0131692480, 0.0146250432, 0.0192473408, 0.0357342400, 0.0916655360, 0.2805964800, 0.9131795200", \
-                        "0.0183193600, 0.0196069632, 0.0234185408, 0.0390108800, 0.0941391360, 0.2812124800, 0.9131955200");
+                    values("0.0120234720, 0.0137242432, 0.0190319808, 0.0360609600, 0.0925711360, 0.2815548800, 0.9143955200", \
+                        "0.0116438400, 0.0133160832, 0.0186863808, 0.0358944000, 0.0924783360, 0.2816092800, 0.9144435200", \
+                        "0.0113919680, 0.0129916032, 0.0182700608, 0.0355524800, 0.0923407360, 0.2813356800, 0.9143955200", \
+                        "0.0113445280, 0.0128808672, 0.0180212608, 0.0351524800, 0.0920415360, 0.2812796800, 0.9143955200", \
+                        "0.0116743680, 0.0131491552, 0.0181436608, 0.0350230400, 0.0916943360, 0.2810828800, 0.9142835200", \
+                        "0.0131061760, 0.0144741632, 0.0192369408, 0.0357168000, 0.0918575360, 0.2808796800, 0.9139155200", \
+                        "0.0180747200, 0.0191999232, 0.0234270208, 0.0390596800, 0.0940543360, 0.2818012800, 0.9141075200");
                 }
             }
         }

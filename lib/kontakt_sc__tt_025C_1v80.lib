@@ -86,9 +86,9 @@ library ("kontakt_sc__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0046484694;
-            rise_capacitance : 0.0048773333;
-            fall_capacitance : 0.0044196056;
+            capacitance : 0.0046521556;
+            rise_capacitance : 0.0048828333;
+            fall_capacitance : 0.0044214778;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -97,7 +97,7 @@ library ("kontakt_sc__tt_025C_1v80") {
             direction : output;
             function : "(!A)";
             max_capacitance : 0.3314310000;
-            max_transition : 1.9265900000;
+            max_transition : 1.9251600000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             power_down_function : "(!VPWR + VGND)";
@@ -108,46 +108,46 @@ library ("kontakt_sc__tt_025C_1v80") {
                 cell_fall ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("0.0134067000, 0.0153638000, 0.0207802000, 0.0359896000, 0.0801548000, 0.2104460000, 0.5949910000", \
-                        "0.0178170000, 0.0200072000, 0.0254533000, 0.0407928000, 0.0850303000, 0.2150360000, 0.5996300000", \
-                        "0.0236185000, 0.0271332000, 0.0352881000, 0.0520279000, 0.0963875000, 0.2264070000, 0.6098440000", \
-                        "0.0296175000, 0.0351113000, 0.0480714000, 0.0740118000, 0.1227380000, 0.2528920000, 0.6361880000", \
-                        "0.0317632000, 0.0404737000, 0.0610119000, 0.1022470000, 0.1763230000, 0.3139550000, 0.6975840000", \
-                        "0.0189438000, 0.0325718000, 0.0651396000, 0.1309920000, 0.2479010000, 0.4474010000, 0.8385210000", \
-                        "-0.0359839000, -0.0156228000, 0.0359122000, 0.1383720000, 0.3248010000, 0.6386440000, 1.1618800000");
+                    values("0.0133876000, 0.0153447000, 0.0207640000, 0.0359869000, 0.0801462000, 0.2104430000, 0.5949720000", \
+                        "0.0178088000, 0.0199972000, 0.0254448000, 0.0407955000, 0.0850637000, 0.2150320000, 0.5995990000", \
+                        "0.0236321000, 0.0271462000, 0.0353044000, 0.0520256000, 0.0964209000, 0.2265030000, 0.6098460000", \
+                        "0.0296376000, 0.0351893000, 0.0481080000, 0.0740706000, 0.1227530000, 0.2529720000, 0.6364760000", \
+                        "0.0318937000, 0.0407080000, 0.0612337000, 0.1024100000, 0.1764890000, 0.3140170000, 0.6978950000", \
+                        "0.0193284000, 0.0332369000, 0.0657543000, 0.1311850000, 0.2483550000, 0.4476160000, 0.8387960000", \
+                        "-0.0356753000, -0.0141648000, 0.0365789000, 0.1397520000, 0.3256850000, 0.6396590000, 1.1628800000");
                 }
                 cell_rise ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("0.0233315000, 0.0278454000, 0.0403906000, 0.0753877000, 0.1762880000, 0.4730950000, 1.3488400000", \
-                        "0.0286742000, 0.0330199000, 0.0454461000, 0.0806906000, 0.1819610000, 0.4788920000, 1.3547600000", \
-                        "0.0420397000, 0.0466150000, 0.0586351000, 0.0936882000, 0.1953260000, 0.4923410000, 1.3685400000", \
-                        "0.0642332000, 0.0716665000, 0.0888758000, 0.1252240000, 0.2266720000, 0.5241920000, 1.3997800000", \
-                        "0.1004360000, 0.1122450000, 0.1398270000, 0.1943680000, 0.3005210000, 0.5978500000, 1.4740800000", \
-                        "0.1615170000, 0.1800450000, 0.2231100000, 0.3103110000, 0.4653600000, 0.7689820000, 1.6449100000", \
-                        "0.2746450000, 0.3009090000, 0.3653890000, 0.5005230000, 0.7476100000, 1.1626500000, 2.0404700000");
+                    values("0.0233183000, 0.0278367000, 0.0403889000, 0.0753967000, 0.1762480000, 0.4730390000, 1.3488100000", \
+                        "0.0286638000, 0.0330114000, 0.0454458000, 0.0807012000, 0.1820020000, 0.4788380000, 1.3546600000", \
+                        "0.0420392000, 0.0466059000, 0.0586300000, 0.0936980000, 0.1953680000, 0.4923890000, 1.3683900000", \
+                        "0.0642686000, 0.0716977000, 0.0888963000, 0.1252370000, 0.2267160000, 0.5243170000, 1.4002700000", \
+                        "0.1005090000, 0.1123900000, 0.1398590000, 0.1944520000, 0.3005120000, 0.5979640000, 1.4741700000", \
+                        "0.1619100000, 0.1801390000, 0.2233270000, 0.3105150000, 0.4654500000, 0.7691330000, 1.6452600000", \
+                        "0.2751660000, 0.3015550000, 0.3657510000, 0.5011660000, 0.7481060000, 1.1627200000, 2.0408400000");
                 }
                 fall_transition ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("0.0070221300, 0.0093463100, 0.0161855000, 0.0362413000, 0.0953506000, 0.2697500000, 0.7844240000", \
-                        "0.0086289200, 0.0104078000, 0.0164150000, 0.0362594000, 0.0953175000, 0.2697720000, 0.7847760000", \
-                        "0.0143578000, 0.0166618000, 0.0220823000, 0.0380889000, 0.0954080000, 0.2697920000, 0.7848010000", \
-                        "0.0246433000, 0.0279789000, 0.0358807000, 0.0530284000, 0.0995482000, 0.2696880000, 0.7845680000", \
-                        "0.0431298000, 0.0484482000, 0.0605818000, 0.0853754000, 0.1331870000, 0.2762620000, 0.7848300000", \
-                        "0.0781134000, 0.0843037000, 0.1046020000, 0.1421210000, 0.2126890000, 0.3441590000, 0.7902150000", \
-                        "0.1415030000, 0.1534960000, 0.1862390000, 0.2417550000, 0.3501640000, 0.5402350000, 0.9165950000");
+                    values("0.0070043700, 0.0093318300, 0.0161760000, 0.0362517000, 0.0953575000, 0.2696730000, 0.7846800000", \
+                        "0.0085919000, 0.0103686000, 0.0163849000, 0.0362471000, 0.0953496000, 0.2697390000, 0.7844560000", \
+                        "0.0142394000, 0.0165027000, 0.0220307000, 0.0380083000, 0.0953603000, 0.2697810000, 0.7847710000", \
+                        "0.0243397000, 0.0276882000, 0.0356156000, 0.0526501000, 0.0994485000, 0.2696750000, 0.7847540000", \
+                        "0.0423297000, 0.0476157000, 0.0597871000, 0.0845580000, 0.1326630000, 0.2756800000, 0.7847750000", \
+                        "0.0746423000, 0.0830137000, 0.1022740000, 0.1405190000, 0.2106910000, 0.3430940000, 0.7892940000", \
+                        "0.1345700000, 0.1476760000, 0.1780180000, 0.2384360000, 0.3463330000, 0.5356110000, 0.9142840000");
                 }
                 rise_transition ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("0.0173358000, 0.0229603000, 0.0395789000, 0.0886468000, 0.2335080000, 0.6612120000, 1.9241400000", \
-                        "0.0172820000, 0.0229274000, 0.0395775000, 0.0886465000, 0.2335120000, 0.6612220000, 1.9240300000", \
-                        "0.0215009000, 0.0257228000, 0.0401660000, 0.0886624000, 0.2335220000, 0.6612470000, 1.9241100000", \
-                        "0.0349425000, 0.0399862000, 0.0519116000, 0.0917514000, 0.2335740000, 0.6612430000, 1.9242500000", \
-                        "0.0576873000, 0.0653015000, 0.0828262000, 0.1200370000, 0.2393000000, 0.6612690000, 1.9243000000", \
-                        "0.0951204000, 0.1078910000, 0.1370170000, 0.1921440000, 0.2992350000, 0.6672510000, 1.9245000000", \
-                        "0.1598430000, 0.1813480000, 0.2230600000, 0.3121160000, 0.4722900000, 0.7821820000, 1.9265900000");
+                    values("0.0173361000, 0.0229612000, 0.0395797000, 0.0886441000, 0.2334990000, 0.6612230000, 1.9241900000", \
+                        "0.0172703000, 0.0229193000, 0.0395687000, 0.0886426000, 0.2335060000, 0.6611860000, 1.9240700000", \
+                        "0.0214488000, 0.0256806000, 0.0401274000, 0.0886413000, 0.2335060000, 0.6612320000, 1.9241900000", \
+                        "0.0346810000, 0.0397451000, 0.0516145000, 0.0915727000, 0.2335120000, 0.6612330000, 1.9241900000", \
+                        "0.0569288000, 0.0645696000, 0.0822598000, 0.1194930000, 0.2387980000, 0.6611880000, 1.9241700000", \
+                        "0.0932001000, 0.1057130000, 0.1343650000, 0.1902040000, 0.2977610000, 0.6665840000, 1.9241700000", \
+                        "0.1542290000, 0.1729680000, 0.2183250000, 0.3095740000, 0.4674920000, 0.7791880000, 1.9251600000");
                 }
             }
             internal_power () {
@@ -155,24 +155,24 @@ library ("kontakt_sc__tt_025C_1v80") {
                 fall_power ("kontakt_power_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("-0.0038992680, -0.0053054082, -0.0097308936, -0.0233356140, -0.0639596340, -0.1841669460, -0.5392412100", \
-                        "-0.0043560000, -0.0057333942, -0.0100493316, -0.0234954540, -0.0640509300, -0.1842094440, -0.5392643220", \
-                        "-0.0047883780, -0.0062040222, -0.0105075216, -0.0237982500, -0.0641750040, -0.1843190100, -0.5393068200", \
-                        "-0.0050035680, -0.0065032182, -0.0109166616, -0.0242373780, -0.0644230800, -0.1843680960, -0.5393679660", \
-                        "-0.0047920680, -0.0063902862, -0.0110205396, -0.0245732760, -0.0647856000, -0.1845569520, -0.5393970720", \
-                        "-0.0036632700, -0.0053877942, -0.0102648996, -0.0242766900, -0.0649224000, -0.1847738700, -0.5395156740", \
-                        "-0.0001717038, -0.0020737224, -0.0074582154, -0.0222593688, -0.0638962920, -0.1845133020, -0.5394837240");
+                    values("-0.0038988000, -0.0053038422, -0.0097278876, -0.0233424900, -0.0639617580, -0.1841655960, -0.5392441980", \
+                        "-0.0043518060, -0.0057302982, -0.0100483416, -0.0234974880, -0.0640116360, -0.1842093540, -0.5392651860", \
+                        "-0.0047851020, -0.0062002062, -0.0105049836, -0.0238054680, -0.0641706480, -0.1843054560, -0.5393067660", \
+                        "-0.0049982580, -0.0064954242, -0.0109290096, -0.0242344260, -0.0644265900, -0.1843774560, -0.5393673180", \
+                        "-0.0047976120, -0.0063860202, -0.0110156976, -0.0245698200, -0.0647838540, -0.1845627660, -0.5394118860", \
+                        "-0.0036815400, -0.0053956422, -0.0102953556, -0.0242931600, -0.0649337760, -0.1847813580, -0.5395158720", \
+                        "-0.0002608344, -0.0021733650, -0.0075244104, -0.0223081686, -0.0639303480, -0.1845342900, -0.5395013820");
                 }
                 rise_power ("kontakt_power_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("0.0146183400, 0.0164320758, 0.0214970004, 0.0356599800, 0.0766232640, 0.1969509600, 0.5519557800", \
-                        "0.0142584480, 0.0160074558, 0.0210363804, 0.0353318400, 0.0764011440, 0.1968681600, 0.5520223800", \
-                        "0.0140500260, 0.0157259358, 0.0206285004, 0.0348750000, 0.0761189040, 0.1965999600, 0.5519431800", \
-                        "0.0140581440, 0.0156703158, 0.0204216804, 0.0344818800, 0.0756944640, 0.1963587600, 0.5518873800", \
-                        "0.0144024300, 0.0159646158, 0.0206079804, 0.0343908000, 0.0753378840, 0.1960203600, 0.5516047800", \
-                        "0.0155746440, 0.0170215758, 0.0215414604, 0.0350415000, 0.0754480440, 0.1957665600, 0.5510773800", \
-                        "0.0188215200, 0.0202588758, 0.0245994804, 0.0373991400, 0.0771483240, 0.1962363600, 0.5509981800");
+                    values("0.0146198880, 0.0164349558, 0.0215016804, 0.0356745600, 0.0766268640, 0.1969491600, 0.5519809800", \
+                        "0.0142623180, 0.0160119558, 0.0210434004, 0.0353412000, 0.0764171640, 0.1968789600, 0.5520169800", \
+                        "0.0140561640, 0.0157320558, 0.0206362404, 0.0348868800, 0.0761448240, 0.1966125600, 0.5519845800", \
+                        "0.0140563620, 0.0156695958, 0.0204400404, 0.0344988000, 0.0757283040, 0.1964451600, 0.5519089800", \
+                        "0.0144066600, 0.0159599358, 0.0205961004, 0.0344181600, 0.0753818040, 0.1961121600, 0.5515453800", \
+                        "0.0155905740, 0.0170521758, 0.0215025804, 0.0350051400, 0.0755238240, 0.1958781600, 0.5512789800", \
+                        "0.0189498600, 0.0202262958, 0.0243095004, 0.0372529800, 0.0770072040, 0.1964739600, 0.5513059800");
                 }
             }
         }

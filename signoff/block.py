@@ -82,17 +82,25 @@ def run_flow(repo: Path, gds_dir: Path, flow: Path, num_cores: int) -> Path:
 
 
 def export_odb(odb: Path, run: Path) -> tuple[Path, dict[str, dict]]:
-    """pwr.v (write_verilog -include_pwr_gnd) and {master: {"type", "count"}} of the final ODB."""
+    """pwr.v (write_verilog -include_pwr_gnd) and {master: {"type", "count", "tapcell"}} of the
+    final ODB ("tapcell": instances inserted by tapcell, named TAP_*)."""
     run = Path(run).resolve()
-    pwr_v, masters = run / "pwr.v", run / "masters.txt"
+    pwr_v, masters, routing = run / "pwr.v", run / "masters.txt", run / "routing.txt"
     run_tool(["openroad", "-exit", "-no_init", str(ORFS / "export_odb.tcl")], run, "openroad.log",
-             tool_env(KONTAKT_ODB=Path(odb).resolve(), KONTAKT_PWR_V=pwr_v, KONTAKT_MASTERS=masters),
-             [pwr_v, masters])
+             tool_env(KONTAKT_ODB=Path(odb).resolve(), KONTAKT_PWR_V=pwr_v, KONTAKT_MASTERS=masters,
+                      KONTAKT_ROUTING=routing),
+             [pwr_v, masters, routing])
     table = {}
     for line in masters.read_text().splitlines():
-        name, kind, count = line.split()
-        table[name] = {"type": kind, "count": int(count)}
+        name, kind, count, taps = line.split()
+        table[name] = {"type": kind, "count": int(count), "tapcell": int(taps)}
     return pwr_v, table
+
+
+def routing(run: Path) -> dict[str, bool]:
+    """{signal net: has a routed wire} from export_odb's routing.txt."""
+    return {name: flag == "1" for _, name, flag in
+            (line.split() for line in (Path(run) / "routing.txt").read_text().splitlines())}
 
 
 def extract(gds: Path, run: Path) -> Path:
@@ -162,6 +170,10 @@ def run_block(repo: Path, gds_dir: Path, run: Path, num_cores: int | None = None
         paths["pwr_v"], masters = exported
         paths["masters"] = run / "odb" / "masters.txt"
         summary["masters"] = masters
+        nets = routing(run / "odb")
+        summary["signal_nets"] = len(nets)
+        summary["unrouted_nets"] = sorted(n for n, ok in nets.items() if not ok)
+        paths["route_drc"] = run / "flow" / "reports" / PLATFORM / TOP / "base" / "5_route_drc.rpt"
 
     errs = step("magic_drc", magic.drc, gds, TOP, run / "magic_drc")
     paths["magic_drc"] = run / "magic_drc" / "drc.out"

@@ -31,6 +31,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from cells import CELLS
 from kontaktlint import tech
 from kontaktlint.tech import Corner
 
@@ -39,7 +40,6 @@ REPO = Path(__file__).resolve().parent.parent
 
 # What each cell is: the bench that characterizes it.
 CELL_KIND = {"kontakt_sc__inv_2": "inverter", "kontakt_sc__tap_1": "tap"}
-CELL_DIRS = {"kontakt_sc__inv_2": "inv", "kontakt_sc__tap_1": "tap"}
 
 # NLDM index values per corner: they equal the kit's sky130_fd_sc_hd__inv_2 timing tables in
 # sky130_fd_sc_hd__<corner>.lib (index_1: input slew, ns; index_2: output load, pF), so our
@@ -147,6 +147,9 @@ def characterize_inverter(cell: str, netlist: Path, corner: Corner, run: Path) -
         "SLEWS": " ".join(f"{s:g}e-9" for s in slews),
         "LOADS": " ".join(f"{c:g}e-12" for c in loads),
         "RAMP_FRACTION": SLEW_HI - SLEW_LO,
+        # largest time step: ramp/400 plus 125 ns per nF of load (at ss, 1600 steps gave every
+        # figure within 0.1 % or 0.5 ps of these)
+        "RAMP_STEPS": 400,
         "VIN_TH": vdd * DELAY_TH, "VOUT_TH": vdd * DELAY_TH,
         "V_LO": round(vdd * SLEW_LO, 6), "V_HI": round(vdd * SLEW_HI, 6),
     })
@@ -246,7 +249,7 @@ def characterize_library(gds_dir: Path, cells_dir: Path, run: Path,
     with ThreadPoolExecutor(max_workers=workers) as pool:
         netlists = dict(zip(cells, pool.map(
             lambda c: extract_rc(Path(gds_dir) / f"{c}.gds", c,
-                                 Path(cells_dir) / CELL_DIRS[c] / f"{c}.spice", run / c / "extract"),
+                                 Path(cells_dir) / CELLS[c] / f"{c}.spice", run / c / "extract"),
             cells)))
         points = [(c, k) for k in corners for c in cells]
         results = list(pool.map(
@@ -269,7 +272,7 @@ def build(gds_dir: Path, lib_dir: Path, cells_dir: Path, run: Path, jobs: int | 
                                              Path(lib_dir) / liberty.lib_name(corner)))
     tt = Path(lib_dir) / liberty.lib_name(corner_by_name("tt_025C_1v80"))
     for cell in CELL_KIND:
-        written.append(verilog.write_model(tt, cell, Path(cells_dir) / CELL_DIRS[cell] / f"{cell}.v"))
+        written.append(verilog.write_model(tt, cell, Path(cells_dir) / CELLS[cell] / f"{cell}.v"))
     for corner, results in by_corner.items():
         for r in results:
             print(f"{r['cell']} {corner}: ngspice {r['ngspice_seconds']:.1f} s")

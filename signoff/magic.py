@@ -14,6 +14,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import cells
 from kontaktlint import tech
 
 SCRIPTS = Path(__file__).resolve().parent / "magic"
@@ -21,16 +22,7 @@ REPO = Path(__file__).resolve().parent.parent
 
 Box = tuple[float, float, float, float]   # x1, y1, x2, y2 in um
 
-# Direction (LEF class) and use of every pin, per cell; VPWR and VGND abut (SHAPE ABUTMENT).
-PIN_INFO: dict[str, dict[str, tuple[str, str]]] = {
-    "kontakt_sc__inv_2": {
-        "A": ("input", "signal"), "Y": ("output", "signal"),
-        "VPWR": ("inout", "power"), "VGND": ("inout", "ground"),
-        "VPB": ("inout", "power"), "VNB": ("inout", "ground"),
-    },
-    "kontakt_sc__tap_1": {"VPWR": ("inout", "power"), "VGND": ("inout", "ground")},
-}
-CELL_DIRS = {"kontakt_sc__inv_2": "inv", "kontakt_sc__tap_1": "tap"}
+# The rails abut (SHAPE ABUTMENT); every pin's direction and use come from the cell's source (cells.pins).
 ABUTMENT_PINS = ("VPWR", "VGND")
 
 
@@ -110,14 +102,15 @@ def extract_rc(gds: Path, top: str, schematic_spice: Path, run: Path, resistance
 
 
 def write_lef(gds: Path, top: str, schematic_spice: Path, run: Path,
-              pin_info: dict[str, tuple[str, str]]) -> Path:
-    """LEF abstract run/TOP.lef: CLASS CORE, SITE unithd, pin DIRECTION/USE from pin_info
-    ({pin: (input|output|inout, signal|power|ground)}), VPWR/VGND SHAPE ABUTMENT."""
+              pin_info: dict[str, tuple[str, str]], lef_class: str = "CORE") -> Path:
+    """LEF abstract run/TOP.lef: CLASS lef_class (CORE, or CORE WELLTAP for a tap), SITE unithd,
+    pin DIRECTION/USE from pin_info ({pin: (input|output|inout, signal|power|ground)}),
+    VPWR/VGND SHAPE ABUTMENT."""
     pins = " ".join("{%s %s %s %s}" % (name, direction, use,
                                        "abutment" if name in ABUTMENT_PINS else "-")
                     for name, (direction, use) in pin_info.items())
     _magic("lef.tcl", run, [f"{top}.lef"], KL_GDS=Path(gds), KL_TOP=top,
-           KL_SPICE=Path(schematic_spice), KL_PINS=pins)
+           KL_SPICE=Path(schematic_spice), KL_PINS=pins, KL_CLASS=lef_class)
     # Magic 8.3 writes no date, tool version or comment line into the LEF: no normalising needed
     # (tests/test_50_lef.py compares byte for byte and fails if that ever changes).
     return Path(run).resolve() / f"{top}.lef"
@@ -128,10 +121,10 @@ def regenerate_lefs(gds_dir: Path, cells_dir: Path, run: Path | None = None) -> 
     the schematic for the port order is cells_dir/<inv|tap>/<cell>.spice."""
     run = Path(run) if run else REPO / "build" / "run" / "lef"
     written = []
-    for cell, pins in PIN_INFO.items():
-        cell_dir = Path(cells_dir) / CELL_DIRS[cell]
+    for cell, family in cells.CELLS.items():
+        cell_dir = Path(cells_dir) / family
         lef = write_lef(Path(gds_dir) / f"{cell}.gds", cell, cell_dir / f"{cell}.spice",
-                        run / cell, pins)
+                        run / cell, cells.pins(cell), cells.lef_class(cell))
         target = cell_dir / f"{cell}.lef"
         target.write_text(lef.read_text())
         written.append(target)

@@ -57,7 +57,7 @@ def run_deck(run: Path, text: str) -> str:
 
 
 def result(out: str, key: str) -> list[float]:
-    m = re.search(rf'^"?{key} ([^"]*)"?$', out, re.M)   # ngspice quotes an echoed vector
+    m = re.search(rf'^"?{key} ([^"\n]*)"?$', out, re.M)   # ngspice quotes an echoed vector
     assert m, f"no {key} line in the ngspice output"
     return [float(v) for v in m.group(1).split()]
 

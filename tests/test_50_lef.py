@@ -6,13 +6,14 @@ from pathlib import Path
 
 import pytest
 
+import cells
 from signoff import magic
 
 REPO = Path(__file__).resolve().parent.parent
 
 
 def committed(cell: str) -> Path:
-    return REPO / "cells" / magic.CELL_DIRS[cell] / f"{cell}.lef"
+    return REPO / "cells" / cells.CELLS[cell] / f"{cell}.lef"
 
 
 def pins(lef: str) -> dict[str, str]:
@@ -23,28 +24,28 @@ def pins(lef: str) -> dict[str, str]:
 @pytest.fixture(scope="module")
 def regenerated(built, run_dir):
     run = run_dir("lef")
-    return {cell: magic.write_lef(built / f"{cell}.gds", cell,
-                                  committed(cell).with_suffix(".spice"), run / cell, pin_info)
-            for cell, pin_info in magic.PIN_INFO.items()}
+    return {cell: magic.write_lef(built / f"{cell}.gds", cell, committed(cell).with_suffix(".spice"),
+                                  run / cell, cells.pins(cell), cells.lef_class(cell))
+            for cell in cells.CELLS}
 
 
-@pytest.mark.parametrize("cell", sorted(magic.PIN_INFO))
+@pytest.mark.parametrize("cell", sorted(cells.CELLS))
 def test_lef_equals_committed(regenerated, cell):
     assert committed(cell).exists(), f"{committed(cell)} missing: run `python3 -m signoff.magic lef build/gds cells`"
     assert regenerated[cell].read_bytes() == committed(cell).read_bytes(), (
         f"{committed(cell)} is stale: regenerate with `python3 -m signoff.magic lef build/gds cells`")
 
 
-@pytest.mark.parametrize("cell", sorted(magic.PIN_INFO))
+@pytest.mark.parametrize("cell", sorted(cells.CELLS))
 def test_lef_content(regenerated, cell):
     lef = regenerated[cell].read_text()
     assert re.search(rf"^MACRO {cell}$", lef, re.M)
-    assert re.search(r"^\s*CLASS CORE ;", lef, re.M)
+    assert re.search(rf"^\s*CLASS {cells.lef_class(cell)} ;", lef, re.M)
     assert re.search(r"^\s*SITE unithd ;", lef, re.M)
     assert re.search(r"^\s*SYMMETRY X Y R90 ;", lef, re.M)
     found = pins(lef)
-    assert set(found) == set(magic.PIN_INFO[cell]), found.keys()
-    for name, (direction, use) in magic.PIN_INFO[cell].items():
+    assert set(found) == set(cells.pins(cell)), found.keys()
+    for name, (direction, use) in cells.pins(cell).items():
         block = found[name]
         assert re.search(rf"DIRECTION {direction.upper()} ;", block), (name, block)
         assert re.search(rf"USE {use.upper()} ;", block), (name, block)

@@ -12,6 +12,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from kontaktlint import tech
 from signoff import block
 
 REPO = Path(__file__).resolve().parent.parent
@@ -37,9 +38,12 @@ def test_flow_finished_with_routed_gds(blk):
     layout = db.Layout()
     layout.read(str(paths["gds"]))
     assert layout.has_cell(block.TOP)
-    # routed: the top carries met2 wiring beyond the PDN (the PDN has no met2)
-    met2 = layout.layer(69, 20)
-    assert not layout.cell(block.TOP).shapes(met2).is_empty(), "no met2 routing in the top cell"
+    # routed: every signal net has a wire in the final ODB and the detailed router left no violation
+    _step_ok(summary, "odb")
+    assert summary["signal_nets"] >= 2 * block.MIN_INVS
+    assert summary["unrouted_nets"] == [], f"unrouted nets: {summary['unrouted_nets'][:20]}"
+    assert paths["route_drc"].exists()
+    assert paths["route_drc"].read_text().strip() == "", f"detailed-route violations: {paths['route_drc']}"
 
 
 def _gds_instances(paths, cell: str) -> int:
@@ -66,10 +70,30 @@ def test_only_our_tap_cell(blk):
     masters = summary["masters"]
     kit_taps = [m for m in masters if block.KIT_TAP_PATTERN.match(m)]
     assert not kit_taps, f"kit tap cells in the block: {kit_taps}"
+    placed_by_tapcell = {m for m, info in masters.items() if info["tapcell"]}
+    assert placed_by_tapcell == {block.TAP}, f"tapcell inserted: {placed_by_tapcell}"
     welltaps = {m for m, info in masters.items() if "WELLTAP" in info["type"]}
-    assert welltaps == {block.TAP}, f"well-tap masters in the block: {welltaps}"
-    assert masters[block.TAP]["count"] > 0
+    assert welltaps <= {block.TAP}, f"well-tap masters in the block: {welltaps}"
+    assert masters[block.TAP]["count"] == masters[block.TAP]["tapcell"] > 0
     assert _gds_instances(paths, block.TAP) == masters[block.TAP]["count"]
+
+
+def test_block_carries_our_cell_layouts(blk, built):
+    """The merged GDS holds our cells as built (ADDITIONAL_GDS), not some other layout of that name."""
+    paths, _ = blk
+    routed, ours = db.Layout(), db.Layout()
+    routed.read(str(paths["gds"]))
+    ours.read(str(built / "kontakt_sc.gds"))
+    for cell in (block.INV, block.TAP):
+        a, b = routed.cell(cell), ours.cell(cell)
+        assert a is not None and b is not None, cell
+        layers = {(i.layer, i.datatype) for ly in (routed, ours) for i in ly.layer_infos()}
+        for layer, datatype in sorted(layers):
+            ra = db.Region(a.begin_shapes_rec(routed.layer(layer, datatype)))
+            rb = db.Region(b.begin_shapes_rec(ours.layer(layer, datatype)))
+            assert (ra ^ rb).is_empty(), f"{cell}: layer {layer}/{datatype} differs from build/gds"
+        met1 = tech.LAYERS["met1"]
+        assert not db.Region(b.begin_shapes_rec(ours.layer(*met1))).is_empty(), f"{cell}: no met1"
 
 
 def test_magic_drc_full_zero(blk):

@@ -24,7 +24,7 @@ module kontakt_sc__inv_2 (
 `endif
     assign Y = (~A);
     specify
-        (A -=> Y) = (0.1252, 0.0740);
+        (A -=> Y) = (0.1252, 0.0741);
     endspecify
 endmodule
 `endcelldefine

@@ -24,6 +24,7 @@ NTAP_Y = (1.525, 2.40)
 PSDM_PTAP = (ROW.rail_implant_band, 0.975)
 NSDM_NTAP = (1.395, snap(ROW.height - ROW.rail_implant_band))
 
+LEF_CLASS = "CORE WELLTAP"
 PINS = {"VPWR": ("inout", "power"), "VGND": ("inout", "ground")}
 
 

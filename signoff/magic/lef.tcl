@@ -14,7 +14,7 @@ foreach pin [kl_param KL_PINS] {
         error "kontaktlint: pin $name did not take class $class use $use (got: $got)"
     }
 }
-property LEFclass CORE
+property LEFclass [kl_param KL_CLASS]
 property LEFsite unithd
 property LEFsymmetry "X Y R90"
 lef write $top.lef -toplayer

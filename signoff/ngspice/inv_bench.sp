@@ -23,7 +23,7 @@ foreach sl @SLEWS@
     let ramp = $sl / @RAMP_FRACTION@
     let half = ramp + 1e-10 + $cl * 4e4
     let width = half - ramp
-    let tmax = (ramp + $cl * 5e3) / 40
+    let tmax = ramp / @RAMP_STEPS@ + $cl * 125
     let t1 = 1e-11
     let t2 = t1 + half
     let tend = t2 + half

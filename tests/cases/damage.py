@@ -84,9 +84,9 @@ def lef_pin_moved_off_li1(lef: Path, out: Path, pin: str = "A", dx_um: float = 1
 def liberty_delay_halved(lib: Path, out: Path, cell: str = "kontakt_sc__inv_2", table: str = "cell_rise") -> Path:
     """Liberty regeneration check: halve every value of one delay table of one cell."""
     text = lib.read_text()
-    start = text.index(f"cell (\"{cell}\")") if f"cell (\"{cell}\")" in text else text.index(f"cell ({cell})")
+    start = re.compile(rf'cell\s*\(\s*"?{cell}"?\s*\)').search(text).start()
     t0 = text.index(f"{table} (", start)
-    v0 = text.index("values (", t0)
+    v0 = re.compile(r"values\s*\(").search(text, t0).start()
     v1 = text.index(");", v0)
 
     def half(m: re.Match) -> str:
