@@ -7,7 +7,7 @@ BUILD  := build
 GDS    := $(BUILD)/gds
 STAMP  := $(BUILD)/.requirements
 
-.PHONY: all setup gds views lef liberty reports test clean
+.PHONY: all setup gds views lef liberty datasheet reports test clean
 
 all: views reports
 
@@ -21,13 +21,16 @@ gds: setup
 
 # Committed views, regenerated from the GDS: LEF by Magic, Liberty by our ngspice characterization,
 # Verilog models from the Liberty.
-views: lef liberty
+views: lef liberty datasheet
 
 lef: gds
 	$(PYTHON) -m signoff.magic lef $(GDS) cells
 
 liberty: gds
 	$(PYTHON) -m signoff.characterize $(GDS) lib cells --jobs $(JOBS)
+
+datasheet: liberty lef
+	$(PYTHON) -m signoff.datasheet
 
 # Short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's.
 reports: gds

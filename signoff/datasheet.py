@@ -1,0 +1,124 @@
+"""Datasheet of each cell, from the committed views, beside the kit's cell of the same function.
+
+`python3 -m signoff.datasheet` writes cells/<family>/<cell>.md from lib/*.lib, the cell's LEF and
+the kit's Liberty and LEF (read from PDK_ROOT). Figures are taken at the kit's mid-table point
+[3][3] (input slew index_1[3], load index_2[3]) of each corner.
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+import cells
+from kontaktlint import tech
+from signoff import liberty
+from signoff.characterize import MID
+
+# Our cell -> the kit's cell of the same function and drive
+KIT_EQUIVALENT = {
+    "kontakt_sc__inv_2": "sky130_fd_sc_hd__inv_2",
+    "kontakt_sc__tap_1": "sky130_fd_sc_hd__tapvpwrvgnd_1",
+}
+
+
+def lef_size(lef_text: str, macro: str) -> tuple[float, float]:
+    block = re.search(rf"^MACRO {macro}\n(.*?)^END {macro}", lef_text, re.M | re.S)
+    if not block:
+        raise KeyError(f"no LEF macro {macro}")
+    w, h = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", block.group(1)).groups()
+    return float(w), float(h)
+
+
+def _figures(lib: dict, cell: str) -> dict[str, float]:
+    """Area, input capacitance, delays, transitions, energies (fJ) and leakage (nW) of one cell."""
+    c = liberty.find_cell(lib, cell)
+    out = {"area um2": float(c["simple"]["area"])}
+    if "cell_leakage_power" in c["simple"]:
+        out["leakage nW"] = float(c["simple"]["cell_leakage_power"])
+    signal_pins = [g for g in c["groups"] if g["type"] == "pin"]
+    for pin in signal_pins:
+        if pin["simple"].get("direction") == "input":
+            out[f"{pin['args'][0]} capacitance fF"] = float(pin["simple"]["capacitance"]) * 1e3
+        if pin["simple"].get("direction") == "output":
+            name = pin["args"][0]
+            for kind in liberty.TABLES:
+                _, _, values = liberty.table(lib, cell, name, kind)
+                out[f"{kind} ps"] = values[MID][MID] * 1e3
+            for kind in liberty.POWER_TABLES:
+                _, _, values = liberty.table(lib, cell, name, kind)
+                out[f"{kind} fJ"] = values[MID][MID] * 1e3
+    return out
+
+
+def _index_point(lib: dict, cell: str) -> str:
+    c = liberty.find_cell(lib, cell)
+    for pin in c["groups"]:
+        if pin["type"] == "pin" and pin["simple"].get("direction") == "output":
+            i1, i2, _ = liberty.table(lib, cell, pin["args"][0], "cell_rise")
+            return f"input slew {i1[MID]:g} ns, load {i2[MID] * 1e3:g} fF"
+    return "no timing arc"
+
+
+def datasheet(cell: str, repo: Path, kit: dict[str, Path]) -> str:
+    kit_cell = KIT_EQUIVALENT[cell]
+    lef = cells.view(cell, "lef").read_text()
+    kit_lef = kit["kit_lef"].read_text()
+    w, h = lef_size(lef, cell)
+    kw, kh = lef_size(kit_lef, kit_cell)
+    module = cells.module(cell)
+    summary = " ".join((module.__doc__ or "").strip().split("\n\n")[0].split())
+    lines = [f"# {cell}", "", summary, "",
+             f"Layout `cells/{cells.CELLS[cell]}/{cell}.py`, schematic `{cell}.spice`, "
+             f"LEF `{cell}.lef`, Verilog `{cell}.v`, Liberty `lib/{tech.LIBRARY}__<corner>.lib`.", "",
+             "## Footprint", "",
+             f"| | {cell} | {kit_cell} |", "|---|---|---|",
+             f"| size um | {w:.2f} x {h:.2f} ({round(w / tech.ROW.site_width)} site(s)) | "
+             f"{kw:.2f} x {kh:.2f} ({round(kw / tech.ROW.site_width)} site(s)) |",
+             f"| area um2 | {w * h:.4f} | {kw * kh:.4f} |", "",
+             "## Pins", "", "| pin | direction | use |", "|---|---|---|"]
+    lines += [f"| {p} | {d} | {u} |" for p, (d, u) in cells.pins(cell).items()]
+    for corner in tech.CORNERS:
+        ours = liberty.read_liberty(repo / "lib" / liberty.lib_name(corner))
+        kit_lib_path = kit["kit_ref"] / "lib" / f"{tech.KIT_LIBRARY}__{corner.name}.lib"
+        kit_lib = liberty.read_liberty(kit_lib_path)
+        mine = _figures(ours, cell)
+        try:
+            theirs = _figures(kit_lib, kit_cell)
+        except KeyError:
+            theirs = {}
+        lines += ["", f"## {corner.name} ({corner.process}, {corner.temp_c:g} C, {corner.vdd:g} V)", ""]
+        if any(k.endswith(" ps") for k in mine):
+            lines += [f"At {_index_point(ours, cell)} (the kit's table point [{MID}][{MID}]).", ""]
+        lines += [f"| figure | {cell} | {kit_cell} | ratio |", "|---|---|---|---|"]
+        for key, value in mine.items():
+            other = theirs.get(key)
+            if other is None:
+                lines.append(f"| {key} | {value:.4g} | not in the kit's Liberty | |")
+            else:
+                ratio = f"{value / other:.3f}" if other else ""
+                lines.append(f"| {key} | {value:.4g} | {other:.4g} | {ratio} |")
+    lines += ["", "Figures of ours come from our own ngspice characterization of the Magic R+C "
+              "extracted layout (combined model library); the kit's from its published Liberty.", ""]
+    return "\n".join(lines)
+
+
+def write_all(repo: Path) -> list[Path]:
+    kit = tech.pdk_paths()
+    written = []
+    for cell in cells.CELLS:
+        path = cells.view(cell, "md")
+        path.write_text(datasheet(cell, repo, kit))
+        written.append(path)
+    return written
+
+
+def main(argv: list[str]) -> int:
+    repo = Path(__file__).resolve().parent.parent
+    for path in write_all(repo):
+        print(f"wrote {path.relative_to(repo)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -24,7 +24,7 @@ test with `nokit`.
 | --- | --- |
 | `kontaktlint/tech.py` | layers, rules, row geometry, corners: read by the PCells, the builders, the sign-off and the QA kit |
 | `pcells/` | our klayout.db PCells: `fet`, `licon_array`, `mcon_array`, `well_tap`, `rail` (`library.py` declares, `draw.py` draws, `geometry.py` computes) |
-| `cells/<family>/` | each cell: layout source `<cell>.py`, hand-written schematic `<cell>.spice`, LEF `<cell>.lef`, Verilog model `<cell>.v` |
+| `cells/<family>/` | each cell: layout source `<cell>.py`, hand-written schematic `<cell>.spice`, LEF `<cell>.lef`, Verilog model `<cell>.v`, datasheet `<cell>.md` (beside the kit cell of the same function) |
 | `cells/build.py` | writes `build/gds/<cell>.gds` and `build/gds/kontakt_sc.gds` (GDS is built, never committed) |
 | `lib/` | Liberty per corner: `kontakt_sc__tt_025C_1v80.lib`, `kontakt_sc__ss_100C_1v60.lib` |
 | `signoff/` | drivers and scripts: Magic Tcl (DRC, extraction, LEF), netgen, KLayout deck, ngspice benches and characterization, Liberty and Verilog writers, OpenSTA, the OpenROAD-flow-scripts block |

@@ -1,0 +1,57 @@
+# kontakt_sc__inv_2
+
+kontakt_sc__inv_2: inverter, two fingers each of nfet_01v8 (W 0.64) and pfet_01v8_hvt (W 0.985), 4 sites.
+
+Layout `cells/inv/kontakt_sc__inv_2.py`, schematic `kontakt_sc__inv_2.spice`, LEF `kontakt_sc__inv_2.lef`, Verilog `kontakt_sc__inv_2.v`, Liberty `lib/kontakt_sc__<corner>.lib`.
+
+## Footprint
+
+| | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 |
+|---|---|---|
+| size um | 1.84 x 2.72 (4 site(s)) | 1.38 x 2.72 (3 site(s)) |
+| area um2 | 5.0048 | 3.7536 |
+
+## Pins
+
+| pin | direction | use |
+|---|---|---|
+| A | input | signal |
+| Y | output | signal |
+| VPWR | inout | power |
+| VGND | inout | ground |
+| VPB | inout | power |
+| VNB | inout | ground |
+
+## tt_025C_1v80 (tt, 25 C, 1.8 V)
+
+At input slew 0.122474 ns, load 12.873 fF (the kit's table point [3][3]).
+
+| figure | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
+|---|---|---|---|
+| area um2 | 5.005 | 3.754 | 1.333 |
+| leakage nW | 0.009379 | 0.004248 | 2.208 |
+| A capacitance fF | 4.652 | 4.459 | 1.043 |
+| cell_fall ps | 74.07 | 68.92 | 1.075 |
+| cell_rise ps | 125.2 | 107.5 | 1.164 |
+| fall_transition ps | 52.65 | 49.53 | 1.063 |
+| rise_transition ps | 91.57 | 72.29 | 1.267 |
+| fall_power fJ | -24.23 | -24.94 | 0.972 |
+| rise_power fJ | 34.5 | 32.85 | 1.050 |
+
+## ss_100C_1v60 (ss, 100 C, 1.6 V)
+
+At input slew 0.223607 ns, load 18.7745 fF (the kit's table point [3][3]).
+
+| figure | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
+|---|---|---|---|
+| area um2 | 5.005 | 3.754 | 1.333 |
+| leakage nW | 0.01204 | 4.574 | 0.003 |
+| A capacitance fF | 4.506 | 4.455 | 1.011 |
+| cell_fall ps | 155.2 | 177.3 | 0.875 |
+| cell_rise ps | 237.7 | 220.4 | 1.078 |
+| fall_transition ps | 99.17 | 99.85 | 0.993 |
+| rise_transition ps | 168.7 | 152.3 | 1.108 |
+| fall_power fJ | -26.6 | -27.32 | 0.974 |
+| rise_power fJ | 35.15 | 33.96 | 1.035 |
+
+Figures of ours come from our own ngspice characterization of the Magic R+C extracted layout (combined model library); the kit's from its published Liberty.
