@@ -26,32 +26,39 @@ class Fet(db.PCellDeclarationHelper):
         draw.draw_fet(self.cell, self.w, self.l, self.fingers, self.contact_columns, self.li_strips)
 
 
-class LiconArray(db.PCellDeclarationHelper):
-    """licon array filling a region at the yield spacing, with the given enclosures."""
+class _CutArray(db.PCellDeclarationHelper):
+    """A cut array filling a width x height region at the yield spacing, with the given enclosures."""
+    defaults = (0.6, 0.6, 0.04, 0.06)
 
     def __init__(self):
         super().__init__()
-        self.param("width", self.TypeDouble, "Region width (um)", default=0.6)
-        self.param("height", self.TypeDouble, "Region height (um)", default=0.6)
-        self.param("enc_x", self.TypeDouble, "Enclosure in x (um)", default=0.04)
-        self.param("enc_y", self.TypeDouble, "Enclosure in y (um)", default=0.06)
+        width, height, enc_x, enc_y = self.defaults
+        self.param("width", self.TypeDouble, "Region width (um)", default=width)
+        self.param("height", self.TypeDouble, "Region height (um)", default=height)
+        self.param("enc_x", self.TypeDouble, "Enclosure in x (um)", default=enc_x)
+        self.param("enc_y", self.TypeDouble, "Enclosure in y (um)", default=enc_y)
+
+    def draw(self, region):
+        raise NotImplementedError
 
     def produce_impl(self):
-        draw.licon_array(self.cell, draw.Box(0, 0, self.width, self.height), self.enc_x, self.enc_y)
+        self.draw(draw.Box(0, 0, self.width, self.height))
 
 
-class MconArray(db.PCellDeclarationHelper):
-    """mcon array filling a region at the yield spacing."""
+class LiconArray(_CutArray):
+    """licon array (diff, tap or poly below, li1 above)."""
+    defaults = (0.6, 0.6, 0.04, 0.06)
 
-    def __init__(self):
-        super().__init__()
-        self.param("width", self.TypeDouble, "Region width (um)", default=0.6)
-        self.param("height", self.TypeDouble, "Region height (um)", default=0.17)
-        self.param("enc_x", self.TypeDouble, "Enclosure in x (um)", default=0.0)
-        self.param("enc_y", self.TypeDouble, "Enclosure in y (um)", default=0.0)
+    def draw(self, region):
+        draw.licon_array(self.cell, region, self.enc_x, self.enc_y)
 
-    def produce_impl(self):
-        draw.mcon_array(self.cell, draw.Box(0, 0, self.width, self.height), self.enc_x, self.enc_y)
+
+class MconArray(_CutArray):
+    """mcon array (li1 below, met1 above)."""
+    defaults = (0.6, 0.17, 0.0, 0.0)
+
+    def draw(self, region):
+        draw.mcon_array(self.cell, region, self.enc_x, self.enc_y)
 
 
 class WellTap(db.PCellDeclarationHelper):

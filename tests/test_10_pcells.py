@@ -76,9 +76,11 @@ def test_pcells_place_through_the_library():
     place(top, "fet", {"w": 0.64, "l": 0.15, "fingers": 2}, 0, 0)
     place(top, "rail", {"sites": 3}, 0, 0)
     place(top, "well_tap", {"width": 0.18, "length": 0.875}, 2, 0)
+    place(top, "licon_array", {"width": 0.6, "height": 0.985}, 3, 0)      # 2 x 3
+    place(top, "mcon_array", {"width": 1.0, "height": 0.17}, 0, 2)        # 3 at 0.19 + 0.005
     licons = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["licon"]))).count()
     mcons = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["mcon"]))).count()
-    assert licons == 3 * 2 + 2 and mcons == 3
+    assert licons == 3 * 2 + 2 + 6 and mcons == 3 + 3
 
 
 # ---------------------------------------------------------------- the built cells' row facts
