@@ -28,6 +28,8 @@ import sys
 import time
 from pathlib import Path
 
+import cells
+
 from kontaktlint import tech
 from signoff import klayout_drc, magic
 from signoff.magic import ToolError, run_tool, tool_env
@@ -116,7 +118,7 @@ def extract(gds: Path, run: Path) -> Path:
 def cell_spice(repo: Path) -> list[Path]:
     """Every cell's SPICE: the kit library, then ours (inv, tap)."""
     repo = Path(repo).resolve()
-    ours = sorted((repo / "cells" / "inv").glob("*.spice")) + sorted((repo / "cells" / "tap").glob("*.spice"))
+    ours = [cells.view(cell, "spice") for cell in cells.CELLS]
     for cell in (INV, TAP):
         if not any(p.stem == cell for p in ours):
             raise ToolError(f"no SPICE for {cell} under {repo / 'cells'}")

@@ -6,14 +6,15 @@ import re
 import subprocess
 from pathlib import Path
 
+import cells
+
 import pytest
 
 from signoff import magic, netgen
 from tests.cases.arrays import write_arrays
 
 REPO = Path(__file__).resolve().parent.parent
-SCHEMATICS = {"kontakt_sc__inv_2": REPO / "cells/inv/kontakt_sc__inv_2.spice",
-              "kontakt_sc__tap_1": REPO / "cells/tap/kontakt_sc__tap_1.spice"}
+SCHEMATICS = {cell: cells.view(cell, "spice") for cell in cells.CELLS}
 
 
 @pytest.mark.parametrize("cell", sorted(SCHEMATICS))

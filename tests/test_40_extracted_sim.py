@@ -13,6 +13,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import cells
+
 import pytest
 
 from kontaktlint import tech
@@ -31,8 +33,8 @@ NOMINAL_VDD = 1.8
 @pytest.fixture(scope="module")
 def netlists(built, run_dir):
     run = run_dir("sim40_extract")
-    return {cell: extract_rc(built / f"{cell}.gds", cell, REPO / f"cells/{sub}/{cell}.spice", run / cell)
-            for cell, sub in ((INV, "inv"), (TAP, "tap"))}
+    return {cell: extract_rc(built / f"{cell}.gds", cell, cells.view(cell, "spice"), run / cell)
+            for cell in (INV, TAP)}
 
 
 def model_function(vfile: Path, output: str):
@@ -99,7 +101,7 @@ echo "DONE"
 """
     out = run_deck(run, deck)
 
-    names, function = model_function(REPO / "cells/inv/kontakt_sc__inv_2.v", "Y")
+    names, function = model_function(cells.view(INV, "v"), "Y")
     assert names == ["A"]
     for a, vy in zip((0, 1), result(out, "DCOUT")):
         want = function(A=a)

@@ -10,6 +10,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import cells
+
 import pytest
 
 from kontaktlint import tech
@@ -17,8 +19,7 @@ from signoff import liberty, verilog
 
 REPO = Path(__file__).resolve().parent.parent
 TT_LIB = REPO / "lib" / liberty.lib_name(tech.CORNERS[0])
-MODELS = {"kontakt_sc__inv_2": REPO / "cells/inv/kontakt_sc__inv_2.v",
-          "kontakt_sc__tap_1": REPO / "cells/tap/kontakt_sc__tap_1.v"}
+MODELS = {cell: cells.view(cell, "v") for cell in cells.CELLS}
 TB = REPO / "tests/cases/inv_2_tb.v"
 RESOLUTION_NS = 0.00055       # the model rounds to 0.05 ps, `timescale 1ns / 1ps to the picosecond
 

@@ -5,12 +5,13 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+import cells
+
 from kontaktlint import layout_nets
 from kontaktlint.checks import lef_vs_gds
 
 REPO = Path(__file__).resolve().parent.parent
-OURS = {"kontakt_sc__inv_2": REPO / "cells/inv/kontakt_sc__inv_2.lef",
-        "kontakt_sc__tap_1": REPO / "cells/tap/kontakt_sc__tap_1.lef"}
+OURS = {cell: cells.view(cell, "lef") for cell in cells.CELLS}
 KIT_INV = "sky130_fd_sc_hd__inv_2"
 
 

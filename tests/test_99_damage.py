@@ -7,6 +7,8 @@ from __future__ import annotations
 
 from pathlib import Path
 
+import cells
+
 import klayout.db as db
 
 from kontaktlint.checks import contact_count, lef_vs_gds
@@ -62,7 +64,7 @@ def test_one_of_two_contacts_removed_caught_by_contact_count(built, run_dir):
 
 def test_lef_pin_moved_caught_by_lef_check(built, run_dir):
     run = run_dir("damage_lef")
-    lef = REPO / "cells/inv/kontakt_sc__inv_2.lef"
+    lef = cells.view(INV, "lef")
     bad = damage.lef_pin_moved_off_li1(lef, run, pin="A")
     layout = db.Layout()
     layout.read(str(built / f"{INV}.gds"))
