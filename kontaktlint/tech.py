@@ -199,6 +199,7 @@ class Corner:
 CORNERS = (
     Corner("tt_025C_1v80", "tt", 25.0, 1.80),
     Corner("ss_100C_1v60", "ss", 100.0, 1.60),
+    Corner("ff_n40C_1v95", "ff", -40.0, 1.95),
 )
 
 LIBRARY = "kontakt_sc"

@@ -55,13 +55,13 @@ library ("kontakt_sc__ss_100C_1v60") {
     cell ("kontakt_sc__inv_2") {
         area : 5.0048000000;
         cell_footprint : "kontakt_inv";
-        cell_leakage_power : 0.0120388933;
+        cell_leakage_power : 0.0069188116;
         leakage_power () {
-            value : 0.0156767318;
+            value : 0.0105565523;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0084010548;
+            value : 0.0032810708;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -167,7 +167,7 @@ library ("kontakt_sc__ss_100C_1v60") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0016743100, 0.0056066400, 0.0187745000, 0.0628688000, 0.2105240000, 0.7049660000");
                     values("0.0120234720, 0.0137242432, 0.0190319808, 0.0360609600, 0.0925711360, 0.2815548800, 0.9143955200", \
-                        "0.0116438400, 0.0133160832, 0.0186863808, 0.0358944000, 0.0924783360, 0.2816092800, 0.9144435200", \
+                        "0.0116438400, 0.0133160832, 0.0186863808, 0.0358944000, 0.0924783360, 0.2816092800, 0.9144595200", \
                         "0.0113919680, 0.0129916032, 0.0182700608, 0.0355524800, 0.0923407360, 0.2813356800, 0.9143955200", \
                         "0.0113445280, 0.0128808672, 0.0180212608, 0.0351524800, 0.0920415360, 0.2812796800, 0.9143955200", \
                         "0.0116743680, 0.0131491552, 0.0181436608, 0.0350230400, 0.0916943360, 0.2810828800, 0.9142835200", \

@@ -55,13 +55,13 @@ library ("kontakt_sc__tt_025C_1v80") {
     cell ("kontakt_sc__inv_2") {
         area : 5.0048000000;
         cell_footprint : "kontakt_inv";
-        cell_leakage_power : 0.0093789304;
+        cell_leakage_power : 0.0028987569;
         leakage_power () {
-            value : 0.0068752761;
+            value : 0.0003949293;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0118825846;
+            value : 0.0054025846;
             when : "A";
         }
         pg_pin ("VGND") {

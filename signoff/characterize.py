@@ -13,7 +13,8 @@ Conventions, the same as the kit's Liberty (sky130_fd_sc_hd, checked in tests/te
   leakage during the edge (< 1e-6 pJ) is not subtracted;
 - pin capacitance from charge integration: C = Q / Vdd, Q the charge the input source delivers
   during its own ramp (0-100 %), at the middle table point [3][3] (rise: A rising; fall: A falling);
-- leakage power = power delivered by every source (VPWR, VPB and the input) at DC, per input state.
+- leakage power = power delivered by every source (VPWR, VPB and the input) at DC, per input state,
+  with gmin and abstol lowered to LEAK_GMIN / LEAK_ABSTOL so the devices' leakage is measured.
 
 Units in the result: ns, pF, pJ, nW (the Liberty units).
 
@@ -53,6 +54,10 @@ INDEX = {
         (0.01, 0.0281727, 0.0793701, 0.223607, 0.629961, 1.77477, 5.0),
         (0.0005, 0.00167431, 0.00560664, 0.0187745, 0.0628688, 0.210524, 0.704966),
     ),
+    "ff_n40C_1v95": (
+        (0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5),
+        (0.0005, 0.00154425, 0.00476943, 0.0147304, 0.0454949, 0.140511, 0.43397),
+    ),
 }
 MID = 3                       # the middle table point [3][3]: pin capacitance, Verilog, sanity checks
 
@@ -60,6 +65,10 @@ MID = 3                       # the middle table point [3][3]: pin capacitance, 
 DELAY_TH = 0.5
 SLEW_LO, SLEW_HI = 0.2, 0.8
 NOMINAL_VDD = 1.8             # tap leakage is also reported here, whatever the corner
+# DC leakage points run with these simulator settings (S, A): the default gmin of 1e-12 S on every
+# node was measured instead of the devices (up to 17x the devices' leakage at tt).
+LEAK_GMIN = 1e-18
+LEAK_ABSTOL = 1e-18
 
 
 class CharError(RuntimeError):
@@ -151,6 +160,7 @@ def characterize_inverter(cell: str, netlist: Path, corner: Corner, run: Path) -
         # figure within 0.1 % or 0.5 ps of these)
         "RAMP_STEPS": 400,
         "VIN_TH": vdd * DELAY_TH, "VOUT_TH": vdd * DELAY_TH,
+        "LEAK_GMIN": LEAK_GMIN, "LEAK_ABSTOL": LEAK_ABSTOL,
         "V_LO": round(vdd * SLEW_LO, 6), "V_HI": round(vdd * SLEW_HI, 6),
     })
     rows, seconds = _run_ngspice(_fill("inv_bench.sp", values), run)

@@ -56,6 +56,10 @@ foreach sl @SLEWS@
     destroy all
   end
 end
+* Leakage: ngspice's default gmin (1e-12 S from every node to ground) and abstol (1 pA) are larger
+* than the devices' own leakage (sub-pA at tt); both are lowered for the DC points so that the
+* devices are measured (gmin 1e-16, 1e-18 and 1e-20 S agree within 0.5 % on inv_2).
+option gmin=@LEAK_GMIN@ abstol=@LEAK_ABSTOL@
 alter vin dc = 0
 op
 echo "LEAK 0 $&v(y) $&i(vpwr) $&i(vpb) $&i(vin)"

@@ -29,7 +29,7 @@ At input slew 0.122474 ns, load 12.873 fF (the kit's table point [3][3]).
 | figure | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
 |---|---|---|---|
 | area um2 | 5.005 | 3.754 | 1.333 |
-| leakage nW | 0.009379 | 0.004248 | 2.208 |
+| leakage nW | 0.002899 | 0.004248 | 0.682 |
 | A capacitance fF | 4.652 | 4.459 | 1.043 |
 | cell_fall ps | 74.07 | 68.92 | 1.075 |
 | cell_rise ps | 125.2 | 107.5 | 1.164 |
@@ -45,7 +45,7 @@ At input slew 0.223607 ns, load 18.7745 fF (the kit's table point [3][3]).
 | figure | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
 |---|---|---|---|
 | area um2 | 5.005 | 3.754 | 1.333 |
-| leakage nW | 0.01204 | 4.574 | 0.003 |
+| leakage nW | 0.006919 | 4.574 | 0.002 |
 | A capacitance fF | 4.506 | 4.455 | 1.011 |
 | cell_fall ps | 155.2 | 177.3 | 0.875 |
 | cell_rise ps | 237.7 | 220.4 | 1.078 |
@@ -53,5 +53,21 @@ At input slew 0.223607 ns, load 18.7745 fF (the kit's table point [3][3]).
 | rise_transition ps | 168.7 | 152.3 | 1.108 |
 | fall_power fJ | -26.6 | -27.32 | 0.974 |
 | rise_power fJ | 35.15 | 33.96 | 1.035 |
+
+## ff_n40C_1v95 (ff, -40 C, 1.95 V)
+
+At input slew 0.122474 ns, load 14.7304 fF (the kit's table point [3][3]).
+
+| figure | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
+|---|---|---|---|
+| area um2 | 5.005 | 3.754 | 1.333 |
+| leakage nW | 0.009778 | 0.006236 | 1.568 |
+| A capacitance fF | 4.816 | 4.469 | 1.078 |
+| cell_fall ps | 56.9 | 44.69 | 1.273 |
+| cell_rise ps | 118.2 | 94.6 | 1.249 |
+| fall_transition ps | 49.93 | 47.54 | 1.050 |
+| rise_transition ps | 94.91 | 66.89 | 1.419 |
+| fall_power fJ | -31.98 | -32.18 | 0.994 |
+| rise_power fJ | 43.62 | 42.21 | 1.033 |
 
 Figures of ours come from our own ngspice characterization of the Magic R+C extracted layout (combined model library); the kit's from its published Liberty.

@@ -32,4 +32,11 @@ Layout `cells/tap/kontakt_sc__tap_1.py`, schematic `kontakt_sc__tap_1.spice`, LE
 | area um2 | 1.251 | not in the kit's Liberty | |
 | leakage nW | 0 | not in the kit's Liberty | |
 
+## ff_n40C_1v95 (ff, -40 C, 1.95 V)
+
+| figure | kontakt_sc__tap_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | ratio |
+|---|---|---|---|
+| area um2 | 1.251 | not in the kit's Liberty | |
+| leakage nW | 0 | not in the kit's Liberty | |
+
 Figures of ours come from our own ngspice characterization of the Magic R+C extracted layout (combined model library); the kit's from its published Liberty.
