@@ -78,6 +78,7 @@ class Rules:
     li_width: float = 0.17               # li.1
     li_space: float = 0.17               # li.3
     li_licon_enc_dir: float = 0.08       # li.5 (one direction)
+    li_mcon_enc: float = 0.0             # ct.4: mcon covered by li1
     mcon_size: float = 0.17              # ct.1
     mcon_space: float = 0.19             # ct.2
     met1_width: float = 0.14             # met1.1
@@ -85,6 +86,7 @@ class Rules:
     met1_mcon_enc: float = 0.03          # met1.4
     met1_mcon_enc_dir: float = 0.06      # met1.5 (one direction)
     nwell_width: float = 0.84            # nwell.1
+    nwell_space: float = 1.27            # nwell.2a
     nwell_pdiff_enc: float = 0.18        # diff.8 (nwell overlap of p+ diff)
     nwell_ntap_enc: float = 0.18         # nwell overlap of n tap
     implant_diff_enc: float = 0.125      # nsd.5a / psd.5a
