@@ -7,7 +7,7 @@
     python3 -m kontaktlint kit --out reports/ [--ours build/gds/kontakt_sc.gds]
         Contact count and LEF against GDS over every cell of the kit library (GDS and LEF from
         tech.pdk_paths()); writes kit_contact_count.md and kit_lef_vs_gds.md into --out. With --ours,
-        also kit_xor.md: our cells against the kit. Findings on the kit are reported; exit code 0.
+        also kit_xor.md: our cells against the kit (EQUAL, NEAR: only one-grid-step slivers, or differs). Findings on the kit are reported; exit code 0.
 """
 from __future__ import annotations
 
@@ -153,7 +153,9 @@ def kit_reports(out_dir: Path, ours: Path | None = None) -> dict[str, object]:
         for cell in layout_nets.standard_cells(our_layout):
             got, near = kit_xor.compare(our_layout, cell, index)
             xf += got
-            rows.append(f"| {cell} | {'EQUAL' if got else 'differs'} | "
+            result_word = ("EQUAL" if any(f.kind == "equals_kit_cell" for f in got)
+                           else "NEAR" if got else "differs")
+            rows.append(f"| {cell} | {result_word} | "
                         + (f"{near.kit_cell} ({near.orientation}) | {near.xor_area_um2:.4f} |" if near
                            else "no kit cell of this size | - |"))
         text = ["# Our cells against the kit (XOR of " + ", ".join(tech.XOR_LAYERS) + ")", "",
@@ -177,7 +179,9 @@ def run_kit(argv: list[str]) -> int:
     print(f"kit: {result['cells']} cells; contact_count {len(result['contact_count'])} findings; "
           f"lef_vs_gds {len(result['lef_vs_gds'])} findings ({result['compared']} cells with a macro)")
     if "kit_xor" in result:
-        print(f"kit_xor: {len(result['kit_xor'])} of our cells equal a kit cell")
+        xf = result["kit_xor"]
+        print(f"kit_xor: {sum(f.kind == 'equals_kit_cell' for f in xf)} of our cells equal a kit cell, "
+              f"{sum(f.kind == 'near_kit_cell' for f in xf)} near one (XOR only 0.005 um slivers)")
     print(f"reports written to {args.out}; run time {time.monotonic() - start:.1f} s")
     return 0
 

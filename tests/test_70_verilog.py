@@ -3,6 +3,9 @@
 The committed cells/*/<cell>.v must equal the model regenerated from lib/kontakt_sc__tt_025C_1v80.lib.
 A testbench (tests/cases/inv_2_tb.v) shows Y = !A in both states and, with specify path delays
 on (iverilog -gspecify), Y changing cell_fall / cell_rise at [3][3] after A (1 ps resolution).
+Edges: a model whose specify delay is off by one unit of its last printed digit (0.0001 ns), either
+arc, either side, fails check_model; the simulated-delay comparison fails just past RESOLUTION_NS
+(0.56 ps) and passes just inside (0.54 ps), each side; a model 1 ps slow fails in simulation.
 """
 from __future__ import annotations
 
@@ -22,6 +25,34 @@ TT_LIB = REPO / "lib" / liberty.lib_name(tech.CORNERS[0])
 MODELS = {cell: cells.view(cell, "v") for cell in cells.CELLS}
 TB = REPO / "tests/cases/inv_2_tb.v"
 RESOLUTION_NS = 0.00055       # the model rounds to 0.05 ps, `timescale 1ns / 1ps to the picosecond
+
+
+def delay_matches(got_ns: float, want_ns: float) -> bool:
+    """The simulated-delay gate: the delay seen in simulation equals the Liberty figure to within
+    RESOLUTION_NS (the model's 4 decimals and the 1 ps time precision)."""
+    return abs(got_ns - want_ns) <= RESOLUTION_NS
+
+
+def simulate(model: Path, out: Path, power: bool) -> str:
+    """Compile and run the testbench with specify delays on; the vvp log."""
+    defines = ["-DUSE_POWER_PINS"] if power else []
+    run(["iverilog", "-g2005", "-gspecify", *defines, "-o", str(out / "tb.vvp"), str(TB), str(model)], out)
+    log = run(["vvp", "-n", str(out / "tb.vvp")], out)
+    assert "TIMEOUT" not in log, log
+    return log
+
+
+def simulated_delays(log: str) -> tuple[float, float]:
+    """(fall, rise) delays of Y after A in ns, from the testbench log."""
+    return (float(re.search(r"FALL ([\d.]+)", log).group(1)), float(re.search(r"RISE ([\d.]+)", log).group(1)))
+
+
+def liberty_delays() -> tuple[float, float]:
+    """(cell_fall, cell_rise) of inv_2 at [MID][MID] in the committed tt Liberty."""
+    lib = liberty.read_liberty(TT_LIB)
+    mid = verilog.MID
+    return (liberty.table(lib, "kontakt_sc__inv_2", "Y", "cell_fall")[2][mid][mid],
+            liberty.table(lib, "kontakt_sc__inv_2", "Y", "cell_rise")[2][mid][mid])
 
 
 def run(cmd: list[str], cwd: Path) -> str:
@@ -47,21 +78,69 @@ def test_models_compile(run_dir, power):
 
 @pytest.mark.parametrize("power", (False, True), ids=("plain", "USE_POWER_PINS"))
 def test_inverter_function_and_delay(run_dir, power):
-    out = run_dir(f"verilog70_tb_{power}")
-    defines = ["-DUSE_POWER_PINS"] if power else []
-    run(["iverilog", "-g2005", "-gspecify", *defines, "-o", str(out / "tb.vvp"), str(TB),
-         str(MODELS["kontakt_sc__inv_2"])], out)
-    log = run(["vvp", "-n", str(out / "tb.vvp")], out)
-    assert "TIMEOUT" not in log, log
+    log = simulate(MODELS["kontakt_sc__inv_2"], run_dir(f"verilog70_tb_{power}"), power)
 
     states = re.findall(r"STATE A=([01x]) Y=([01xz])", log)
     assert states == [("0", "1"), ("1", "0"), ("0", "1")], log
 
-    lib = liberty.read_liberty(TT_LIB)
-    mid = verilog.MID
-    rise = liberty.table(lib, "kontakt_sc__inv_2", "Y", "cell_rise")[2][mid][mid]
-    fall = liberty.table(lib, "kontakt_sc__inv_2", "Y", "cell_fall")[2][mid][mid]
-    got_fall = float(re.search(r"FALL ([\d.]+)", log).group(1))
-    got_rise = float(re.search(r"RISE ([\d.]+)", log).group(1))
-    assert abs(got_fall - fall) <= RESOLUTION_NS, f"Y fell {got_fall} ns after A, Liberty {fall} ns"
-    assert abs(got_rise - rise) <= RESOLUTION_NS, f"Y rose {got_rise} ns after A, Liberty {rise} ns"
+    fall, rise = liberty_delays()
+    got_fall, got_rise = simulated_delays(log)
+    assert delay_matches(got_fall, fall), f"Y fell {got_fall} ns after A, Liberty {fall} ns"
+    assert delay_matches(got_rise, rise), f"Y rose {got_rise} ns after A, Liberty {rise} ns"
+
+
+# ---------------------------------------------------------------------------------------------
+# The two gates at their edges
+# ---------------------------------------------------------------------------------------------
+SPECIFY = re.compile(r"(\(A -=> Y\) = \()(\d+\.\d{4}), (\d+\.\d{4})(\);)")
+
+
+def shifted_model(out: Path, arc: str, units: int) -> Path:
+    """A copy of the committed inv_2 model with the rise or fall specify delay moved by `units` of
+    its last printed digit (0.0001 ns)."""
+    text = MODELS["kontakt_sc__inv_2"].read_text()
+    m = SPECIFY.search(text)
+    assert m, "no specify path (A -=> Y) with 4-decimal delays in the committed model"
+    rise, fall = float(m.group(2)), float(m.group(3))
+    if arc == "rise":
+        rise += units * 1e-4
+    else:
+        fall += units * 1e-4
+    new = f"{m.group(1)}{rise:.4f}, {fall:.4f}{m.group(4)}"
+    assert new != m.group(0)
+    path = out / "kontakt_sc__inv_2.v"
+    path.write_text(text[:m.start()] + new + text[m.end():])
+    return path
+
+
+@pytest.mark.parametrize("units", (+1, -1), ids=("+1digit", "-1digit"))
+@pytest.mark.parametrize("arc", ("rise", "fall"))
+def test_model_off_by_last_digit_fails_check(run_dir, arc, units):
+    out = run_dir(f"verilog70_digit_{arc}_{units}")
+    diff = verilog.check_model(TT_LIB, "kontakt_sc__inv_2", shifted_model(out, arc, units))
+    changed = [line for line in diff if line.startswith(("-", "+")) and not line.startswith(("---", "+++"))]
+    assert len(changed) == 2 and all("A -=> Y" in line for line in changed), "\n".join(diff)
+
+
+def test_resolution_value():
+    """0.05 ps from the 4 printed decimals plus 0.5 ps from the 1 ps time precision."""
+    assert RESOLUTION_NS == pytest.approx(0.00005 + 0.0005)
+
+
+@pytest.mark.parametrize("offset_ps,ok", [(+0.56, False), (-0.56, False), (+0.54, True), (-0.54, True)],
+                         ids=["+0.56ps", "-0.56ps", "+0.54ps", "-0.54ps"])
+@pytest.mark.parametrize("arc", ("fall", "rise"))
+def test_delay_comparison_edges(arc, offset_ps, ok):
+    want = dict(zip(("fall", "rise"), liberty_delays()))[arc]
+    assert delay_matches(want + offset_ps * 1e-3, want) is ok
+
+
+def test_model_off_by_one_ps_fails_in_simulation(run_dir):
+    """End to end: a model whose rise delay is 1 ps (10 units of its last digit) too long simulates
+    a rise the comparison rejects, while its fall still passes."""
+    out = run_dir("verilog70_tb_rise_1ps")
+    log = simulate(shifted_model(out, "rise", +10), out, power=False)
+    fall, rise = liberty_delays()
+    got_fall, got_rise = simulated_delays(log)
+    assert delay_matches(got_fall, fall), f"Y fell {got_fall} ns after A, Liberty {fall} ns"
+    assert not delay_matches(got_rise, rise), f"Y rose {got_rise} ns after A, Liberty {rise} ns: not caught"

@@ -1,11 +1,15 @@
 """LEF against GDS (kontaktlint.checks.lef_vs_gds): our LEFs match our GDS, and a moved pin or a
-missing OBS rectangle is found (shown on our inv_2 and on the kit's inv_2 read at run time)."""
+missing OBS rectangle is found (shown on our inv_2 and on the kit's inv_2 read at run time).
+At the limit: every signal and supply pin of our inv_2 moved by one 0.005 um grid step, left,
+right, up or down, is found (pin_off_metal and metal_not_in_lef on that pin, nothing else); the
+unmoved LEF is clean. The check works in integer nm, so one grid step is 5 dbu, no rounding."""
 from __future__ import annotations
 
 import re
 from pathlib import Path
 
 import cells
+import pytest
 
 from kontaktlint import layout_nets
 from kontaktlint.checks import lef_vs_gds
@@ -21,13 +25,13 @@ def macro_text(lef_text: str, name: str) -> str:
     return match.group(0)
 
 
-def move_pin(text: str, pin: str, dx: float) -> str:
-    """The macro text with every RECT of PIN `pin` moved by dx um."""
+def move_pin(text: str, pin: str, dx: float, dy: float = 0.0) -> str:
+    """The macro text with every RECT of PIN `pin` moved by (dx, dy) um."""
     block = re.search(rf"  PIN {pin}\n.*?  END {pin}\n", text, re.S).group(0)
 
     def shift(m):
         x1, y1, x2, y2 = (float(v) for v in m.group(1).split())
-        return f"RECT {x1 + dx:.3f} {y1:.3f} {x2 + dx:.3f} {y2:.3f} ;"
+        return f"RECT {x1 + dx:.3f} {y1 + dy:.3f} {x2 + dx:.3f} {y2 + dy:.3f} ;"
 
     moved = re.sub(r"RECT ([-\d. ]+?) ;", shift, block)
     assert moved != block
@@ -83,3 +87,37 @@ def test_kit_inv_clean_and_broken(kit):
     assert [f.kind for f in no_obs] == ["metal_not_in_lef"], no_obs
     renamed = run(layout, KIT_INV, text.replace("PIN Y\n", "PIN Z\n").replace("END Y\n", "END Z\n"))
     assert ("label_without_pin", "Y") in kinds(renamed) and ("pin_net_missing", "Z") in kinds(renamed), renamed
+
+
+GRID_UM = 0.005
+STEPS = {"left": (-GRID_UM, 0.0), "right": (GRID_UM, 0.0), "up": (0.0, GRID_UM), "down": (0.0, -GRID_UM)}
+
+
+@pytest.fixture(scope="module")
+def our_inv(built):
+    cell = "kontakt_sc__inv_2"
+    layout = layout_nets.read(built / "kontakt_sc.gds")
+    return layout, cell, macro_text(OURS[cell].read_text(), cell)
+
+
+def test_unmoved_inv_lef_is_clean(our_inv):
+    layout, cell, text = our_inv
+    assert run(layout, cell, text) == []
+
+
+@pytest.mark.parametrize("direction", STEPS)
+@pytest.mark.parametrize("pin", ("A", "Y", "VPWR", "VGND"))
+def test_pin_moved_one_grid_step_is_found(our_inv, pin, direction):
+    layout, cell, text = our_inv
+    moved = move_pin(text, pin, *STEPS[direction])
+    assert moved != text
+    findings = run(layout, cell, moved)
+    assert kinds(findings) == [("metal_not_in_lef", pin), ("pin_off_metal", pin)], findings
+    layer = "li1" if pin in ("A", "Y") else "met1"
+    assert all(f.layer == layer for f in findings), findings
+    # the metal left uncovered is one sliver, one grid step wide along the pin's trailing edge
+    box = lef_vs_gds.parse_lef(text)[cell].pins[pin].shapes[layer].bbox()
+    edge_um = (box.height() if STEPS[direction][1] == 0 else box.width()) * layout.dbu
+    hidden = [f for f in findings if f.kind == "metal_not_in_lef"]
+    assert len(hidden) == 1, hidden
+    assert float(hidden[0].detail.split()[0]) == pytest.approx(GRID_UM * edge_um, abs=1e-4), hidden

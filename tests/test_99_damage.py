@@ -8,6 +8,7 @@ from __future__ import annotations
 from pathlib import Path
 
 import cells
+import pytest
 
 import klayout.db as db
 
@@ -72,3 +73,21 @@ def test_lef_pin_moved_caught_by_lef_check(built, run_dir):
     assert any(f.kind == "pin_off_metal" and f.node == "A" for f in findings), findings
     _, clean, _ = lef_vs_gds.check_layout(layout, lef_vs_gds.parse_lef(lef), [INV])
     assert clean == []
+
+
+GRID_UM = 0.005
+STEPS = {"left": (-GRID_UM, 0.0), "right": (GRID_UM, 0.0), "up": (0.0, GRID_UM), "down": (0.0, -GRID_UM)}
+
+
+@pytest.mark.parametrize("direction", STEPS)
+def test_lef_pin_moved_one_grid_step_caught_by_lef_check(built, run_dir, direction):
+    """The same damage at its smallest: pin A moved by one 0.005 um grid step each way."""
+    run = run_dir(f"damage_lef_step_{direction}")
+    lef = cells.view(INV, "lef")
+    dx, dy = STEPS[direction]
+    bad = damage.lef_pin_moved_off_li1(lef, run, pin="A", dx_um=dx, dy_um=dy)
+    assert bad.read_text() != lef.read_text()
+    layout = db.Layout()
+    layout.read(str(built / f"{INV}.gds"))
+    _, findings, _ = lef_vs_gds.check_layout(layout, lef_vs_gds.parse_lef(bad), [INV])
+    assert sorted({(f.kind, f.node) for f in findings}) == [("metal_not_in_lef", "A"), ("pin_off_metal", "A")], findings

@@ -64,15 +64,16 @@ def one_of_two_poly_licons_removed(inv_gds: Path, out: Path) -> Path:
     return _save(layout, out / inv_gds.name)
 
 
-def lef_pin_moved_off_li1(lef: Path, out: Path, pin: str = "A", dx_um: float = 1.0) -> Path:
-    """LEF check: shift every RECT of one pin by dx_um, off its li1 shape."""
+def lef_pin_moved_off_li1(lef: Path, out: Path, pin: str = "A", dx_um: float = 1.0, dy_um: float = 0.0) -> Path:
+    """LEF check: shift every RECT of one pin by (dx_um, dy_um), off its li1 shape (even one 0.005 um
+    grid step leaves part of the pin off its metal and a sliver of that metal outside the LEF)."""
     text = lef.read_text()
     start = text.index(f"PIN {pin}\n")
     end = text.index(f"END {pin}\n", start)
 
     def shift(m: re.Match) -> str:
         x0, y0, x1, y1 = (float(v) for v in m.group(2, 3, 4, 5))
-        return f"{m.group(1)}RECT {x0 + dx_um:.3f} {y0:.3f} {x1 + dx_um:.3f} {y1:.3f} ;"
+        return f"{m.group(1)}RECT {x0 + dx_um:.3f} {y0 + dy_um:.3f} {x1 + dx_um:.3f} {y1 + dy_um:.3f} ;"
 
     body = re.sub(r"(\s*)RECT\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s+([-\d.]+)\s*;", shift, text[start:end])
     assert body != text[start:end], f"pin {pin} has no RECT"
