@@ -1,7 +1,8 @@
 """Level 90: a block placed and routed by OpenROAD-flow-scripts with our cells, signed off.
 
-The flow and every sign-off step run once for the module (signoff.block.run_block); each test below
-checks one result of that run.
+The flow and every sign-off step run once for the test session (signoff.block.run_block into
+build/run/block/, shared with test_91 and test_92 by tests/cases/block_flow.py); each test below checks
+one result of that run.
 """
 from __future__ import annotations
 
@@ -14,13 +15,14 @@ import pytest
 
 from kontaktlint import tech
 from signoff import block
+from tests.cases.block_flow import shared_block
 
 REPO = Path(__file__).resolve().parent.parent
 
 
 @pytest.fixture(scope="module")
-def blk(kit, built, run_dir):
-    paths = block.run_block(REPO, built, run_dir("block_kontakt_ring"))
+def blk(kit, built):
+    paths = shared_block(built)
     summary = json.loads(paths["summary"].read_text())
     return paths, summary
 

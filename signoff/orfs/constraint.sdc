@@ -1,8 +1,19 @@
+# kontakt_ring constraints. Written by hand from signoff/orfs/block_spec.toml (the one statement of
+# these values); tests/test_91_block_spec.py checks that OpenSTA reads the same values from this file,
+# from the flow's final SDC and in the routed block's timing. Units: ns, pF.
 current_design kontakt_ring
 
-set clk_period 5.0
-set clk_io_pct 0.2
+set clk_period 5.000
 
 create_clock -name core_clock -period $clk_period [get_ports clk]
-set_input_delay  [expr $clk_period * $clk_io_pct] -clock core_clock [get_ports rst_n]
-set_output_delay [expr $clk_period * $clk_io_pct] -clock core_clock [all_outputs]
+set_clock_uncertainty 0.100 [get_clocks core_clock]
+
+set_input_delay  1.000 -clock core_clock [get_ports rst_n]
+set_output_delay 1.000 -clock core_clock [all_outputs]
+
+set_timing_derate -early 0.950
+set_timing_derate -late  1.050
+
+set_max_transition  1.500 [current_design]
+set_max_capacitance 0.200 [current_design]
+set_max_fanout      10    [current_design]
