@@ -7,7 +7,7 @@ BUILD  := build
 GDS    := $(BUILD)/gds
 STAMP  := $(BUILD)/.requirements
 
-.PHONY: all setup gds views lef liberty datasheet reports test clean
+.PHONY: all setup gds views lef liberty verify datasheet reports test clean
 
 all: views reports
 
@@ -29,11 +29,18 @@ lef: gds
 liberty: gds
 	$(PYTHON) -m signoff.characterize $(GDS) lib cells --jobs $(JOBS)
 
-datasheet: liberty lef
+# The independent bench (signoff/verify.py) re-simulates every committed Liberty figure; the
+# datasheets read its report for the leakage beside the kit's cells.
+verify: liberty
+	$(PYTHON) -m signoff.verify report reports --jobs $(JOBS)
+
+datasheet: liberty lef verify
 	$(PYTHON) -m signoff.datasheet
 
-# Short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's.
+# Short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's; the routed block's
+# timing at every corner against its spec (runs the ORFS flow into build/run/block_report).
 reports: gds
+	$(PYTHON) -m signoff.block timing-report $(BUILD)/run/block_report reports/block_timing.md
 	$(PYTHON) -m kontaktlint kit --out reports --ours $(GDS)/kontakt_sc.gds
 	$(PYTHON) -m kontaktlint --gds $(GDS)/kontakt_sc.gds --lef cells/inv/kontakt_sc__inv_2.lef --lef cells/tap/kontakt_sc__tap_1.lef
 

@@ -57,7 +57,7 @@ library ("kontakt_sc__ff_n40C_1v95") {
         cell_footprint : "kontakt_inv";
         cell_leakage_power : 0.0097779659;
         leakage_power () {
-            value : 0.0000121659;
+            value : 1.216592130e-05;
             when : "!A";
         }
         leakage_power () {
@@ -156,8 +156,8 @@ library ("kontakt_sc__ff_n40C_1v95") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015442500, 0.0047694300, 0.0147304000, 0.0454949000, 0.1405110000, 0.4339700000");
                     values("-0.0046988370, -0.0064646278, -0.0122712413, -0.0309599160, -0.0892995821, -0.2699077582, -0.8278276305", \
-                        "-0.0052205595, -0.0069711208, -0.0126677543, -0.0311657385, -0.0894394556, -0.2699540903, -0.8278537605", \
-                        "-0.0056420520, -0.0074607658, -0.0131859278, -0.0315221790, -0.0895763846, -0.2699459587, -0.8279088090", \
+                        "-0.0052205595, -0.0069711208, -0.0126677543, -0.0311657385, -0.0894394556, -0.2699538367, -0.8278537605", \
+                        "-0.0056420520, -0.0074607658, -0.0131859278, -0.0315221790, -0.0895763846, -0.2699459782, -0.8279088090", \
                         "-0.0056359095, -0.0075914548, -0.0135442988, -0.0319773870, -0.0898557416, -0.2701430647, -0.8279681670", \
                         "-0.0045238440, -0.0067179523, -0.0131306648, -0.0320971950, -0.0901499381, -0.2703080152, -0.8279587485", \
                         "-0.0005037259, -0.0030704254, -0.0103709741, -0.0306727980, -0.0897975341, -0.2703250387, -0.8280062895", \
@@ -166,7 +166,7 @@ library ("kontakt_sc__ff_n40C_1v95") {
                 rise_power ("kontakt_power_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015442500, 0.0047694300, 0.0147304000, 0.0454949000, 0.1405110000, 0.4339700000");
-                    values("0.0164288085, 0.0186883247, 0.0253595662, 0.0448815120, 0.1037822614, 0.2845123613, 0.8425486875", \
+                    values("0.0164288085, 0.0186883247, 0.0253595662, 0.0448815120, 0.1037822614, 0.2845143113, 0.8425545375", \
                         "0.0161285670, 0.0182733647, 0.0248016712, 0.0444150720, 0.1034768914, 0.2844265613, 0.8424921375", \
                         "0.0160922580, 0.0181354997, 0.0244532062, 0.0438702420, 0.1030677814, 0.2843056613, 0.8423614875", \
                         "0.0164967465, 0.0184484747, 0.0245555812, 0.0436171320, 0.1025900314, 0.2837967113, 0.8423107875", \
@@ -183,7 +183,7 @@ library ("kontakt_sc__ff_n40C_1v95") {
         cell_footprint : "kontakt_tap";
         dont_touch : true;
         dont_use : true;
-        cell_leakage_power : 0.0000000000;
+        cell_leakage_power : 2.949102000e-14;
         pg_pin ("VGND") {
             pg_type : primary_ground;
             voltage_name : "VGND";

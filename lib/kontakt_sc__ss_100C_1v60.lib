@@ -155,7 +155,7 @@ library ("kontakt_sc__ss_100C_1v60") {
                 fall_power ("kontakt_power_7x7") {
                     index_1("0.0100000000, 0.0281727000, 0.0793701000, 0.2236070000, 0.6299610000, 1.7747700000, 5.0000000000");
                     index_2("0.0005000000, 0.0016743100, 0.0056066400, 0.0187745000, 0.0628688000, 0.2105240000, 0.7049660000");
-                    values("-0.0028914400, -0.0042581248, -0.0091268672, -0.0258811360, -0.0822786880, -0.2712610720, -0.9041545600", \
+                    values("-0.0028914400, -0.0042581248, -0.0091268672, -0.0258811360, -0.0822786720, -0.2712610720, -0.9041545600", \
                         "-0.0033109920, -0.0046281408, -0.0093582912, -0.0259784640, -0.0823373920, -0.2712844000, -0.9041645440", \
                         "-0.0037547520, -0.0050998048, -0.0097759872, -0.0262046080, -0.0824005280, -0.2713092160, -0.9041659360", \
                         "-0.0039604480, -0.0053931008, -0.0102068032, -0.0266017920, -0.0825964960, -0.2713823520, -0.9041718880", \
@@ -183,7 +183,7 @@ library ("kontakt_sc__ss_100C_1v60") {
         cell_footprint : "kontakt_tap";
         dont_touch : true;
         dont_use : true;
-        cell_leakage_power : 0.0000000000;
+        cell_leakage_power : 0.0005666496;
         pg_pin ("VGND") {
             pg_type : primary_ground;
             voltage_name : "VGND";

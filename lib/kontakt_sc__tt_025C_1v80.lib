@@ -156,7 +156,7 @@ library ("kontakt_sc__tt_025C_1v80") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
                     values("-0.0038988000, -0.0053038422, -0.0097278876, -0.0233424900, -0.0639617580, -0.1841655960, -0.5392441980", \
-                        "-0.0043518060, -0.0057302982, -0.0100483416, -0.0234974880, -0.0640116360, -0.1842093540, -0.5392651860", \
+                        "-0.0043518060, -0.0057302982, -0.0100483416, -0.0234974880, -0.0640116360, -0.1842093180, -0.5392651860", \
                         "-0.0047851020, -0.0062002062, -0.0105049836, -0.0238054680, -0.0641706480, -0.1843054560, -0.5393067660", \
                         "-0.0049982580, -0.0064954242, -0.0109290096, -0.0242344260, -0.0644265900, -0.1843774560, -0.5393673180", \
                         "-0.0047976120, -0.0063860202, -0.0110156976, -0.0245698200, -0.0647838540, -0.1845627660, -0.5394118860", \
@@ -169,7 +169,7 @@ library ("kontakt_sc__tt_025C_1v80") {
                     values("0.0146198880, 0.0164349558, 0.0215016804, 0.0356745600, 0.0766268640, 0.1969491600, 0.5519809800", \
                         "0.0142623180, 0.0160119558, 0.0210434004, 0.0353412000, 0.0764171640, 0.1968789600, 0.5520169800", \
                         "0.0140561640, 0.0157320558, 0.0206362404, 0.0348868800, 0.0761448240, 0.1966125600, 0.5519845800", \
-                        "0.0140563620, 0.0156695958, 0.0204400404, 0.0344988000, 0.0757283040, 0.1964451600, 0.5519089800", \
+                        "0.0140563620, 0.0156695958, 0.0204400404, 0.0344988000, 0.0757283040, 0.1964451600, 0.5519071800", \
                         "0.0144066600, 0.0159599358, 0.0205961004, 0.0344181600, 0.0753818040, 0.1961121600, 0.5515453800", \
                         "0.0155905740, 0.0170521758, 0.0215025804, 0.0350051400, 0.0755238240, 0.1958781600, 0.5512789800", \
                         "0.0189498600, 0.0202262958, 0.0243095004, 0.0372529800, 0.0770072040, 0.1964739600, 0.5513059800");
@@ -183,7 +183,7 @@ library ("kontakt_sc__tt_025C_1v80") {
         cell_footprint : "kontakt_tap";
         dont_touch : true;
         dont_use : true;
-        cell_leakage_power : 0.0000000000;
+        cell_leakage_power : 2.351844000e-08;
         pg_pin ("VGND") {
             pg_type : primary_ground;
             voltage_name : "VGND";

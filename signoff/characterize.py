@@ -216,31 +216,111 @@ def characterize_inverter(cell: str, netlist: Path, corner: Corner, run: Path) -
     }
 
 
-def characterize_tap(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
+def characterize_tap(cell: str, netlist: Path, corner: Corner, run: Path, gds: Path | None = None) -> dict:
+    """DC current VPWR -> VGND of the tap with its n-well / substrate junction, at the corner's
+    supply and at NOMINAL_VDD.
+
+    Magic extracts no junction from a tap, so the bench adds it: the kit's n-well to p-substrate
+    diode sky130_fd_pr__model__parasitic__diode_ps2nw (libs.tech/ngspice/parasitics; the combined
+    library has no n-well diode, its pw2dn / ps2dn are deep-n-well junctions), with the area and
+    perimeter of the merged nwell of gds (klayout.db, layers from tech.LAYERS) and its terminals on
+    the nets the layout connects: anode = the p tap's net, cathode = the nwell's net (through the n
+    tap), both found by klayout.db connectivity and named by the met1/li1 labels. The corner's
+    junction multipliers come from the kit's ngspice/corners/<process>/nonfet.spice. gds defaults
+    to build/gds/<cell>.gds (the GDS the library build extracts). A reference diode of the same size
+    alone across the same voltage gives the junction's own current (junction_current_a)."""
+    import re
+
+    import klayout.db as kdb
+
+    # The junction's current is ~1e-17 A at tt: gmin (1e-12 S by default, on every node) and abstol
+    # are lowered well below it (gmin * 1.95 V = 2e-30 A).
+    junction_gmin, junction_abstol = 1e-30, 1e-32
+    gds = Path(gds) if gds else REPO / "build" / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        raise CharError(f"{cell}: no GDS {gds} for the n-well junction")
+    kit = tech.pdk_paths()
+    ngspice_dir = kit["pdk"] / "libs.tech" / "ngspice"
+    junction_model = ngspice_dir / "parasitics" / "sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice"
+    corner_params = ngspice_dir / "corners" / corner.process / "nonfet.spice"
+    mults = {}
+    for kind in ("a", "p"):
+        m = re.search(rf"sky130_fd_pr__model__parasitic__diode_ps2nw__{kind}junction_mult\s*=\s*([-+.\deE]+)",
+                      corner_params.read_text() if corner_params.is_file() else "")
+        if not m or not junction_model.is_file():
+            raise CharError(f"the kit has no n-well junction model ({junction_model}, {corner_params})")
+        mults[kind] = float(m.group(1))
+
+    # The junction from the layout: merged nwell area and perimeter, and the nets on either side.
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise CharError(f"{gds}: no cell {cell}")
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    lay = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
+           for name in ("nwell", "tap", "nsdm", "psdm", "licon", "li1", "mcon", "met1")}
+    labels = {name: l2n.make_text_layer(layout.layer(*tech.LAYERS[name]), name)
+              for name in ("li1_label", "met1_label")}
+    ntap, ptap = lay["tap"] & lay["nsdm"], lay["tap"] & lay["psdm"]
+    l2n.register(ntap, "ntap")
+    l2n.register(ptap, "ptap")
+    for a, b in ((lay["nwell"], ntap), (ntap, lay["licon"]), (ptap, lay["licon"]),
+                 (lay["licon"], lay["li1"]), (lay["li1"], lay["mcon"]), (lay["mcon"], lay["met1"]),
+                 (lay["li1"], labels["li1_label"]), (lay["met1"], labels["met1_label"])):
+        l2n.connect(a, b)
+    for layer in list(lay.values()) + [ntap, ptap]:
+        l2n.connect(layer)
+    l2n.extract_netlist()
+    nwell = kdb.Region(top.begin_shapes_rec(layout.layer(*tech.LAYERS["nwell"]))).merged()
+    if nwell.is_empty() or ptap.is_empty():
+        raise CharError(f"{gds}: {cell} has no nwell or no p tap")
+    dbu = layout.dbu
+    area_um2 = nwell.area() * dbu * dbu
+    perim_um = nwell.perimeter() * dbu
+    ports = [p.lower() for p in subckt_ports(netlist, cell)]
+
+    def node(layer: kdb.Region, fallback: str) -> str:
+        """The bench node of the net of layer's first shape: its label if that is a port."""
+        poly = next(iter(layer.merged().each()))
+        # the centre of a trapezoid of the polygon lies inside it, whatever its shape
+        point = next(iter(kdb.Region(poly).decompose_trapezoids_to_region().each())).bbox().center()
+        net = l2n.probe_net(layer, point)
+        name = (net.expanded_name() if net is not None else "").lower()
+        return name if name in ports else fallback
+
+    cathode = node(lay["nwell"], "nwell_node")
+    anode = node(ptap, "psub_node")
     values = _deck_values(cell, netlist, corner)
-    values["VNOM"] = NOMINAL_VDD
+    values.update(VNOM=NOMINAL_VDD, JUNCTION_MODEL=junction_model, AJ_MULT=mults["a"],
+                  PJ_MULT=mults["p"], AREA=f"{area_um2:.6g}", PERIM=f"{perim_um:.6g}",
+                  ANODE=anode, CATHODE=cathode, GMIN=junction_gmin, ABSTOL=junction_abstol)
     rows, seconds = _run_ngspice(_fill("tap_bench.sp", values), run)
-    current = {row[1]: _floats(row[2:], 1, run)[0] for row in rows if row[0] == "LEAK"}
+    current = {row[1]: _floats(row[2:], 2, run) for row in rows if row[0] == "LEAK"}
     if set(current) != {"corner", "nominal"}:
         raise CharError(f"{run}: missing tap leakage results")
     return {
         "cell": cell, "kind": "tap", "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp_c,
-        "netlist": str(netlist),
-        "leakage_current_a": -current["corner"],                        # VPWR -> VGND, A
-        "leakage_current_1v8_a": -current["nominal"],
-        "leakage_avg": -current["corner"] * corner.vdd * 1e9,           # nW at the corner
-        "leakage_1v8_nw": -current["nominal"] * NOMINAL_VDD * 1e9,
+        "netlist": str(netlist), "gds": str(gds),
+        "junction": {"model": "sky130_fd_pr__model__parasitic__diode_ps2nw", "area_um2": area_um2,
+                     "perimeter_um": perim_um, "anode": anode, "cathode": cathode},
+        "leakage_current_a": -current["corner"][0],                     # VPWR -> VGND, A
+        "leakage_current_1v8_a": -current["nominal"][0],
+        "junction_current_a": -current["corner"][1],                    # the junction alone, A
+        "junction_current_1v8_a": -current["nominal"][1],
+        "leakage_avg": -current["corner"][0] * corner.vdd * 1e9,        # nW at the corner
+        "leakage_1v8_nw": -current["nominal"][0] * NOMINAL_VDD * 1e9,
         "ngspice_seconds": seconds,
     }
 
 
-def characterize(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
+def characterize(cell: str, netlist: Path, corner: Corner, run: Path, gds: Path | None = None) -> dict:
     """Characterize cell from its extracted netlist at corner, in ONE ngspice session in run/."""
     kind = CELL_KIND.get(cell)
     if kind == "inverter":
         return characterize_inverter(cell, netlist, corner, run)
     if kind == "tap":
-        return characterize_tap(cell, netlist, corner, run)
+        return characterize_tap(cell, netlist, corner, run, gds=gds)
     raise CharError(f"no characterization bench for {cell}")
 
 
@@ -263,7 +343,8 @@ def characterize_library(gds_dir: Path, cells_dir: Path, run: Path,
             cells)))
         points = [(c, k) for k in corners for c in cells]
         results = list(pool.map(
-            lambda p: characterize(p[0], netlists[p[0]], p[1], run / p[0] / p[1].name), points))
+            lambda p: characterize(p[0], netlists[p[0]], p[1], run / p[0] / p[1].name,
+                                   gds=Path(gds_dir) / f"{p[0]}.gds"), points))
     by_corner: dict[str, list[dict]] = {k.name: [] for k in corners}
     for (cell, corner), result in zip(points, results):
         by_corner[corner.name].append(result)

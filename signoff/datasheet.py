@@ -2,7 +2,10 @@
 
 `python3 -m signoff.datasheet` writes cells/<family>/<cell>.md from lib/*.lib, the cell's LEF and
 the kit's Liberty and LEF (read from PDK_ROOT). Figures are taken at the kit's mid-table point
-[3][3] (input slew index_1[3], load index_2[3]) of each corner.
+[3][3] (input slew index_1[3], load index_2[3]) of each corner. The leakage of ours beside the kit
+cell's, both simulated on the independent bench, comes from the committed report
+reports/independent_verification.md (`python3 -m signoff.verify report reports/`), so the
+datasheet stays a pure function of committed files.
 """
 from __future__ import annotations
 
@@ -13,13 +16,11 @@ from pathlib import Path
 import cells
 from kontaktlint import tech
 from signoff import liberty
+from signoff import verify
 from signoff.characterize import MID
 
-# Our cell -> the kit's cell of the same function and drive
-KIT_EQUIVALENT = {
-    "kontakt_sc__inv_2": "sky130_fd_sc_hd__inv_2",
-    "kontakt_sc__tap_1": "sky130_fd_sc_hd__tapvpwrvgnd_1",
-}
+# Our cell -> the kit's cell of the same function and drive (one mapping, the verifier's)
+KIT_EQUIVALENT = verify.KIT_EQUIVALENT
 
 
 def lef_size(lef_text: str, macro: str) -> tuple[float, float]:
@@ -60,6 +61,25 @@ def _index_point(lib: dict, cell: str) -> str:
     return "no timing arc"
 
 
+def leakage_lines(repo: Path, cell: str, corner: str) -> list[str]:
+    """Leakage of ours and of the kit's cell, both simulated on the independent bench in the same
+    ngspice run, beside the kit Liberty's figure: from the committed verification report."""
+    report = repo / "reports" / verify.REPORT_NAME
+    if not report.exists():
+        raise FileNotFoundError(f"{report} missing: run `python3 -m signoff.verify report reports/`")
+    rows = [r for r in verify.read_leakage_report(report) if r["cell"] == cell and r["corner"] == corner]
+    if len(rows) != 1:
+        raise KeyError(f"{report}: {len(rows)} leakage rows for {cell} at {corner}")
+    r = rows[0]
+    stated = "not in the kit's Liberty" if r["kit_lib"] is None else f"{r['kit_lib']:.4g}"
+    return ["", f"Leakage, nW, simulated on the independent bench (`reports/{verify.REPORT_NAME}`): "
+            "ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the "
+            "same ngspice run; mean over the input states.", "",
+            f"| leakage nW | {cell} simulated | {r['kit_cell']} simulated | {r['kit_cell']} kit Liberty |",
+            "|---|---|---|---|",
+            f"| {corner} | {r['ours']:.4g} | {r['kit_sim']:.4g} | {stated} |"]
+
+
 def datasheet(cell: str, repo: Path, kit: dict[str, Path]) -> str:
     kit_cell = KIT_EQUIVALENT[cell]
     lef = cells.view(cell, "lef").read_text()
@@ -98,6 +118,7 @@ def datasheet(cell: str, repo: Path, kit: dict[str, Path]) -> str:
             else:
                 ratio = f"{value / other:.3f}" if other else ""
                 lines.append(f"| {key} | {value:.4g} | {other:.4g} | {ratio} |")
+        lines += leakage_lines(repo, cell, corner.name)
     lines += ["", "Figures of ours come from our own ngspice characterization of the Magic R+C "
               "extracted layout (combined model library); the kit's from its published Liberty.", ""]
     return "\n".join(lines)

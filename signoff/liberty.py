@@ -66,7 +66,10 @@ def cell_area(gds: Path, top: str) -> float:
 # Writer
 # ---------------------------------------------------------------------------------------------
 def num(value: float) -> str:
-    """The one number format of our Liberty files."""
+    """The one number format of our Liberty files: 10 decimals, or 10 significant digits for a
+    magnitude below 1e-4 (a tap's leakage at ff is ~3e-14 nW: fixed decimals would print 0)."""
+    if value != 0 and abs(value) < 1e-4:
+        return f"{value:.9e}"
     text = f"{value:.10f}"
     return text[1:] if text.startswith("-") and float(text) == 0 else text
 

@@ -23,6 +23,13 @@ def kit() -> dict[str, Path]:
         pytest.fail(str(exc))
 
 
+@pytest.fixture(autouse=True)
+def _require_kit(kit) -> None:
+    """Every test needs the kit: with PDK_ROOT/PDK unset, missing or not sky130A, every test fails
+    with `nokit` before anything else of it runs (the session `kit` fixture fails once, fast, and
+    pytest reports that failure for each test). No test passes without a kit."""
+
+
 @pytest.fixture(scope="session")
 def built(kit) -> Path:
     """build/gds as written by `python3 -m cells.build build/gds` (the Makefile runs it before pytest)."""

@@ -4,8 +4,9 @@ inv_2, at tt and at ss: for every input vector the DC output equals the function
 model (cells/inv/kontakt_sc__inv_2.v); one transient of its own (a PWL ramp, not the
 characterization bench) at the middle table point [3][3] gives both arcs' 50 % delays, each
 within 5 % or 2 ps (whichever larger) of the committed Liberty at that corner.
-tap_1, at 1.8 V: the DC current VPWR -> VGND stays below 1 pA. Magic extracts no device and no
-well junction in a tap, so any current is a DC path (a resistor or short) between the rails.
+(The tap's DC test is in test_41_tap.py.)
+The gate itself (delay_agrees) at its edges, on committed Liberty figures: 5.1 % over or under
+fails, 4.9 % passes; for a figure whose 5 % is under 2 ps, 2.1 ps off fails, 1.9 ps passes.
 """
 from __future__ import annotations
 
@@ -24,17 +25,14 @@ from signoff.magic import extract_rc
 
 REPO = Path(__file__).resolve().parent.parent
 INV = "kontakt_sc__inv_2"
-TAP = "kontakt_sc__tap_1"
 REL_TOL, ABS_TOL_NS = 0.05, 0.002
-TAP_LEAK_BOUND_A = 1e-12
-NOMINAL_VDD = 1.8
 
 
 @pytest.fixture(scope="module")
 def netlists(built, run_dir):
     run = run_dir("sim40_extract")
     return {cell: extract_rc(built / f"{cell}.gds", cell, cells.view(cell, "spice"), run / cell)
-            for cell in (INV, TAP)}
+            for cell in (INV,)}
 
 
 def model_function(vfile: Path, output: str):
@@ -56,6 +54,13 @@ def run_deck(run: Path, text: str) -> str:
     assert proc.returncode == 0, proc.stderr[-2000:]
     assert "DONE" in proc.stdout, f"ngspice did not finish, see {run / 'ngspice.out'}"
     return proc.stdout
+
+
+def delay_agrees(got_ns: float, want_ns: float) -> tuple[bool, float]:
+    """The extracted-delay gate: (got within tolerance of the Liberty figure, tolerance in ns), the
+    tolerance being 5 % of the Liberty figure or 2 ps, whichever is larger."""
+    tol = max(REL_TOL * abs(want_ns), ABS_TOL_NS)
+    return abs(got_ns - want_ns) <= tol, tol
 
 
 def result(out: str, key: str) -> list[float]:
@@ -110,32 +115,39 @@ echo "DONE"
 
     tplh, tphl = (t * 1e9 for t in result(out, "DELAYS"))
     for arc, got, want in (("cell_rise", tplh, rise[MID][MID]), ("cell_fall", tphl, fall[MID][MID])):
-        tol = max(REL_TOL * abs(want), ABS_TOL_NS)
-        assert abs(got - want) <= tol, (
+        ok, tol = delay_agrees(got, want)
+        assert ok, (
             f"{corner.name} {arc} at slew {slew_ns} ns, load {load_pf} pF: transient {got * 1e3:.2f} ps, "
             f"Liberty {want * 1e3:.2f} ps (tolerance {tol * 1e3:.2f} ps)")
 
 
-def test_tap_leakage(kit, netlists, run_dir):
-    run = run_dir("sim40_tap")
-    corner = tech.CORNERS[0]
-    ports = " ".join(p.lower() for p in subckt_ports(netlists[TAP], TAP))
-    assert sorted(ports.split()) == ["vgnd", "vpwr"]
-    deck = f"""* tap_1 leakage at {NOMINAL_VDD} V
-.lib "{kit['models']}" {corner.process}
-.include "{netlists[TAP]}"
-.temp {corner.temp_c}
-Vpwr vpwr 0 {NOMINAL_VDD}
-Vgnd vgnd 0 0
-Xdut {ports} {TAP}
-.control
-op
-echo "ILEAK $&i(vpwr)"
-echo "DONE"
-.endc
-.end
-"""
-    (current,) = result(run_deck(run, deck), "ILEAK")
-    assert abs(current) < TAP_LEAK_BOUND_A, (
-        f"tap_1 draws {abs(current):.3e} A from VPWR to VGND at {NOMINAL_VDD} V "
-        f"(bound {TAP_LEAK_BOUND_A:.0e} A): a DC path between the rails")
+
+def test_delay_gate_values():
+    assert (REL_TOL, ABS_TOL_NS) == (0.05, 0.002)
+
+
+def _committed(kind: str, i: int, j: int) -> float:
+    lib = liberty.read_liberty(REPO / "lib" / liberty.lib_name(tech.CORNERS[0]))
+    return liberty.table(lib, INV, "Y", kind)[2][i][j]
+
+
+@pytest.mark.parametrize("change,fails", [(+5.1, True), (-5.1, True), (+4.9, False), (-4.9, False)],
+                         ids=["+5.1%", "-5.1%", "+4.9%", "-4.9%"])
+@pytest.mark.parametrize("kind", ("cell_rise", "cell_fall"))
+def test_delay_gate_relative_edges(kind, change, fails):
+    want = _committed(kind, MID, MID)               # the point the transient checks
+    assert REL_TOL * want > 1.2 * ABS_TOL_NS, f"{kind}[{MID}][{MID}] = {want} ns: 2 ps would rule"
+    ok, tol = delay_agrees(want * (1 + change / 100), want)
+    assert ok is not fails, f"{change:+} % of {want} ns against tolerance {tol} ns"
+    assert tol == pytest.approx(REL_TOL * want)
+
+
+@pytest.mark.parametrize("offset_ps,fails", [(+2.1, True), (-2.1, True), (+1.9, False), (-1.9, False)],
+                         ids=["+2.1ps", "-2.1ps", "+1.9ps", "-1.9ps"])
+@pytest.mark.parametrize("kind", ("cell_rise", "cell_fall"))
+def test_delay_gate_absolute_edges(kind, offset_ps, fails):
+    want = _committed(kind, 0, 0)                   # fastest slew, smallest load: a few ps
+    assert REL_TOL * want < 1.9e-3, f"{kind}[0][0] = {want} ns: 5 % would rule"
+    ok, tol = delay_agrees(want + offset_ps * 1e-3, want)
+    assert ok is not fails, f"{offset_ps:+} ps on {want} ns against tolerance {tol} ns"
+    assert tol == ABS_TOL_NS

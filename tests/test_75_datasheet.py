@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 import cells
+from kontaktlint import tech
 from signoff import datasheet
 
 REPO = Path(__file__).resolve().parent.parent
@@ -22,5 +23,5 @@ def test_datasheet_compares_with_the_kit(kit):
     assert "sky130_fd_sc_hd__inv_2" in text
     for figure in ("area um2", "A capacitance fF", "cell_rise ps", "cell_fall ps"):
         rows = [line for line in text.splitlines() if line.startswith(f"| {figure} |") and line.count("|") == 5]
-        assert len(rows) == 2, figure          # one row a corner, with the kit's figure beside ours
+        assert len(rows) == len(tech.CORNERS), figure         # one row a corner, with the kit's figure beside ours
         assert all("not in the kit" not in r for r in rows)

@@ -1,0 +1,945 @@
+"""Independent verification of the committed Liberty (lib/kontakt_sc__<corner>.lib).
+
+A second bench that shares nothing with the characterizer (signoff/characterize.py, its benches
+signoff/ngspice/*_bench.sp and the Liberty reader/writer signoff/liberty.py) but the Magic R+C
+extracted netlist (signoff.magic.extract_rc) and the kit's model library (tech.pdk_paths()["models"],
+the corner's process section, temperature and supply from tech.CORNERS):
+
+- the Liberty is read with the PyPI package liberty-parser, not with our own reader;
+- stimulus: PWL sources, every table point its own copy of the cell (own supplies, own load) in ONE
+  transient per cell and corner; DC leakage and the truth table from one copy per input vector in ONE
+  DC deck per corner (our cells and the kit's cells of the same function side by side);
+- measurement: ngspice `.meas` statements inside the decks (no .control block, no Python
+  post-processing of waveforms); Python only multiplies by Vdd and subtracts 1/2 C Vdd^2;
+- timing_sense and function come from the simulated truth table (input vectors), never from the
+  Liberty; which input slew and load a table point stands for comes from the Liberty's index and its
+  template's variable_1/variable_2, and the Liberty figure at a simulated point is read by bilinear
+  interpolation in the (possibly damaged) table, as a timing tool would read it.
+
+Definitions reproduced (Liberty units ns, pF, pJ, nW):
+- delay 50 % input to 50 % output; transition 20-80 % of the output, as measured; the input is a linear
+  ramp whose 20-80 % time is the table's input slew (0-100 % lasts slew / 0.6);
+- internal energy of an output edge: energy drawn from the primary power pin from the start of the
+  input edge until the next input edge (the output has settled), minus 1/2 C_load Vdd^2;
+- pin capacitance: charge delivered by the input source during its own ramp / Vdd at table point
+  [3][3] (rise: the input rising; fall: falling); `capacitance` is the mean of the two;
+- leakage: power delivered by every source (supplies, bias pins, inputs) at DC, per input vector, with
+  LEAK_OPTIONS (ngspice's default gmin of 1e-12 S per node would be measured instead of the devices);
+  a `when` state is the mean over the vectors that satisfy it, cell_leakage_power the mean over all
+  vectors (equally likely);
+- well taps (LEF class CORE WELLTAP): Magic extracts no device in a tap, so the n-well/substrate
+  junction is added from the layout's merged nwell area and perimeter (um2, um) as the kit's nwell
+  junction model of the combined library (JUNCTION_MODEL), anode on the substrate tie (VGND), cathode
+  on the n-well tie (VPWR); the kit's tap gets its own junction from its own layout the same way.
+
+CLI: `python3 -m signoff.verify report reports/` writes reports/independent_verification.md.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from itertools import product
+from pathlib import Path
+
+import klayout.db as db
+from liberty.parser import parse_liberty
+
+import cells
+from kontaktlint import tech
+from kontaktlint.tech import Corner
+from signoff.magic import extract_rc
+
+REPO = Path(__file__).resolve().parent.parent
+SPICEINIT = Path(__file__).resolve().parent / "ngspice" / ".spiceinit"
+REPORT_NAME = "independent_verification.md"
+
+# Our cell -> the kit's cell of the same function (leakage compared on the same bench).
+KIT_EQUIVALENT = {
+    "kontakt_sc__inv_2": "sky130_fd_sc_hd__inv_2",
+    "kontakt_sc__tap_1": "sky130_fd_sc_hd__tapvpwrvgnd_1",
+}
+
+POINTS = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))   # table points checked, [index_1][index_2]
+MID = (3, 3)                                          # pin capacitance and internal power
+TIMING_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_KINDS = ("rise_power", "fall_power")
+CAP_KINDS = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+TOL_TIME_REL, TOL_TIME_ABS = 0.02, 0.001     # 2 % or 1 ps (ns), whichever larger
+TOL_CAP = 0.05
+TOL_POWER = 0.05
+TOL_LEAK = 0.10
+
+# DC leakage deck: gmin and abstol far below the devices' currents (fA..pA), reltol tight so the
+# smaller supply currents are converged too.
+LEAK_OPTIONS = {"gmin": 1e-30, "abstol": 1e-30, "reltol": 1e-6}
+# Transient deck: ngspice's time step control with a tighter reltol; the largest step is a
+# fraction of the fastest input ramp (the same deck with both halved changes no figure by more
+# than 0.1 % or 0.1 ps, see tests/test_65_independent.py::test_bench_is_converged).
+TRAN_RELTOL = 1e-4
+TRAN_STEPS_PER_RAMP = 20
+
+SLEW_LO, SLEW_HI, DELAY_TH = 0.2, 0.8, 0.5
+
+# nwell junction of a well tap: the combined library's n-well diode (its parameters are those of
+# the kit's sky130_fd_pr__model__parasitic__diode_ps2nw in libs.tech/ngspice/parasitics).
+JUNCTION_MODEL = "sky130_fd_pr__model__parasitic__diode_pd2nw"
+NWELL = (64, 20)
+
+POWER_NAMES = ("VPWR", "VPB")        # kit cells: supply and bias pins by the kit's naming
+GROUND_NAMES = ("VGND", "VNB")
+
+
+class VerifyError(RuntimeError):
+    """A bench failed, a measurement is missing or an output did not settle."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Liberty, read with liberty-parser
+# ---------------------------------------------------------------------------------------------
+def read_liberty(source: Path | str):
+    """liberty-parser Group of a Liberty file (Path) or text (str)."""
+    text = source.read_text() if isinstance(source, Path) else source
+    return parse_liberty(text)
+
+
+def kit_liberty_path(corner: Corner) -> Path:
+    return tech.pdk_paths()["kit_ref"] / "lib" / f"{tech.KIT_LIBRARY}__{corner.name}.lib"
+
+
+def kit_cell_group(corner: Corner, cell: str):
+    """The kit Liberty's cell group (liberty-parser), or None if the kit's Liberty has no such cell.
+    Only the cell's block is parsed (the whole kit Liberty takes ~7 s)."""
+    text = kit_liberty_path(corner).read_text()
+    m = re.search(r'^\s*cell\s*\(\s*"?%s"?\s*\)\s*\{' % re.escape(cell), text, re.M)
+    if not m:
+        return None
+    depth, i = 0, m.end() - 1
+    while True:
+        ch = text[i]
+        depth += (ch == "{") - (ch == "}")
+        i += 1
+        if depth == 0:
+            break
+    unit = re.search(r'leakage_power_unit\s*:\s*"([^"]+)"', text).group(1)
+    if unit != "1nW":
+        raise VerifyError(f"{kit_liberty_path(corner)}: leakage_power_unit {unit}, expected 1nW")
+    return parse_liberty('library ("kit") {\n' + text[m.start():i] + "\n}\n").get_group("cell", cell)
+
+
+def _name(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def _floats(attr_value) -> list[float]:
+    items = attr_value if isinstance(attr_value, list) else [attr_value]
+    out: list[float] = []
+    for item in items:
+        out += [float(v) for v in str(item).strip().strip('"').replace("\\", "").split(",") if v.strip()]
+    return out
+
+
+def _attrs(group, name: str) -> list:
+    return [a.value for a in group.attributes if a.name == name]
+
+
+def _groups(group, kind: str, arg: str | None = None) -> list:
+    return [g for g in group.groups if g.group_name == kind
+            and (arg is None or (g.args and _name(g.args[0]) == arg))]
+
+
+@dataclass
+class Table:
+    slews: list[float]       # ns, the axis the template names input_net_transition
+    loads: list[float]       # pF
+    values: list[list[float]]   # values[slew i][load j]
+
+    def at(self, slew: float, load: float) -> float:
+        """Bilinear interpolation (linear extrapolation outside), exact at the grid points."""
+        def seg(axis, x):
+            k = 0
+            while k < len(axis) - 2 and x > axis[k + 1]:
+                k += 1
+            span = axis[k + 1] - axis[k]
+            return k, (x - axis[k]) / span if span else 0.0
+        i, u = seg(self.slews, slew)
+        j, v = seg(self.loads, load)
+        q = self.values
+        return ((1 - u) * (1 - v) * q[i][j] + u * (1 - v) * q[i + 1][j]
+                + (1 - u) * v * q[i][j + 1] + u * v * q[i + 1][j + 1])
+
+
+def _table(lib, group) -> Table:
+    """A 2-D table; which index is the slew and which the load comes from its template."""
+    template = _name(group.args[0]) if group.args else ""
+    tmpl = None
+    for kind in ("lu_table_template", "power_lut_template"):
+        found = _groups(lib, kind, template)
+        if found:
+            tmpl = found[0]
+    if tmpl is None:
+        raise VerifyError(f"{group.group_name}: template {template!r} not in the library")
+    var = {1: _name(_attrs(tmpl, "variable_1")[0]), 2: _name(_attrs(tmpl, "variable_2")[0])}
+    index = {}
+    for k in (1, 2):
+        own = _attrs(group, f"index_{k}") or _attrs(tmpl, f"index_{k}")
+        index[k] = _floats(own[0])
+    values = _floats(_attrs(group, "values")[0])
+    n1, n2 = len(index[1]), len(index[2])
+    if len(values) != n1 * n2:
+        raise VerifyError(f"{group.group_name}: {len(values)} values for a {n1}x{n2} table")
+    grid = [values[i * n2:(i + 1) * n2] for i in range(n1)]
+    slew_vars = ("input_net_transition", "input_transition_time")
+    load_var = "total_output_net_capacitance"
+    if var[1] in slew_vars and var[2] == load_var:
+        return Table(index[1], index[2], grid)
+    if var[2] in slew_vars and var[1] == load_var:
+        return Table(index[2], index[1], [list(col) for col in zip(*grid)])
+    raise VerifyError(f"template {template}: variables {var[1]}, {var[2]}")
+
+
+# ---------------------------------------------------------------------------------------------
+# Boolean functions (Liberty syntax), evaluated on input vectors
+# ---------------------------------------------------------------------------------------------
+def eval_function(expr: str, values: dict[str, int]) -> int:
+    """Evaluate a Liberty function/when string: ! and postfix ' (not), & * and juxtaposition (and),
+    + | (or), ^ (xor), parentheses, 0/1."""
+    tokens = re.findall(r"[A-Za-z_][A-Za-z0-9_\[\]]*|[01]|[!'&*+|^()]", expr.strip().strip('"'))
+    pos = 0
+
+    def peek():
+        return tokens[pos] if pos < len(tokens) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return tokens[pos - 1]
+
+    def primary():
+        tok = take()
+        if tok == "!":
+            val = 1 - primary()
+        elif tok == "(":
+            val = orx()
+            if take() != ")":
+                raise VerifyError(f"unbalanced {expr!r}")
+        elif tok in ("0", "1"):
+            val = int(tok)
+        elif tok in values:
+            val = values[tok]
+        else:
+            raise VerifyError(f"{expr!r}: unknown name {tok!r}")
+        while peek() == "'":
+            take()
+            val = 1 - val
+        return val
+
+    def andx():
+        val = primary()
+        while peek() is not None and peek() not in ("+", "|", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            val &= primary()
+        return val
+
+    def xorx():
+        val = andx()
+        while peek() == "^":
+            take()
+            val ^= andx()
+        return val
+
+    def orx():
+        val = xorx()
+        while peek() in ("+", "|"):
+            take()
+            val |= xorx()
+        return val
+
+    result = orx()
+    if pos != len(tokens):
+        raise VerifyError(f"cannot parse {expr!r}")
+    return result
+
+
+# ---------------------------------------------------------------------------------------------
+# Netlists: our cells and the kit's, extracted by Magic (R+C)
+# ---------------------------------------------------------------------------------------------
+def subckt_pins(netlist: Path, cell: str) -> list[str]:
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [w for w in words[2:] if "=" not in w]
+    raise VerifyError(f"{netlist}: no .subckt {cell}")
+
+
+def kit_schematic(kit_cell: str, path: Path) -> Path:
+    """The kit cell's subckt from the kit's spice, device sizes in um: its port order for readspice."""
+    text = re.sub(r"\n\+", " ", tech.pdk_paths()["kit_spice"].read_text())
+    m = re.search(r"^\.subckt %s .*?^\.ends" % re.escape(kit_cell), text, re.M | re.S | re.I)
+    if not m:
+        raise VerifyError(f"{kit_cell} not in the kit's spice")
+
+    def um(match):
+        return f"{match.group(1)}={float(match.group(2)) * 1e-6:g}"
+    body = re.sub(r"\b([wl])=([0-9.e+-]+)u\b", um, m.group(0))
+    path.write_text(f"* {kit_cell}, from the kit's spice (sizes in um)\n{body}\n")
+    return path
+
+
+def nwell_geometry(gds: Path, cell: str) -> tuple[float, float]:
+    """Merged nwell area (um2) and perimeter (um) of cell in gds."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    region = db.Region(top.begin_shapes_rec(layout.layer(*NWELL))).merged()
+    return region.area() * layout.dbu ** 2, region.perimeter() * layout.dbu
+
+
+@dataclass
+class Dut:
+    """One cell on the bench: extracted netlist, port roles, optional n-well junction."""
+    cell: str
+    netlist: Path
+    ports: list[str]
+    inputs: list[str]
+    outputs: list[str]
+    supplies: dict[str, str]          # port -> "power" | "ground"
+    primary_power: str
+    junction: tuple[str, str, float, float] | None = None   # (anode, cathode, area, perimeter)
+
+
+def _roles(cell: str, ports: list[str], pins: dict[str, tuple[str, str]]) -> Dut:
+    inputs = [p for p in ports if pins[p][1] == "signal" and pins[p][0] == "input"]
+    outputs = [p for p in ports if pins[p][1] == "signal" and pins[p][0] == "output"]
+    supplies = {p: pins[p][1] for p in ports if pins[p][1] in ("power", "ground")}
+    power = [p for p in supplies if supplies[p] == "power"]
+    primary = "VPWR" if "VPWR" in power else power[0]
+    return Dut(cell, Path(), ports, inputs, outputs, supplies, primary)
+
+
+def is_well_tap(cell: str) -> bool:
+    if cell in cells.CELLS:
+        return "WELLTAP" in cells.lef_class(cell)
+    ours = [c for c, k in KIT_EQUIVALENT.items() if k == cell]
+    return bool(ours) and all(is_well_tap(c) for c in ours)
+
+
+def prepare_ours(cell: str, gds_dir: Path, run: Path) -> Dut:
+    gds = Path(gds_dir) / f"{cell}.gds"
+    netlist = extract_rc(gds, cell, cells.view(cell, "spice"), run)
+    ports = subckt_pins(netlist, cell)
+    dut = _roles(cell, ports, cells.pins(cell))
+    dut.netlist = netlist
+    if is_well_tap(cell):
+        dut.junction = ("VGND", "VPWR") + nwell_geometry(gds, cell)
+    return dut
+
+
+def prepare_kit(kit_cell: str, run: Path) -> Dut:
+    """Cut kit_cell out of the kit GDS into run/, extract it (R+C) with the kit's port order."""
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.read(str(tech.pdk_paths()["kit_gds"]))
+    opts = db.SaveLayoutOptions()
+    opts.add_cell(layout.cell(kit_cell).cell_index())
+    gds = run / f"{kit_cell}.gds"
+    layout.write(str(gds), opts)
+    schematic = kit_schematic(kit_cell, run / f"{kit_cell}.sch.spice")
+    netlist = extract_rc(gds, kit_cell, schematic, run / "extract")
+    ports = subckt_pins(netlist, kit_cell)
+    kit_lib = kit_cell_group(tech.CORNERS[0], kit_cell)
+    pins = {}
+    for p in ports:
+        if p in POWER_NAMES:
+            pins[p] = ("inout", "power")
+        elif p in GROUND_NAMES:
+            pins[p] = ("inout", "ground")
+        else:
+            found = _groups(kit_lib, "pin", p) if kit_lib is not None else []
+            if not found:
+                raise VerifyError(f"{kit_cell}: port {p} is neither a supply nor a Liberty pin")
+            pins[p] = (_name(_attrs(found[0], "direction")[0]), "signal")
+    dut = _roles(kit_cell, ports, pins)
+    dut.netlist = netlist
+    if is_well_tap(kit_cell):
+        dut.junction = ("VGND", "VPWR") + nwell_geometry(gds, kit_cell)
+    return dut
+
+
+# ---------------------------------------------------------------------------------------------
+# ngspice
+# ---------------------------------------------------------------------------------------------
+MEAS_RE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run_deck(deck: str, run: Path, name: str) -> tuple[dict[str, float], float]:
+    """Run run/name.sp in batch mode (one ngspice session); the .meas results, seconds."""
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT.read_text())
+    (run / f"{name}.sp").write_text(deck)
+    env = dict(os.environ, TMPDIR="/tmp", OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run, env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
+    seconds = time.monotonic() - start
+    log = proc.stdout + proc.stderr
+    (run / f"{name}.log").write_text(log)
+    bad = [l for l in log.splitlines() if re.search(r"\berror\b|failed", l, re.I)]
+    if proc.returncode != 0 or bad:
+        raise VerifyError(f"ngspice {run / name}.sp (exit {proc.returncode}):\n" + "\n".join(bad[-20:]))
+    return {k: float(v) for k, v in MEAS_RE.findall(proc.stdout)}, seconds
+
+
+def _header(title: str, corner: Corner, duts: list[Dut]) -> list[str]:
+    lines = [f"* {title} (signoff/verify.py)",
+             f'.lib "{tech.pdk_paths()["models"]}" {corner.process}']
+    lines += [f'.include "{d.netlist}"' for d in duts]
+    lines.append(f".temp {corner.temp_c:g}")
+    return lines
+
+
+def _copy(dut: Dut, tag: str, vdd: float, levels: dict[str, str]) -> tuple[list[str], dict[str, str]]:
+    """Lines instantiating one copy of dut with its own supply sources; node of each port.
+    levels: input port -> source spec (e.g. 'DC 1.8' or 'PWL(...)')."""
+    nodes = {p: f"{p.lower()}_{tag}" for p in dut.ports}
+    lines = []
+    for p, use in dut.supplies.items():
+        lines.append(f"v{tag}_{p.lower()} {nodes[p]} 0 DC {vdd if use == 'power' else 0}")
+    for p in dut.inputs:
+        lines.append(f"v{tag}_{p.lower()} {nodes[p]} 0 {levels[p]}")
+    lines.append(f"x{tag} {' '.join(nodes[p] for p in dut.ports)} {dut.cell}")
+    if dut.junction:
+        anode, cathode, area, perim = dut.junction
+        lines.append(f"xj{tag} {nodes[anode]} {nodes[cathode]} {JUNCTION_MODEL} "
+                     f"area={area:.6g} perim={perim:.6g}")
+    return lines, nodes
+
+
+def vectors(dut: Dut) -> list[dict[str, int]]:
+    return [dict(zip(dut.inputs, bits)) for bits in product((0, 1), repeat=len(dut.inputs))]
+
+
+# ---------------------------------------------------------------------------------------------
+# DC deck: truth table and leakage of every cell (ours and the kit's) at one corner
+# ---------------------------------------------------------------------------------------------
+def dc_deck(corner: Corner, duts: list[Dut]) -> tuple[str, list[tuple[str, dict, str]]]:
+    vdd = corner.vdd
+    lines = _header(f"DC truth table and leakage at {corner.name}", corner, duts)
+    meas, copies = [], []
+    for n, dut in enumerate(duts):
+        for m, vec in enumerate(vectors(dut)):
+            tag = f"c{n}v{m}"
+            body, nodes = _copy(dut, tag, vdd, {p: f"DC {vdd * b}" for p, b in vec.items()})
+            lines += body
+            copies.append((dut.cell, vec, tag))
+            for p in list(dut.supplies) + dut.inputs:
+                meas.append(f".meas dc i_{tag}_{p.lower()} find i(v{tag}_{p.lower()}) at=0")
+            for p in dut.outputs:
+                meas.append(f".meas dc y_{tag}_{p.lower()} find v({nodes[p]}) at=0")
+    lines.append("vsweep sweep 0 DC 0")
+    lines.append(".option " + " ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items()))
+    lines.append(".dc vsweep 0 1 1")
+    return "\n".join(lines + meas + [".end", ""]), copies
+
+
+@dataclass
+class DcResult:
+    truth: dict[str, list[tuple[dict, dict]]] = field(default_factory=dict)  # cell -> [(vec, {out: 0/1})]
+    leakage: dict[str, list[tuple[dict, float]]] = field(default_factory=dict)  # cell -> [(vec, nW)]
+    seconds: float = 0.0
+
+
+def run_dc(corner: Corner, duts: list[Dut], run: Path) -> DcResult:
+    deck, copies = dc_deck(corner, duts)
+    meas, seconds = run_deck(deck, run, "dc")
+    vdd = corner.vdd
+    by_cell = {d.cell: d for d in duts}
+    res = DcResult(seconds=seconds)
+    for cell, vec, tag in copies:
+        dut = by_cell[cell]
+        try:
+            power = -sum((vdd if use == "power" else 0.0) * meas[f"i_{tag}_{p.lower()}"]
+                         for p, use in dut.supplies.items())
+            power -= sum(vdd * b * meas[f"i_{tag}_{p.lower()}"] for p, b in vec.items())
+            outs = {}
+            for p in dut.outputs:
+                v = meas[f"y_{tag}_{p.lower()}"]
+                if 0.1 * vdd < v < 0.9 * vdd:
+                    raise VerifyError(f"{cell} {vec}: output {p} at {v:.3g} V, not a logic level")
+                outs[p] = int(v > 0.5 * vdd)
+        except KeyError as exc:
+            raise VerifyError(f"{run}: measurement {exc} missing") from None
+        res.truth.setdefault(cell, []).append((vec, outs))
+        res.leakage.setdefault(cell, []).append((vec, power * 1e9))
+    return res
+
+
+def arcs_from_truth(dut: Dut, truth: list[tuple[dict, dict]]) -> list[dict]:
+    """Every (output, related input) on which the output depends: sense and the side vectors."""
+    table = {tuple(sorted(v.items())): o for v, o in truth}
+    arcs = []
+    for out in dut.outputs:
+        for pin in dut.inputs:
+            senses, sides = set(), []
+            for vec, outs in truth:
+                if vec[pin]:
+                    continue
+                flipped = dict(vec, **{pin: 1})
+                lo, hi = outs[out], table[tuple(sorted(flipped.items()))][out]
+                if lo != hi:
+                    senses.add("positive_unate" if hi > lo else "negative_unate")
+                    sides.append({k: b for k, b in vec.items() if k != pin})
+            if senses:
+                arcs.append({"output": out, "related": pin,
+                             "sense": senses.pop() if len(senses) == 1 else "non_unate",
+                             "sides": sides})
+    return arcs
+
+
+# ---------------------------------------------------------------------------------------------
+# Transient deck: every arc at every checked table point, one copy each, one transient
+# ---------------------------------------------------------------------------------------------
+def _half(ramp: float, load_pf: float) -> float:
+    """Time from one input edge to the next (s): the ramp, then 0.3 ns + 60 ns/pF of settling."""
+    return ramp + 3e-10 + 60e-9 * load_pf
+
+
+def tran_deck(corner: Corner, dut: Dut, arcs: list[dict],
+              points: dict[tuple[str, str], list[tuple[float, float]]]) -> tuple[str, list[dict]]:
+    """points: (output, related) -> [(slew ns, load pF)]. Copies: one per arc and point."""
+    vdd = corner.vdd
+    t0 = 1e-10
+    lines = _header(f"{dut.cell} timing at {corner.name}", corner, [dut])
+    meas, copies = [], []
+    tstop, fastest = 0.0, 1.0
+    for a, arc in enumerate(arcs):
+        side = arc["sides"][0]
+        for n, (slew, load) in enumerate(points[(arc["output"], arc["related"])]):
+            tag = f"a{a}p{n}"
+            ramp = slew * 1e-9 / (SLEW_HI - SLEW_LO)
+            half = _half(ramp, load)
+            t1, t2 = t0 + half, t0 + 2 * half
+            fastest = min(fastest, ramp)
+            tstop = max(tstop, t2 + 1e-12)
+            levels = {p: f"DC {vdd * b}" for p, b in side.items()}
+            levels[arc["related"]] = (f"PWL(0 0 {t0:.6g} 0 {t0 + ramp:.6g} {vdd} "
+                                      f"{t1:.6g} {vdd} {t1 + ramp:.6g} 0)")
+            body, nodes = _copy(dut, tag, vdd, levels)
+            lines += body
+            y, x = nodes[arc["output"]], nodes[arc["related"]]
+            lines.append(f"cl{tag} {y} 0 {load * 1e-12:.6g}")
+            src, pwr = f"v{tag}_{arc['related'].lower()}", f"v{tag}_{dut.primary_power.lower()}"
+            vh, v20, v80 = vdd * DELAY_TH, vdd * SLEW_LO, vdd * SLEW_HI
+            for edge, start in (("r", t0), ("f", t1)):       # input rising, then falling
+                stop = start + half
+                meas += [
+                    f".meas tran d{edge}_{tag} trig v({x}) val={vh:.6g} td={start:.6g} cross=1 "
+                    f"targ v({y}) val={vh:.6g} td={start:.6g} cross=1",
+                    f".meas tran t{edge}_{tag} trig v({y}) val={v20:.6g} td={start:.6g} cross=1 "
+                    f"targ v({y}) val={v80:.6g} td={start:.6g} cross=1",
+                    f".meas tran e{edge}_{tag} integ i({pwr}) from={start:.6g} to={stop:.6g}",
+                    f".meas tran q{edge}_{tag} integ i({src}) from={start:.6g} to={start + ramp:.6g}",
+                    f".meas tran y{edge}_{tag} find v({y}) at={stop - 1e-12:.6g}",
+                    f".meas tran z{edge}_{tag} find v({y}) at={start:.6g}",
+                ]
+            copies.append({"tag": tag, "arc": arc, "slew": slew, "load": load})
+    lines.append(f".option reltol={TRAN_RELTOL:g}")
+    lines.append(f".tran {fastest / TRAN_STEPS_PER_RAMP:.4g} {tstop:.6g} 0 "
+                 f"{fastest / TRAN_STEPS_PER_RAMP:.4g}")
+    return "\n".join(lines + meas + [".end", ""]), copies
+
+
+def run_tran(corner: Corner, dut: Dut, arcs: list[dict], points, run: Path) -> tuple[list[dict], float]:
+    """Per copy: output edge direction, delay and transition (ns), internal energy (pJ) and input
+    charge / Vdd (pF) of the input-rising ('r') and input-falling ('f') half."""
+    deck, copies = tran_deck(corner, dut, arcs, points)
+    meas, seconds = run_deck(deck, run, "tran")
+    vdd = corner.vdd
+    out = []
+    for c in copies:
+        tag = c["tag"]
+        try:
+            halves = {}
+            for edge in ("r", "f"):
+                before, after = meas[f"z{edge}_{tag}"], meas[f"y{edge}_{tag}"]
+                if not (min(before, after) < 0.005 * vdd and max(before, after) > 0.995 * vdd):
+                    raise VerifyError(f"{dut.cell} {corner.name} {tag}: output did not switch and "
+                                      f"settle ({before:.4g} V -> {after:.4g} V)")
+                direction = "rise" if after > before else "fall"
+                energy = -meas[f"e{edge}_{tag}"] * vdd                       # J from the supply
+                sign = -1.0 if edge == "r" else 1.0                          # charge into the pin
+                halves[edge] = {
+                    "direction": direction,
+                    "delay": meas[f"d{edge}_{tag}"] * 1e9,
+                    "transition": abs(meas[f"t{edge}_{tag}"]) * 1e9,
+                    "internal": (energy - 0.5 * c["load"] * 1e-12 * vdd ** 2) * 1e12,
+                    "cap": sign * meas[f"q{edge}_{tag}"] / vdd * 1e12,
+                }
+        except KeyError as exc:
+            raise VerifyError(f"{run}: measurement {exc} missing") from None
+        out.append(dict(c, halves=halves))
+    return out, seconds
+
+
+# ---------------------------------------------------------------------------------------------
+# One cell at one corner: simulated figures, keyed by what they are (no Liberty in them)
+# ---------------------------------------------------------------------------------------------
+def table_points(lib, cell: str, output: str, related: str) -> list[tuple[float, float]]:
+    """(slew ns, load pF) of the checked points POINTS, from the committed Liberty's cell_rise
+    table of the arc (its index and template)."""
+    tables = [_table(lib, g) for t in _groups(_groups(_groups(lib, "cell", cell)[0], "pin", output)[0], "timing")
+              if _name(_attrs(t, "related_pin")[0]) == related for g in _groups(t, "cell_rise")]
+    if not tables:
+        raise VerifyError(f"{cell}: no cell_rise table for {related} -> {output} to take the points from")
+    return [(tables[0].slews[i], tables[0].loads[j]) for i, j in POINTS]
+
+
+def simulate_timing(corner: Corner, dut: Dut, dc: DcResult, lib, run: Path) -> dict:
+    """Arcs, senses and every timing/power/capacitance figure of dut at corner."""
+    arcs = arcs_from_truth(dut, dc.truth[dut.cell])
+    result = {"arcs": [], "pins": {}, "seconds": 0.0}
+    if not arcs:
+        return result
+    points = {(a["output"], a["related"]): table_points(lib, dut.cell, a["output"], a["related"])
+              for a in arcs}
+    copies, seconds = run_tran(corner, dut, arcs, points, run)
+    result["seconds"] = seconds
+    for arc in arcs:
+        key = (arc["output"], arc["related"])
+        figures = {}
+        for c in copies:
+            if (c["arc"]["output"], c["arc"]["related"]) != key:
+                continue
+            point = (c["slew"], c["load"])
+            for half in c["halves"].values():
+                d = half["direction"]
+                figures[(f"cell_{d}", point)] = half["delay"]
+                figures[(f"{d}_transition", point)] = half["transition"]
+                figures[(f"{d}_power", point)] = half["internal"]
+            if point == points[key][POINTS.index(MID)] and arc["related"] not in result["pins"]:
+                result["pins"][arc["related"]] = {
+                    "rise_capacitance": c["halves"]["r"]["cap"],
+                    "fall_capacitance": c["halves"]["f"]["cap"],
+                    "capacitance": 0.5 * (c["halves"]["r"]["cap"] + c["halves"]["f"]["cap"])}
+        result["arcs"].append({"output": arc["output"], "related": arc["related"],
+                               "sense": arc["sense"], "points": points[key], "figures": figures})
+    return result
+
+
+def simulate_corner(corner: Corner, duts: dict[str, Dut], lib, run: Path,
+                    jobs: int = 1) -> dict[str, dict]:
+    """Everything simulated at one corner: {cell: {...}} for our cells and the kit's cells."""
+    dc = run_dc(corner, list(duts.values()), Path(run) / corner.name / "dc")
+    ours = [c for c in duts if c in cells.CELLS]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        timing = dict(zip(ours, pool.map(
+            lambda c: simulate_timing(corner, duts[c], dc, lib, Path(run) / corner.name / c), ours)))
+    out = {}
+    for cell, dut in duts.items():
+        leak = dc.leakage[cell]
+        out[cell] = {"truth": dc.truth[cell], "leakage": leak,
+                     "leakage_avg": sum(v for _, v in leak) / len(leak),
+                     "outputs": dut.outputs, "inputs": dut.inputs,
+                     "junction": dut.junction, "dc_seconds": dc.seconds, **timing.get(cell, {})}
+    return out
+
+
+def prepare_all(gds_dir: Path, run: Path, cell_list=None, jobs: int = 1) -> dict[str, Dut]:
+    """Extract our cells and their kit equivalents (R+C) into run/extract/."""
+    cell_list = list(cell_list or cells.CELLS)
+    tasks = [(c, True) for c in cell_list] + [(KIT_EQUIVALENT[c], False) for c in cell_list]
+    run = Path(run) / "extract"
+
+    def one(task):
+        cell, ours = task
+        return prepare_ours(cell, gds_dir, run / cell) if ours else prepare_kit(cell, run / cell)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return {d.cell: d for d in pool.map(one, tasks)}
+
+
+def simulate_all(gds_dir: Path, run: Path, lib_dir: Path = REPO / "lib", corners=tech.CORNERS,
+                 cell_list=None, jobs: int | None = None) -> dict[str, dict[str, dict]]:
+    """{corner name: {cell: simulated}}, the simulation points from the committed Liberty."""
+    jobs = min(os.cpu_count() or 1, jobs or os.cpu_count() or 1)
+    duts = prepare_all(gds_dir, run, cell_list, jobs)
+    libs = {k.name: read_liberty(Path(lib_dir) / f"{tech.LIBRARY}__{k.name}.lib") for k in corners}
+    per_corner = max(1, jobs // len(corners))
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(corners)))) as pool:
+        results = list(pool.map(lambda k: simulate_corner(k, duts, libs[k.name], run, per_corner),
+                                corners))
+    return {k.name: r for k, r in zip(corners, results)}
+
+
+# ---------------------------------------------------------------------------------------------
+# Comparison of one Liberty (committed or damaged) with the simulated figures
+# ---------------------------------------------------------------------------------------------
+@dataclass
+class Row:
+    cell: str
+    corner: str
+    figure: str
+    point: str
+    liberty: float | str | None
+    simulated: float | str
+    ok: bool
+    tol: str = ""
+
+    @property
+    def ratio(self) -> float | None:
+        if isinstance(self.liberty, (int, float)) and isinstance(self.simulated, (int, float)) \
+                and self.simulated:
+            return self.liberty / self.simulated
+        return None
+
+
+def _within(lib_value: float, sim: float, rel: float, absolute: float = 0.0) -> bool:
+    return abs(lib_value - sim) <= max(rel * abs(sim), absolute)
+
+
+def _single(group, what: str, rows: list[Row], base: tuple[str, str]) -> list:
+    """The one group/attribute list `what`; a doubled entry is a failing row."""
+    if len(group) > 1:
+        rows.append(Row(*base, what, "entry", f"{len(group)} entries", "one", False, "exactly one"))
+    return group[:1]
+
+
+def compare(lib, cell: str, corner: str, sim: dict) -> list[Row]:
+    """Rows of every checked figure of cell in lib (a liberty-parser Group) against sim."""
+    rows: list[Row] = []
+    base = (cell, corner)
+    found = _groups(lib, "cell", cell)
+    if len(found) != 1:
+        return [Row(*base, "cell", "", f"{len(found)} cells", "one", False)]
+    lc = found[0]
+    # function, from the DC truth table
+    for out in sim["outputs"]:
+        pins = _single(_groups(lc, "pin", out), f"pin {out}", rows, base)
+        funcs = _attrs(pins[0], "function") if pins else []
+        if len(funcs) != 1:
+            rows.append(Row(*base, f"function {out}", "", f"{len(funcs)} entries", "one", False))
+            continue
+        ok = all(eval_function(str(funcs[0]), vec) == outs[out] for vec, outs in sim["truth"])
+        truth = ", ".join("".join(str(v[p]) for p in sim["inputs"]) + f"->{o[out]}" for v, o in sim["truth"])
+        rows.append(Row(*base, f"function {out}", "DC vectors", _name(funcs[0]), truth, ok, "equal"))
+    # timing arcs
+    for arc in sim.get("arcs", []):
+        out, rel = arc["output"], arc["related"]
+        label = f"{rel}->{out}"
+        pin = _groups(lc, "pin", out)[:1]
+        timings = [t for t in (_groups(pin[0], "timing") if pin else [])
+                   if _name((_attrs(t, "related_pin") or [""])[0]) == rel]
+        timings = _single(timings, f"timing {label}", rows, base)
+        if not timings:
+            rows.append(Row(*base, f"timing {label}", "", "missing", "arc simulated", False))
+            continue
+        t = timings[0]
+        senses = _attrs(t, "timing_sense")
+        rows.append(Row(*base, f"timing_sense {label}", "DC vectors",
+                        _name(senses[0]) if senses else "missing", arc["sense"],
+                        bool(senses) and _name(senses[0]) == arc["sense"], "equal"))
+        powers = [p for p in _groups(pin[0], "internal_power")
+                  if _name((_attrs(p, "related_pin") or [""])[0]) == rel]
+        powers = _single(powers, f"internal_power {label}", rows, base)
+        for kind in TIMING_KINDS + POWER_KINDS:
+            owner = t if kind in TIMING_KINDS else (powers[0] if powers else None)
+            tables = _single(_groups(owner, kind) if owner is not None else [], f"{kind} {label}",
+                             rows, base)
+            pts = arc["points"] if kind in TIMING_KINDS else [arc["points"][POINTS.index(MID)]]
+            for (slew, load), (i, j) in zip(pts, POINTS if kind in TIMING_KINDS else (MID,)):
+                where = f"[{i}][{j}] {slew:g} ns, {load:g} pF"
+                simv = arc["figures"].get((kind, (slew, load)))
+                if not tables or simv is None:
+                    rows.append(Row(*base, f"{kind} {label}", where,
+                                    "missing" if not tables else "present",
+                                    simv if simv is not None else "no such edge", False))
+                    continue
+                libv = _table(lib, tables[0]).at(slew, load)
+                if kind in TIMING_KINDS:
+                    ok = _within(libv, simv, TOL_TIME_REL, TOL_TIME_ABS)
+                    tol = f"{TOL_TIME_REL:.0%} or {TOL_TIME_ABS * 1e3:g} ps"
+                else:
+                    ok, tol = _within(libv, simv, TOL_POWER), f"{TOL_POWER:.0%}"
+                rows.append(Row(*base, f"{kind} {label}", where, libv, simv, ok, tol))
+    # pin capacitance
+    for pin_name, caps in sim.get("pins", {}).items():
+        pins = _single(_groups(lc, "pin", pin_name), f"pin {pin_name}", rows, base)
+        for kind in CAP_KINDS:
+            vals = _attrs(pins[0], kind) if pins else []
+            vals = _single(vals, f"{kind} {pin_name}", rows, base)
+            if not vals:
+                rows.append(Row(*base, f"{kind} {pin_name}", "[3][3]", "missing", caps[kind], False))
+                continue
+            rows.append(Row(*base, f"{kind} {pin_name}", "[3][3]", float(vals[0]), caps[kind],
+                            _within(float(vals[0]), caps[kind], TOL_CAP), f"{TOL_CAP:.0%}"))
+    # leakage
+    leak = sim["leakage"]
+    whens = [_name((_attrs(g, "when") or ["1"])[0]) for g in _groups(lc, "leakage_power")]
+    for when in sorted({w for w in whens if whens.count(w) > 1}):
+        rows.append(Row(*base, f"leakage_power when {when}", "entry", f"{whens.count(when)} entries",
+                        "one", False, "exactly one"))
+    for group in _groups(lc, "leakage_power"):
+        whens = _attrs(group, "when")
+        vals = _single(_attrs(group, "value"), "leakage_power value", rows, base)
+        when = _name(whens[0]) if whens else "1"
+        hits = [p for vec, p in leak if eval_function(when, vec)]
+        if not hits or not vals:
+            rows.append(Row(*base, f"leakage_power when {when}", "DC", vals[0] if vals else "missing",
+                            "no such state", False))
+            continue
+        simv = sum(hits) / len(hits)
+        rows.append(Row(*base, f"leakage_power when {when}", "DC", float(vals[0]), simv,
+                        _within(float(vals[0]), simv, TOL_LEAK), f"{TOL_LEAK:.0%}"))
+    total = _single(_attrs(lc, "cell_leakage_power"), "cell_leakage_power", rows, base)
+    simv = sim["leakage_avg"]
+    if total:
+        rows.append(Row(*base, "cell_leakage_power", "DC", float(total[0]), simv,
+                        _within(float(total[0]), simv, TOL_LEAK), f"{TOL_LEAK:.0%}"))
+    else:
+        rows.append(Row(*base, "cell_leakage_power", "DC", "missing", simv, False))
+    return rows
+
+
+def compare_all(libs: dict[str, object], results: dict[str, dict[str, dict]]) -> list[Row]:
+    """libs: {corner name: liberty-parser Group}; every our cell at every corner."""
+    rows = []
+    for corner, lib in libs.items():
+        for cell in cells.CELLS:
+            rows += compare(lib, cell, corner, results[corner][cell])
+    return rows
+
+
+# ---------------------------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------------------------
+def _fmt(value) -> str:
+    return f"{value:.6g}" if isinstance(value, (int, float)) else str(value)
+
+
+def kit_stated_leakage(corner: Corner, kit_cell: str) -> float | None:
+    group = kit_cell_group(corner, kit_cell)
+    if group is None:
+        return None
+    vals = _attrs(group, "cell_leakage_power")
+    return float(vals[0]) if vals else None
+
+
+def leakage_table(results: dict[str, dict[str, dict]]) -> list[tuple[str, str, float, str, float, float | None]]:
+    """(cell, corner, ours simulated, kit cell, kit simulated, kit Liberty stated) per cell and corner."""
+    out = []
+    for cell in cells.CELLS:
+        kit_cell = KIT_EQUIVALENT[cell]
+        for corner in tech.CORNERS:
+            r = results[corner.name]
+            out.append((cell, corner.name, r[cell]["leakage_avg"], kit_cell,
+                        r[kit_cell]["leakage_avg"], kit_stated_leakage(corner, kit_cell)))
+    return out
+
+
+LEAK_HEADER = "| cell | corner | ours simulated nW | kit cell | kit simulated nW | kit Liberty nW |"
+
+
+def write_report(out_dir: Path, results: dict[str, dict[str, dict]], rows: list[Row],
+                 seconds: float) -> Path:
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    failed = [r for r in rows if not r.ok]
+    worst: dict[str, float] = {}
+    for r in rows:
+        if r.ratio is not None:
+            kind = re.sub(r" .*", "", r.figure)
+            dev = abs(r.ratio - 1)
+            if dev >= abs(worst.get(kind, 1.0) - 1):
+                worst[kind] = r.ratio
+    lines = [
+        "# Independent verification of the committed Liberty", "",
+        "Written by `python3 -m signoff.verify report reports/` (signoff/verify.py): a second ngspice "
+        "bench that shares only the Magic R+C extracted netlist and the kit's model library with the "
+        "characterizer; PWL stimulus, one copy of the cell per table point, `.meas` in the deck; the "
+        "Liberty read with liberty-parser. Leakage DC options: "
+        + ", ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items()) + "; transient reltol "
+        f"{TRAN_RELTOL:g}, largest step 1/{TRAN_STEPS_PER_RAMP} of the fastest input ramp.", "",
+        f"Tolerances: delays and transitions {TOL_TIME_REL:.0%} or {TOL_TIME_ABS * 1e3:g} ps "
+        f"(whichever larger), pin capacitance {TOL_CAP:.0%}, internal power {TOL_POWER:.0%}, "
+        f"leakage {TOL_LEAK:.0%}; ratio = Liberty / simulated.", "",
+        f"Result: {len(rows) - len(failed)} of {len(rows)} checks pass, {len(failed)} fail.", "",
+        "## Worst ratio per figure kind", "", "| figure | worst ratio |", "|---|---|"]
+    lines += [f"| {k} | {v:.4f} |" for k, v in sorted(worst.items())]
+    lines += ["", "## Leakage, ours beside the kit's cell of the same function", "",
+              "Both simulated on this bench in the same ngspice run (the kit cell cut out of the kit "
+              "GDS and extracted the same way); mean over the input states.", "",
+              LEAK_HEADER, "|---|---|---|---|---|---|"]
+    for cell, corner, ours, kit_cell, kit_sim, kit_lib in leakage_table(results):
+        lines.append(f"| {cell} | {corner} | {ours:.4g} | {kit_cell} | {kit_sim:.4g} | "
+                     f"{'not in the kit Liberty' if kit_lib is None else f'{kit_lib:.4g}'} |")
+    lines += ["", "Well taps: the n-well/substrate junction added from the layout "
+              f"(`{JUNCTION_MODEL}` of the combined model library, anode VGND, cathode VPWR):", ""]
+    first = results[tech.CORNERS[0].name]
+    for cell in sorted(first):
+        if first[cell].get("junction"):
+            _, _, area, perim = first[cell]["junction"]
+            lines.append(f"- {cell}: nwell area {area:.4f} um2, perimeter {perim:.3f} um")
+    lines += ["", "## Every checked figure", "",
+              "| cell | corner | figure | point | Liberty | simulated | ratio | tolerance | result |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        lines.append(f"| {r.cell} | {r.corner} | {r.figure} | {r.point} | {_fmt(r.liberty)} | "
+                     f"{_fmt(r.simulated)} | {'' if r.ratio is None else f'{r.ratio:.4f}'} | {r.tol} | "
+                     f"{'pass' if r.ok else 'FAIL'} |")
+    lines.append("")
+    path = out_dir / REPORT_NAME
+    path.write_text("\n".join(lines))
+    print(f"verify: {len(rows)} checks, {len(failed)} fail, {seconds:.1f} s", file=sys.stderr)
+    return path
+
+
+def read_leakage_report(path: Path) -> list[dict]:
+    """The leakage table of a written report: [{cell, corner, ours, kit_cell, kit_sim, kit_lib}]."""
+    lines = Path(path).read_text().splitlines()
+    start = lines.index(LEAK_HEADER) + 2
+    out = []
+    for line in lines[start:]:
+        if not line.startswith("|"):
+            break
+        cell, corner, ours, kit_cell, kit_sim, kit_lib = [c.strip() for c in line.strip("|").split("|")]
+        out.append({"cell": cell, "corner": corner, "ours": float(ours), "kit_cell": kit_cell,
+                    "kit_sim": float(kit_sim),
+                    "kit_lib": None if kit_lib.startswith("not") else float(kit_lib)})
+    return out
+
+
+def report(out_dir: Path, gds_dir: Path = REPO / "build" / "gds", run: Path | None = None,
+           jobs: int | None = None) -> Path:
+    start = time.monotonic()
+    run = Path(run) if run else REPO / "build" / "run" / "verify"
+    results = simulate_all(gds_dir, run, jobs=jobs)
+    libs = {k.name: read_liberty(REPO / "lib" / f"{tech.LIBRARY}__{k.name}.lib") for k in tech.CORNERS}
+    rows = compare_all(libs, results)
+    return write_report(out_dir, results, rows, time.monotonic() - start)
+
+
+def main(argv: list[str]) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m signoff.verify", description=__doc__.split("\n")[0])
+    parser.add_argument("command", choices=["report"])
+    parser.add_argument("out_dir", type=Path)
+    parser.add_argument("--gds", type=Path, default=REPO / "build" / "gds")
+    parser.add_argument("--run", type=Path, default=None)
+    parser.add_argument("--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+    path = report(args.out_dir, args.gds, args.run, args.jobs)
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -16,7 +16,8 @@ PDK_ROOT and PDK (sky130A) come from the environment; FLOW_HOME for the routed b
     make test     # runs every sign-off test (what .ci/run runs)
 
 Both install the Python packages of `requirements.txt` first. A missing or unknown kit fails every
-test with `nokit`.
+test with `nokit`. `.ci/run` checks every tool it calls (`.ci/check-tools` prints their versions),
+installs the Debian packages the project uses if missing, then runs `make test`.
 
 ## Where things are
 
@@ -26,9 +27,11 @@ test with `nokit`.
 | `pcells/` | our klayout.db PCells: `fet`, `licon_array`, `mcon_array`, `well_tap`, `rail` (`library.py` declares, `draw.py` draws, `geometry.py` computes) |
 | `cells/<family>/` | each cell: layout source `<cell>.py`, hand-written schematic `<cell>.spice`, LEF `<cell>.lef`, Verilog model `<cell>.v`, datasheet `<cell>.md` (beside the kit cell of the same function) |
 | `cells/build.py` | writes `build/gds/<cell>.gds` and `build/gds/kontakt_sc.gds` (GDS is built, never committed) |
-| `lib/` | Liberty per corner: `kontakt_sc__tt_025C_1v80.lib`, `kontakt_sc__ss_100C_1v60.lib` |
+| `lib/` | Liberty per corner (`kontaktlint.tech.CORNERS`): `kontakt_sc__tt_025C_1v80.lib`, `kontakt_sc__ss_100C_1v60.lib`, `kontakt_sc__ff_n40C_1v95.lib` |
 | `signoff/` | drivers and scripts: Magic Tcl (DRC, extraction, LEF), netgen, KLayout deck, ngspice benches and characterization, Liberty and Verilog writers, OpenSTA, the OpenROAD-flow-scripts block |
+| `signoff/verify.py` | the independent bench: re-simulates every published Liberty figure (own stimulus, `.meas` in the deck, Liberty read with liberty-parser) and the leakage of the kit's cell of the same function |
+| `signoff/orfs/block_spec.toml` | the block's spec (clock, I/O delays, uncertainty, derates, limits, corner-RC pairs), tested against the SDC, the flow config and OpenSTA |
 | `kontaktlint/checks/` | QA checks: redundant-contact count, LEF against GDS, XOR against the kit |
 | `tests/` | one pytest module a sign-off step, numbered by level; `tests/cases/` holds inputs the project writes |
-| `reports/` | short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's |
+| `reports/` | short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's, the independent verification, the block's timing per corner |
 | `GAPS.md` | the one list of figures not yet met (CI prints it) |

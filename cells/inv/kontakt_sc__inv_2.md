@@ -38,6 +38,12 @@ At input slew 0.122474 ns, load 12.873 fF (the kit's table point [3][3]).
 | fall_power fJ | -24.23 | -24.94 | 0.972 |
 | rise_power fJ | 34.5 | 32.85 | 1.050 |
 
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+
+| leakage nW | kontakt_sc__inv_2 simulated | sky130_fd_sc_hd__inv_2 simulated | sky130_fd_sc_hd__inv_2 kit Liberty |
+|---|---|---|---|
+| tt_025C_1v80 | 0.002899 | 0.002914 | 0.004248 |
+
 ## ss_100C_1v60 (ss, 100 C, 1.6 V)
 
 At input slew 0.223607 ns, load 18.7745 fF (the kit's table point [3][3]).
@@ -54,6 +60,12 @@ At input slew 0.223607 ns, load 18.7745 fF (the kit's table point [3][3]).
 | fall_power fJ | -26.6 | -27.32 | 0.974 |
 | rise_power fJ | 35.15 | 33.96 | 1.035 |
 
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+
+| leakage nW | kontakt_sc__inv_2 simulated | sky130_fd_sc_hd__inv_2 simulated | sky130_fd_sc_hd__inv_2 kit Liberty |
+|---|---|---|---|
+| ss_100C_1v60 | 0.006918 | 0.006788 | 4.574 |
+
 ## ff_n40C_1v95 (ff, -40 C, 1.95 V)
 
 At input slew 0.122474 ns, load 14.7304 fF (the kit's table point [3][3]).
@@ -69,5 +81,11 @@ At input slew 0.122474 ns, load 14.7304 fF (the kit's table point [3][3]).
 | rise_transition ps | 94.91 | 66.89 | 1.419 |
 | fall_power fJ | -31.98 | -32.18 | 0.994 |
 | rise_power fJ | 43.62 | 42.21 | 1.033 |
+
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+
+| leakage nW | kontakt_sc__inv_2 simulated | sky130_fd_sc_hd__inv_2 simulated | sky130_fd_sc_hd__inv_2 kit Liberty |
+|---|---|---|---|
+| ff_n40C_1v95 | 0.009778 | 0.009451 | 0.006236 |
 
 Figures of ours come from our own ngspice characterization of the Magic R+C extracted layout (combined model library); the kit's from its published Liberty.

@@ -23,20 +23,38 @@ Layout `cells/tap/kontakt_sc__tap_1.py`, schematic `kontakt_sc__tap_1.spice`, LE
 | figure | kontakt_sc__tap_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | ratio |
 |---|---|---|---|
 | area um2 | 1.251 | not in the kit's Liberty | |
-| leakage nW | 0 | not in the kit's Liberty | |
+| leakage nW | 2.352e-08 | not in the kit's Liberty | |
+
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+
+| leakage nW | kontakt_sc__tap_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 kit Liberty |
+|---|---|---|---|
+| tt_025C_1v80 | 2.352e-08 | 2.352e-08 | not in the kit's Liberty |
 
 ## ss_100C_1v60 (ss, 100 C, 1.6 V)
 
 | figure | kontakt_sc__tap_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | ratio |
 |---|---|---|---|
 | area um2 | 1.251 | not in the kit's Liberty | |
-| leakage nW | 0 | not in the kit's Liberty | |
+| leakage nW | 0.0005666 | not in the kit's Liberty | |
+
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+
+| leakage nW | kontakt_sc__tap_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 kit Liberty |
+|---|---|---|---|
+| ss_100C_1v60 | 0.0005666 | 0.0005666 | not in the kit's Liberty |
 
 ## ff_n40C_1v95 (ff, -40 C, 1.95 V)
 
 | figure | kontakt_sc__tap_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | ratio |
 |---|---|---|---|
 | area um2 | 1.251 | not in the kit's Liberty | |
-| leakage nW | 0 | not in the kit's Liberty | |
+| leakage nW | 2.949e-14 | not in the kit's Liberty | |
+
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+
+| leakage nW | kontakt_sc__tap_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 kit Liberty |
+|---|---|---|---|
+| ff_n40C_1v95 | 2.949e-14 | 2.949e-14 | not in the kit's Liberty |
 
 Figures of ours come from our own ngspice characterization of the Magic R+C extracted layout (combined model library); the kit's from its published Liberty.
