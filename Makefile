@@ -42,7 +42,7 @@ datasheet: liberty lef verify
 reports: gds
 	$(PYTHON) -m signoff.block timing-report $(BUILD)/run/block_report reports/block_timing.md
 	$(PYTHON) -m kontaktlint kit --out reports --ours $(GDS)/kontakt_sc.gds
-	$(PYTHON) -m kontaktlint --gds $(GDS)/kontakt_sc.gds --lef cells/inv/kontakt_sc__inv_2.lef --lef cells/tap/kontakt_sc__tap_1.lef
+	$(PYTHON) -m kontaktlint --gds $(GDS)/kontakt_sc.gds $(foreach lef,$(wildcard cells/*/kontakt_sc__*.lef),--lef $(lef))
 
 test: gds
 	@echo "== GAPS.md: figures not yet met =="; cat GAPS.md; echo

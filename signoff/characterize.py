@@ -32,6 +32,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import cells
 from cells import CELLS
 from kontaktlint import tech
 from kontaktlint.tech import Corner
@@ -39,8 +40,15 @@ from kontaktlint.tech import Corner
 BENCHES = Path(__file__).resolve().parent / "ngspice"
 REPO = Path(__file__).resolve().parent.parent
 
-# What each cell is: the bench that characterizes it.
-CELL_KIND = {"kontakt_sc__inv_2": "inverter", "kontakt_sc__tap_1": "tap"}
+
+def bench_kind(cell: str) -> str:
+    """The bench that characterizes a cell, from what its source declares (cells.kind, FUNCTION)."""
+    kind = cells.kind(cell)
+    if kind == "logic" and cells.function(cell) == {"Y": "!A"}:
+        return "inverter"
+    if kind == "tap":
+        return "tap"
+    raise CharError(f"no characterization bench for {cell} (kind {kind}, function {cells.function(cell)})")
 
 # NLDM index values per corner: they equal the kit's sky130_fd_sc_hd__inv_2 timing tables in
 # sky130_fd_sc_hd__<corner>.lib (index_1: input slew, ns; index_2: output load, pF), so our
@@ -316,7 +324,7 @@ def characterize_tap(cell: str, netlist: Path, corner: Corner, run: Path, gds: P
 
 def characterize(cell: str, netlist: Path, corner: Corner, run: Path, gds: Path | None = None) -> dict:
     """Characterize cell from its extracted netlist at corner, in ONE ngspice session in run/."""
-    kind = CELL_KIND.get(cell)
+    kind = bench_kind(cell)
     if kind == "inverter":
         return characterize_inverter(cell, netlist, corner, run)
     if kind == "tap":
@@ -331,17 +339,17 @@ def characterize_library(gds_dir: Path, cells_dir: Path, run: Path,
                          corners=tech.CORNERS, jobs: int | None = None) -> dict[str, list[dict]]:
     """Extract every cell (R+C) and characterize it at every corner, one ngspice process per
     (cell, corner) in its own run folder, min(nproc, jobs) at a time. {corner name: [results]}."""
-    from signoff.magic import extract_rc            # helper A's driver
+    from signoff.magic import extract_rc
 
     run = Path(run)
-    cells = list(CELL_KIND)
-    workers = min(os.cpu_count() or 1, jobs or len(cells) * len(corners))
+    names = list(CELLS)
+    workers = min(os.cpu_count() or 1, jobs or len(names) * len(corners))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        netlists = dict(zip(cells, pool.map(
+        netlists = dict(zip(names, pool.map(
             lambda c: extract_rc(Path(gds_dir) / f"{c}.gds", c,
                                  Path(cells_dir) / CELLS[c] / f"{c}.spice", run / c / "extract"),
-            cells)))
-        points = [(c, k) for k in corners for c in cells]
+            names)))
+        points = [(c, k) for k in corners for c in names]
         results = list(pool.map(
             lambda p: characterize(p[0], netlists[p[0]], p[1], run / p[0] / p[1].name,
                                    gds=Path(gds_dir) / f"{p[0]}.gds"), points))
@@ -356,13 +364,13 @@ def build(gds_dir: Path, lib_dir: Path, cells_dir: Path, run: Path, jobs: int | 
     from signoff import liberty, verilog
 
     by_corner = characterize_library(gds_dir, cells_dir, run, jobs=jobs)
-    areas = {cell: liberty.cell_area(Path(gds_dir) / f"{cell}.gds", cell) for cell in CELL_KIND}
+    areas = {cell: liberty.cell_area(Path(gds_dir) / f"{cell}.gds", cell) for cell in CELLS}
     written = []
     for corner in tech.CORNERS:
         written.append(liberty.write_liberty(by_corner[corner.name], areas, corner,
                                              Path(lib_dir) / liberty.lib_name(corner)))
     tt = Path(lib_dir) / liberty.lib_name(corner_by_name("tt_025C_1v80"))
-    for cell in CELL_KIND:
+    for cell in CELLS:
         written.append(verilog.write_model(tt, cell, Path(cells_dir) / CELLS[cell] / f"{cell}.v"))
     for corner, results in by_corner.items():
         for r in results:

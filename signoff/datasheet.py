@@ -20,7 +20,6 @@ from signoff import verify
 from signoff.characterize import MID
 
 # Our cell -> the kit's cell of the same function and drive (one mapping, the verifier's)
-KIT_EQUIVALENT = verify.KIT_EQUIVALENT
 
 
 def lef_size(lef_text: str, macro: str) -> tuple[float, float]:
@@ -81,7 +80,7 @@ def leakage_lines(repo: Path, cell: str, corner: str) -> list[str]:
 
 
 def datasheet(cell: str, repo: Path, kit: dict[str, Path]) -> str:
-    kit_cell = KIT_EQUIVALENT[cell]
+    kit_cell = cells.kit_equivalent(cell)
     lef = cells.view(cell, "lef").read_text()
     kit_lef = kit["kit_lef"].read_text()
     w, h = lef_size(lef, cell)

@@ -13,28 +13,13 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+import cells
 from kontaktlint import tech
 from kontaktlint.tech import Corner
 
 DELAY_TEMPLATE = "kontakt_delay_7x7"
 POWER_TEMPLATE = "kontakt_power_7x7"
 
-# Per cell: its own footprint (the resizer must never swap it for a kit cell) and its pg pins,
-# spelled as the kit spells them (sky130_fd_sc_hd__inv_2 in the kit's Liberty).
-FOOTPRINT = {"kontakt_sc__inv_2": "kontakt_inv", "kontakt_sc__tap_1": "kontakt_tap"}
-PG_PINS = {
-    "kontakt_sc__inv_2": (
-        ("VGND", {"pg_type": "primary_ground", "related_bias_pin": "VNB", "voltage_name": "VGND"}),
-        ("VNB", {"pg_type": "pwell", "physical_connection": "device_layer", "voltage_name": "VNB"}),
-        ("VPB", {"pg_type": "nwell", "physical_connection": "device_layer", "voltage_name": "VPB"}),
-        ("VPWR", {"pg_type": "primary_power", "related_bias_pin": "VPB", "voltage_name": "VPWR"}),
-    ),
-    # The tap ties the wells to the rails itself: its only pins are VPWR and VGND.
-    "kontakt_sc__tap_1": (
-        ("VGND", {"pg_type": "primary_ground", "voltage_name": "VGND"}),
-        ("VPWR", {"pg_type": "primary_power", "voltage_name": "VPWR"}),
-    ),
-}
 TABLES = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
 TIME_TABLES = set(TABLES)
 POWER_TABLES = ("fall_power", "rise_power")
@@ -157,7 +142,7 @@ def _header(out: _Out, corner: Corner, index_1, index_2) -> None:
 
 
 def _pg_pins(out: _Out, cell: str) -> None:
-    for pin, attrs in PG_PINS[cell]:
+    for pin, attrs in cells.pg_pins(cell):
         out.open(f'pg_pin ("{pin}")')
         for name, value in attrs.items():
             out.attr(name, value, quote=name != "pg_type" and name != "physical_connection")
@@ -170,7 +155,7 @@ def _inverter(out: _Out, r: dict, area: float) -> None:
     i1, i2 = r["index_1"], r["index_2"]
     out.open(f'cell ("{cell}")')
     out.attr("area", area)
-    out.attr("cell_footprint", FOOTPRINT[cell], quote=True)
+    out.attr("cell_footprint", cells.footprint(cell), quote=True)
     out.attr("cell_leakage_power", r["leakage_avg"])
     for when in sorted(r["leakage"]):
         out.open("leakage_power ()")
@@ -216,7 +201,7 @@ def _tap(out: _Out, r: dict, area: float) -> None:
     cell = r["cell"]
     out.open(f'cell ("{cell}")')
     out.attr("area", area)
-    out.attr("cell_footprint", FOOTPRINT[cell], quote=True)
+    out.attr("cell_footprint", cells.footprint(cell), quote=True)
     # The kit's Liberty carries no tap cell at all; ours is listed for its area and leakage and
     # kept out of logic: the placer inserts it (tapcell), the resizer may neither use nor remove it.
     out.attr("dont_touch", "true")

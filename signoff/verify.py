@@ -60,11 +60,6 @@ REPO = Path(__file__).resolve().parent.parent
 SPICEINIT = Path(__file__).resolve().parent / "ngspice" / ".spiceinit"
 REPORT_NAME = "independent_verification.md"
 
-# Our cell -> the kit's cell of the same function (leakage compared on the same bench).
-KIT_EQUIVALENT = {
-    "kontakt_sc__inv_2": "sky130_fd_sc_hd__inv_2",
-    "kontakt_sc__tap_1": "sky130_fd_sc_hd__tapvpwrvgnd_1",
-}
 
 POINTS = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))   # table points checked, [index_1][index_2]
 MID = (3, 3)                                          # pin capacitance and internal power
@@ -329,7 +324,7 @@ def _roles(cell: str, ports: list[str], pins: dict[str, tuple[str, str]]) -> Dut
 def is_well_tap(cell: str) -> bool:
     if cell in cells.CELLS:
         return "WELLTAP" in cells.lef_class(cell)
-    ours = [c for c, k in KIT_EQUIVALENT.items() if k == cell]
+    ours = [c for c in cells.CELLS if cells.kit_equivalent(c) == cell]
     return bool(ours) and all(is_well_tap(c) for c in ours)
 
 
@@ -658,7 +653,7 @@ def simulate_corner(corner: Corner, duts: dict[str, Dut], lib, run: Path,
 def prepare_all(gds_dir: Path, run: Path, cell_list=None, jobs: int = 1) -> dict[str, Dut]:
     """Extract our cells and their kit equivalents (R+C) into run/extract/."""
     cell_list = list(cell_list or cells.CELLS)
-    tasks = [(c, True) for c in cell_list] + [(KIT_EQUIVALENT[c], False) for c in cell_list]
+    tasks = [(c, True) for c in cell_list] + [(cells.kit_equivalent(c), False) for c in cell_list]
     run = Path(run) / "extract"
 
     def one(task):
@@ -838,7 +833,7 @@ def leakage_table(results: dict[str, dict[str, dict]]) -> list[tuple[str, str, f
     """(cell, corner, ours simulated, kit cell, kit simulated, kit Liberty stated) per cell and corner."""
     out = []
     for cell in cells.CELLS:
-        kit_cell = KIT_EQUIVALENT[cell]
+        kit_cell = cells.kit_equivalent(cell)
         for corner in tech.CORNERS:
             r = results[corner.name]
             out.append((cell, corner.name, r[cell]["leakage_avg"], kit_cell,

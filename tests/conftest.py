@@ -8,11 +8,12 @@ from pathlib import Path
 
 import pytest
 
+import cells
 from kontaktlint import tech
 
 REPO = Path(__file__).resolve().parent.parent
 BUILD = REPO / "build"
-CELLS = ("kontakt_sc__inv_2", "kontakt_sc__tap_1")
+CELLS = tuple(cells.CELLS)
 
 
 @pytest.fixture(scope="session")

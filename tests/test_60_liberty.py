@@ -13,9 +13,10 @@ from pathlib import Path
 
 import pytest
 
+import cells
 from kontaktlint import tech
 from signoff import liberty
-from signoff.characterize import CELL_KIND, INDEX, characterize_library
+from signoff.characterize import INDEX, characterize_library
 
 REPO = Path(__file__).resolve().parent.parent
 INV = "kontakt_sc__inv_2"
@@ -26,7 +27,7 @@ KIT_INV = "sky130_fd_sc_hd__inv_2"
 def regenerated(built, run_dir) -> dict[str, Path]:
     run = run_dir("liberty60")
     by_corner = characterize_library(built, REPO / "cells", run / "char")
-    areas = {cell: liberty.cell_area(built / f"{cell}.gds", cell) for cell in CELL_KIND}
+    areas = {cell: liberty.cell_area(built / f"{cell}.gds", cell) for cell in cells.CELLS}
     return {c.name: liberty.write_liberty(by_corner[c.name], areas, c, run / liberty.lib_name(c))
             for c in tech.CORNERS}
 
@@ -70,7 +71,7 @@ def test_indices_and_thresholds_are_the_kits(kit, corner):
 
 def test_area_from_gds(built):
     lib = liberty.read_liberty(REPO / "lib" / liberty.lib_name(tech.CORNERS[0]))
-    for cell in CELL_KIND:
+    for cell in cells.CELLS:
         area = float(liberty.find_cell(lib, cell)["simple"]["area"])
         assert area == pytest.approx(liberty.cell_area(built / f"{cell}.gds", cell), abs=1e-6)
     assert float(liberty.find_cell(lib, INV)["simple"]["area"]) == pytest.approx(4 * 0.46 * tech.ROW.height)

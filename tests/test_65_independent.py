@@ -198,7 +198,7 @@ def test_kit_cells_on_the_same_bench(simulated):
     same input vectors and the same truth table."""
     for corner, by_cell in simulated.items():
         for cell in cells.CELLS:
-            kit_cell = verify.KIT_EQUIVALENT[cell]
+            kit_cell = cells.kit_equivalent(cell)
             ours, kit = by_cell[cell], by_cell[kit_cell]
             assert ours["dc_seconds"] == kit["dc_seconds"], "not the same ngspice run"
             assert [o for _, o in ours["truth"]] == [o for _, o in kit["truth"]], (cell, corner)

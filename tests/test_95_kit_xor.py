@@ -14,11 +14,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import cells
 from kontaktlint import layout_nets, tech
 from kontaktlint.checks import kit_xor
 
 REPO = Path(__file__).resolve().parent.parent
-OURS = ("kontakt_sc__inv_2", "kontakt_sc__tap_1")
+OURS = tuple(cells.CELLS)
 STEP = 5                      # one 0.005 um grid step in dbu (1 nm)
 DIRECTIONS = {"left": (-1, 0), "right": (1, 0), "up": (0, 1), "down": (0, -1)}
 KIT_INV = "sky130_fd_sc_hd__inv_2"

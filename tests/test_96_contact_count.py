@@ -8,10 +8,11 @@ import sys
 import klayout.db as db
 import pytest
 
+import cells
 from kontaktlint import layout_nets, tech
 from kontaktlint.checks import contact_count
 
-REPO_CELLS = ("kontakt_sc__inv_2", "kontakt_sc__tap_1")
+REPO_CELLS = tuple(cells.CELLS)
 R = tech.RULES
 um = tech.um
 

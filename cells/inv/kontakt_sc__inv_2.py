@@ -30,8 +30,13 @@ P_Y = 1.49              # p-diff bottom
 POLY_CONTACT_Y = 1.08   # bottom of the A licons
 POLY_EDGE_X = 0.11      # poly keeps 0.105 + 0.005 from the side edges
 
+KIND = "logic"
 PINS = {"A": ("input", "signal"), "Y": ("output", "signal"), "VPWR": ("inout", "power"),
         "VGND": ("inout", "ground"), "VPB": ("inout", "power"), "VNB": ("inout", "ground")}
+FUNCTION = {"Y": "!A"}
+LEF_CLASS = "CORE"
+FOOTPRINT = "kontakt_inv"
+KIT_EQUIVALENT = "sky130_fd_sc_hd__inv_2"
 
 
 def build(layout: db.Layout) -> db.Cell:

@@ -24,8 +24,12 @@ NTAP_Y = (1.525, 2.40)
 PSDM_PTAP = (ROW.rail_implant_band, 0.975)
 NSDM_NTAP = (1.395, snap(ROW.height - ROW.rail_implant_band))
 
+KIND = "tap"
 LEF_CLASS = "CORE WELLTAP"
 PINS = {"VPWR": ("inout", "power"), "VGND": ("inout", "ground")}
+FUNCTION: dict[str, str] = {}
+FOOTPRINT = "kontakt_tap"
+KIT_EQUIVALENT = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 
 
 def build(layout: db.Layout) -> db.Cell:
