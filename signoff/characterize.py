@@ -48,6 +48,8 @@ def bench_kind(cell: str) -> str:
         return "inverter"
     if kind == "tap":
         return "tap"
+    if kind in ("fill", "decap", "tie") and not cells.signal_pins(cell, "input"):
+        return "static"
     raise CharError(f"no characterization bench for {cell} (kind {kind}, function {cells.function(cell)})")
 
 # NLDM index values per corner: they equal the kit's sky130_fd_sc_hd__inv_2 timing tables in
@@ -322,6 +324,42 @@ def characterize_tap(cell: str, netlist: Path, corner: Corner, run: Path, gds: P
     }
 
 
+def characterize_static(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
+    """A cell without inputs (fill, decap, tie): leakage power = power delivered by every supply at
+    DC (LEAK_GMIN / LEAK_ABSTOL); each output's DC level must be its FUNCTION's constant."""
+    vdd = corner.vdd
+    pins = cells.pins(cell)
+    ports = [p.lower() for p in subckt_ports(netlist, cell)]
+    supplies = [p for p in cells.supply_pins(cell)]
+    outputs = cells.signal_pins(cell, "output")
+    if sorted(p.lower() for p in supplies + outputs) != sorted(ports):
+        raise CharError(f"{cell}: extracted ports {ports} are not its declared supplies and outputs")
+    level = {p: (vdd if pins[p][1] == "power" else 0.0) for p in supplies}
+    values = _deck_values(cell, netlist, corner)
+    values.update(
+        SOURCES="\n".join(f"V{p.lower()} {p.lower()} 0 {level[p]}" for p in supplies),
+        LEAK_GMIN=LEAK_GMIN, LEAK_ABSTOL=LEAK_ABSTOL,
+        PRINT=" ".join([f"$&i(v{p.lower()})" for p in supplies] + [f"$&v({p.lower()})" for p in outputs]))
+    rows, seconds = _run_ngspice(_fill("static_bench.sp", values), run)
+    leak = [r for r in rows if r[0] == "LEAK"]
+    if len(leak) != 1:
+        raise CharError(f"{run}: no leakage result")
+    numbers = _floats(leak[0][1:], len(supplies) + len(outputs), run)
+    currents = dict(zip(supplies, numbers))
+    levels = dict(zip(outputs, numbers[len(supplies):]))
+    function = cells.function(cell)
+    for out, v in levels.items():
+        want = {"1": vdd, "0": 0.0}.get(function.get(out, ""))
+        if want is None or abs(v - want) > 0.1 * vdd:
+            raise CharError(f"{run}: {cell} output {out} at {v:.4g} V, its function says {function.get(out)}")
+    power_nw = -sum(level[p] * i for p, i in currents.items()) * 1e9
+    return {
+        "cell": cell, "kind": "static", "corner": corner.name, "vdd": vdd, "temp": corner.temp_c,
+        "netlist": str(netlist), "function": function, "output_levels": levels,
+        "leakage_avg": power_nw, "ngspice_seconds": seconds,
+    }
+
+
 def characterize(cell: str, netlist: Path, corner: Corner, run: Path, gds: Path | None = None) -> dict:
     """Characterize cell from its extracted netlist at corner, in ONE ngspice session in run/."""
     kind = bench_kind(cell)
@@ -329,6 +367,8 @@ def characterize(cell: str, netlist: Path, corner: Corner, run: Path, gds: Path 
         return characterize_inverter(cell, netlist, corner, run)
     if kind == "tap":
         return characterize_tap(cell, netlist, corner, run, gds=gds)
+    if kind == "static":
+        return characterize_static(cell, netlist, corner, run)
     raise CharError(f"no characterization bench for {cell}")
 
 

@@ -40,7 +40,7 @@ def _figures(lib: dict, cell: str) -> dict[str, float]:
     for pin in signal_pins:
         if pin["simple"].get("direction") == "input":
             out[f"{pin['args'][0]} capacitance fF"] = float(pin["simple"]["capacitance"]) * 1e3
-        if pin["simple"].get("direction") == "output":
+        if pin["simple"].get("direction") == "output" and any(g["type"] == "timing" for g in pin["groups"]):
             name = pin["args"][0]
             for kind in liberty.TABLES:
                 _, _, values = liberty.table(lib, cell, name, kind)
@@ -54,7 +54,8 @@ def _figures(lib: dict, cell: str) -> dict[str, float]:
 def _index_point(lib: dict, cell: str) -> str:
     c = liberty.find_cell(lib, cell)
     for pin in c["groups"]:
-        if pin["type"] == "pin" and pin["simple"].get("direction") == "output":
+        if pin["type"] == "pin" and pin["simple"].get("direction") == "output" \
+                and any(g["type"] == "timing" for g in pin["groups"]):
             i1, i2, _ = liberty.table(lib, cell, pin["args"][0], "cell_rise")
             return f"input slew {i1[MID]:g} ns, load {i2[MID] * 1e3:g} fF"
     return "no timing arc"
@@ -77,6 +78,48 @@ def leakage_lines(repo: Path, cell: str, corner: str) -> list[str]:
             f"| leakage nW | {cell} simulated | {r['kit_cell']} simulated | {r['kit_cell']} kit Liberty |",
             "|---|---|---|---|",
             f"| {corner} | {r['ours']:.4g} | {r['kit_sim']:.4g} | {stated} |"]
+
+
+# Reports of the DC benches whose table rows about a cell (a row naming the cell or its kit
+# equivalent) stand in that cell's datasheet, with the table's header and the report's title.
+DC_REPORTS = ("decap_dc.md", "tie_levels.md", "noise_margins.md")
+
+
+def report_rows(repo: Path, cell: str) -> list[str]:
+    """Every markdown table of the DC reports, cut to the rows that name cell or its kit cell."""
+    names = {cell, cells.kit_equivalent(cell)}
+    lines: list[str] = []
+    for name in DC_REPORTS:
+        path = repo / "reports" / name
+        if not path.exists():
+            continue
+        text = path.read_text().splitlines()
+        title = next((l.lstrip("# ").strip() for l in text if l.startswith("# ")), name)
+        tables: list[list[str]] = []
+        for line in text:
+            if line.startswith("|"):
+                if not tables or tables[-1] is None:
+                    tables.append([])
+                tables[-1].append(line)
+            elif tables and tables[-1] is not None:
+                tables.append(None)
+        picked = []
+        for table in (t for t in tables if t):
+            rows = [r for r in table[2:] if names & {c.strip().strip("`") for c in r.strip("|").split("|")}]
+            if rows:
+                picked += [""] + table[:2] + rows
+        if picked:
+            lines += ["", f"## {title}", "", f"From `reports/{name}`."] + picked
+    return lines
+
+
+def picture_lines(cell: str) -> list[str]:
+    """The cell's small pictures (made by `make`): layout, and the transfer curve where swept."""
+    lines = []
+    for suffix, what in (("layout.png", "Layout"), ("transfer.png", "DC transfer curve, slope -1 points marked")):
+        if cells.view(cell, suffix).exists():
+            lines += [f"![{what}]({cell}.{suffix})", ""]
+    return (["", "## Pictures", ""] + lines[:-1]) if lines else []
 
 
 def datasheet(cell: str, repo: Path, kit: dict[str, Path]) -> str:
@@ -118,6 +161,8 @@ def datasheet(cell: str, repo: Path, kit: dict[str, Path]) -> str:
                 ratio = f"{value / other:.3f}" if other else ""
                 lines.append(f"| {key} | {value:.4g} | {other:.4g} | {ratio} |")
         lines += leakage_lines(repo, cell, corner.name)
+    lines += report_rows(repo, cell)
+    lines += picture_lines(cell)
     lines += ["", "Figures of ours come from our own ngspice characterization of the Magic R+C "
               "extracted layout (combined model library); the kit's from its published Liberty.", ""]
     return "\n".join(lines)

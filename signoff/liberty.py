@@ -211,6 +211,36 @@ def _tap(out: _Out, r: dict, area: float) -> None:
     out.close()
 
 
+def _static(out: _Out, r: dict, area: float) -> None:
+    """A cell without inputs: area, leakage, pg pins and, for a tie, its constant outputs. Fill and
+    decap cells are physical only: the placer inserts them, the resizer may neither use nor remove
+    them (as the tap)."""
+    cell = r["cell"]
+    out.open(f'cell ("{cell}")')
+    out.attr("area", area)
+    out.attr("cell_footprint", cells.footprint(cell), quote=True)
+    if cells.kind(cell) in ("fill", "decap"):
+        out.attr("dont_touch", "true")
+        out.attr("dont_use", "true")
+    out.attr("cell_leakage_power", r["leakage_avg"])
+    _pg_pins(out, cell)
+    supplies = cells.supply_pins(cell)
+    for pin, function in sorted(r["function"].items()):
+        out.open(f'pin ("{pin}")')
+        out.attr("direction", "output")
+        out.attr("function", function, quote=True)
+        out.attr("power_down_function", "!VPWR" if function == "1" else "VGND", quote=True)
+        if "VPWR" in supplies:
+            out.attr("related_power_pin", "VPWR", quote=True)
+        if "VGND" in supplies:
+            out.attr("related_ground_pin", "VGND", quote=True)
+        out.close()
+    out.close()
+
+
+WRITERS = {"inverter": _inverter, "tap": _tap, "static": _static}
+
+
 def liberty_text(results: list[dict], areas: dict[str, float], corner: Corner) -> str:
     inverters = [r for r in results if r["kind"] == "inverter"]
     if not inverters:
@@ -221,7 +251,7 @@ def liberty_text(results: list[dict], areas: dict[str, float], corner: Corner) -
         if r["corner"] != corner.name:
             raise ValueError(f"{r['cell']} was characterized at {r['corner']}, not {corner.name}")
         out.line("")
-        (_inverter if r["kind"] == "inverter" else _tap)(out, r, areas[r["cell"]])
+        WRITERS[r["kind"]](out, r, areas[r["cell"]])
     out.close()
     return "\n".join(out.lines) + "\n"
 

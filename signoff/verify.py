@@ -653,7 +653,8 @@ def simulate_corner(corner: Corner, duts: dict[str, Dut], lib, run: Path,
 def prepare_all(gds_dir: Path, run: Path, cell_list=None, jobs: int = 1) -> dict[str, Dut]:
     """Extract our cells and their kit equivalents (R+C) into run/extract/."""
     cell_list = list(cell_list or cells.CELLS)
-    tasks = [(c, True) for c in cell_list] + [(cells.kit_equivalent(c), False) for c in cell_list]
+    kit_cells = list(dict.fromkeys(cells.kit_equivalent(c) for c in cell_list))   # one conb_1 for two ties
+    tasks = [(c, True) for c in cell_list] + [(k, False) for k in kit_cells]
     run = Path(run) / "extract"
 
     def one(task):

@@ -23,6 +23,8 @@ MID = 3          # table point [MID][MID] of the specify delays
 def verilog_expr(function: str) -> str:
     """A Liberty boolean function as a Verilog expression (! ' -> ~, * & -> &, + | -> |, ^)."""
     expr = function.strip()
+    if expr in ("0", "1"):
+        return f"1'b{expr}"
     expr = re.sub(r"([A-Za-z_][A-Za-z0-9_]*)'", r"~\1", expr)
     expr = expr.replace("!", "~").replace("*", "&").replace("+", "|")
     if re.search(r"[^A-Za-z0-9_~&|^() ]", expr):
@@ -84,7 +86,7 @@ def model_text(lib_path: Path, cell_name: str) -> str:
         function = liberty.find_group(cell, "pin", out)["simple"]["function"]
         lines.append(f"    assign {out} = {verilog_expr(function)};")
     if not outputs:
-        lines.append("    // no logic: a well tap")
+        lines.append(f"    // no logic: {cells.kind(cell_name)} cell")
     if paths:
         lines += ["    specify"] + paths + ["    endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]

@@ -35,7 +35,7 @@ def test_lvs_tap_in_use(built, run_dir):
     """inv_2 between two tap_1: only working taps tie VPB to VPWR and VNB to VGND, as the
     hand-written schematic of the row says; netgen must match it uniquely."""
     run = run_dir("lvs_inv_2_between_taps")
-    gds, top = write_arrays(built, run / "gds")["inv_2_between_taps"]
+    gds, top = write_arrays(built, run / "gds", ["inv_2_between_taps"])["inv_2_between_taps"]
     schematic = REPO / "tests/cases/array_inv_2_between_taps.spice"
     layout = magic.extract_lvs(gds, top, schematic, run)
     match, report = netgen.lvs(layout, top, schematic, run)

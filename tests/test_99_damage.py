@@ -24,7 +24,7 @@ def _gds_dir_with(built: Path, damaged: Path, run: Path) -> Path:
     """A copy of build/gds in `run` with one cell's GDS replaced by its damaged copy."""
     gds_dir = run / "gds"
     gds_dir.mkdir()
-    for cell in (INV, TAP):
+    for cell in cells.CELLS:
         src = damaged if damaged.name == f"{cell}.gds" else built / f"{cell}.gds"
         (gds_dir / f"{cell}.gds").write_bytes(src.read_bytes())
     return gds_dir
@@ -33,7 +33,7 @@ def _gds_dir_with(built: Path, damaged: Path, run: Path) -> Path:
 def test_spacing_below_rule_caught_by_drc(built, run_dir):
     run = run_dir("damage_drc")
     bad = damage.li1_spacing_below_rule(built / f"{INV}.gds", run)
-    gds, top = write_arrays(_gds_dir_with(built, bad, run), run / "arrays")["inv_2_between_taps"]
+    gds, top = write_arrays(_gds_dir_with(built, bad, run), run / "arrays", ["inv_2_between_taps"])["inv_2_between_taps"]
     errors = magic.drc(gds, top, run / "magic")
     assert any("li.3" in rule for rule, _ in errors), errors
 
@@ -41,7 +41,7 @@ def test_spacing_below_rule_caught_by_drc(built, run_dir):
 def test_only_contact_removed_caught_by_lvs(built, run_dir):
     run = run_dir("damage_lvs")
     bad = damage.only_ptap_licon_removed(built / f"{TAP}.gds", run)
-    gds, top = write_arrays(_gds_dir_with(built, bad, run), run / "arrays")["inv_2_between_taps"]
+    gds, top = write_arrays(_gds_dir_with(built, bad, run), run / "arrays", ["inv_2_between_taps"])["inv_2_between_taps"]
     schematic = REPO / "tests/cases/array_inv_2_between_taps.spice"
     (run / "lvs").mkdir()
     layout = magic.extract_lvs(gds, top, schematic, run / "lvs")
@@ -52,7 +52,7 @@ def test_only_contact_removed_caught_by_lvs(built, run_dir):
 def test_one_of_two_contacts_removed_caught_by_contact_count(built, run_dir):
     run = run_dir("damage_contacts")
     bad = damage.one_of_two_poly_licons_removed(built / f"{INV}.gds", run)
-    gds, top = write_arrays(_gds_dir_with(built, bad, run), run / "arrays")["inv_2_between_taps"]
+    gds, top = write_arrays(_gds_dir_with(built, bad, run), run / "arrays", ["inv_2_between_taps"])["inv_2_between_taps"]
     assert magic.drc(gds, top, run / "magic") == [], "the damage must leave DRC clean"
     layout = db.Layout()
     layout.read(str(bad))
