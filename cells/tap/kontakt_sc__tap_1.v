@@ -13,6 +13,6 @@ module kontakt_sc__tap_1 (
     input  VPWR;
     input  VGND;
 `endif
-    // no logic: a well tap
+    // no logic: tap cell
 endmodule
 `endcelldefine
