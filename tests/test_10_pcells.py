@@ -62,6 +62,39 @@ def test_fet_geometry_rejects_bad_input():
         fet_geometry(0.64, 0.15, 0)
 
 
+@pytest.mark.parametrize("gate_space,end_enc,ok", [
+    (None, None, True),                                              # the yield spacings
+    (RULES.licon_gate_space, RULES.diff_licon_enc, True),            # at the rule (a tight frame)
+    (RULES.licon_gate_space - 0.005, RULES.diff_licon_enc, False),   # one grid step under it
+    (RULES.licon_gate_space, RULES.diff_licon_enc - 0.005, False),
+    (RULES.licon_gate_space + 0.0025, RULES.diff_licon_enc, False),  # off the grid
+])
+def test_fet_geometry_tight_frame(gate_space, end_enc, ok):
+    if not ok:
+        with pytest.raises(ValueError):
+            fet_geometry(0.64, 0.15, 2, gate_space=gate_space, end_enc=end_enc)
+        return
+    g = fet_geometry(0.64, 0.15, 2, gate_space=gate_space, end_enc=end_enc)
+    want_gs = yield_space(RULES.licon_gate_space) if gate_space is None else gate_space
+    want_ee = yield_space(RULES.diff_licon_enc) if end_enc is None else end_enc
+    assert round(g.gates[0].x0 - g.sd_regions[0].x1, 3) == want_gs
+    assert round(g.sd_regions[0].x0 - g.diff.x0, 3) == want_ee
+    assert g.gates[0].x0 - g.diff.x0 >= RULES.diff_past_gate - 1e-9
+    assert fet_geometry(0.64, 0.15, 2) == fet_geometry(0.64, 0.15, 2, gate_space=None, end_enc=None)
+
+
+def test_moscap_geometry():
+    """The decap's MOS capacitor: two pad licons at the yield spacing, the neck overlapping the gate."""
+    from pcells.geometry import moscap_geometry
+    g = moscap_geometry(0.64, 1.01, 0.8, 1.485, yield_space(RULES.polycont_diff_space), True)
+    assert len(g.pad_licons) == 2 and _spacing_ok(list(g.pad_licons), yield_space(RULES.licon_space))
+    assert min(c.y0 for c in g.pad_licons) - 0.64 == pytest.approx(yield_space(RULES.polycont_diff_space))
+    gate = g.fet.gates[0]
+    assert g.neck.x0 >= gate.x0 and g.neck.x1 <= gate.x1 and g.neck.width >= RULES.poly_width
+    with pytest.raises(ValueError):                  # a pad that holds one licon only
+        moscap_geometry(0.64, 1.01, 0.8, 1.2, 0.195, True)
+
+
 def test_tap_geometry_licon_enclosure():
     g = tap_geometry(0.18, 0.875)
     assert len(g.licons) == 2
