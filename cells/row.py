@@ -13,16 +13,17 @@ def cell_width(sites: int) -> float:
     return round(sites * ROW.site_width, 3)
 
 
-def draw_frame(cell: db.Cell, sites: int) -> None:
-    """Boundary, areaid.standardc, n-well and hvtp of the PMOS half, both rails (our rail PCell)."""
+def draw_frame(cell: db.Cell, sites: int, rail_li: bool = True) -> None:
+    """Boundary, areaid.standardc, n-well and hvtp of the PMOS half, both rails (our rail PCell; with
+    rail_li False met1 alone, for a cell with nothing to strap to the rails)."""
     w = cell_width(sites)
     paint(cell, "prboundary", Box(0.0, 0.0, w, ROW.height))
     paint(cell, "areaid_sc", Box(0.0, 0.0, w, ROW.height))
     paint(cell, "nwell", Box(-ROW.nwell_over_side, ROW.nwell_bottom,
                              snap(w + ROW.nwell_over_side), snap(ROW.height + ROW.nwell_over_top)))
     paint(cell, "hvtp", Box(0.0, ROW.hvtp_bottom, w, ROW.height))
-    place(cell, "rail", {"sites": sites}, 0.0, 0.0)           # VGND
-    place(cell, "rail", {"sites": sites}, 0.0, ROW.height)    # VPWR
+    place(cell, "rail", {"sites": sites, "li_under": rail_li}, 0.0, 0.0)           # VGND
+    place(cell, "rail", {"sites": sites, "li_under": rail_li}, 0.0, ROW.height)    # VPWR
 
 
 def draw_logic_implants(cell: db.Cell, sites: int) -> None:

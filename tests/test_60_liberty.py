@@ -74,7 +74,10 @@ def test_area_from_gds(built):
     for cell in cells.CELLS:
         area = float(liberty.find_cell(lib, cell)["simple"]["area"])
         assert area == pytest.approx(liberty.cell_area(built / f"{cell}.gds", cell), abs=1e-6)
-    assert float(liberty.find_cell(lib, INV)["simple"]["area"]) == pytest.approx(4 * 0.46 * tech.ROW.height)
+    for cell in cells.CELLS:             # the sites each source declares, independently of the GDS
+        sites = cells.module(cell).SITES
+        assert float(liberty.find_cell(lib, cell)["simple"]["area"]) == pytest.approx(sites * 0.46 * tech.ROW.height)
+    assert cells.module(INV).SITES == 3                 # the kit's inv_2 width
 
 
 def test_compare_notices_a_halved_delay(regenerated):

@@ -106,7 +106,11 @@ def test_our_cells_have_no_findings(built):
     layout = layout_nets.read(built / "kontakt_sc.gds")
     for name in REPO_CELLS:
         nets = layout_nets.extract(layout, name)
-        assert any(n.shapes.get("licon") for n in nets.nodes), f"{name}: no contacts found at all"
+        landing = any(not n.shapes[k].is_empty() for n in nets.nodes for k in ("sd", "tap", "poly")
+                      if k in n.shapes)
+        contacts = any(n.shapes.get("licon") for n in nets.nodes)
+        # a cell with diffusion, tap or poly has contacts to count (no empty pass); a filler has none
+        assert contacts == landing, f"{name}: {'no contacts found at all' if landing else 'contacts but nothing under them'}"
         got = contact_count.check(nets)
         assert got == [], "\n".join(f.line() for f in got)
 

@@ -70,10 +70,11 @@ def test_moved_pin_is_found_on_our_inv(built):
     cell = "kontakt_sc__inv_2"
     text = OURS[cell].read_text()
     macro = lef_vs_gds.parse_lef(text)[cell]
-    width = macro.pins["A"].shapes["li1"].bbox().width() * layout.dbu
+    (layer, shape), = macro.pins["A"].shapes.items()      # A's one port layer, as Magic wrote it
+    width = shape.bbox().width() * layout.dbu
     moved = run(layout, cell, move_pin(macro_text(text, cell), "A", width + 0.17))
     assert ("pin_off_metal", "A") in kinds(moved), moved
-    # the li1 the pin no longer covers is now hidden metal
+    # the metal the pin no longer covers is now hidden metal
     assert ("metal_not_in_lef", "A") in kinds(moved), moved
 
 
@@ -113,11 +114,14 @@ def test_pin_moved_one_grid_step_is_found(our_inv, pin, direction):
     assert moved != text
     findings = run(layout, cell, moved)
     assert kinds(findings) == [("metal_not_in_lef", pin), ("pin_off_metal", pin)], findings
-    layer = "li1" if pin in ("A", "Y") else "met1"
+    (layer, _), = lef_vs_gds.parse_lef(text)[cell].pins[pin].shapes.items()   # the pin's one port layer
+    assert layer == ("li1" if pin == "Y" else "met1")      # A: the met1 bridge of its two licons
     assert all(f.layer == layer for f in findings), findings
-    # the metal left uncovered is one sliver, one grid step wide along the pin's trailing edge
-    box = lef_vs_gds.parse_lef(text)[cell].pins[pin].shapes[layer].bbox()
-    edge_um = (box.height() if STEPS[direction][1] == 0 else box.width()) * layout.dbu
+    # the metal left uncovered is one grid step wide along the pin's trailing edges: as much as the
+    # pin's shape less its moved copy (one sliver for a rectangle, more for a pin of several widths)
+    shape = lef_vs_gds.parse_lef(text)[cell].pins[pin].shapes[layer]
+    dx, dy = (round(v / layout.dbu) for v in STEPS[direction])
+    uncovered = (shape - shape.moved(dx, dy)).area() * layout.dbu ** 2
     hidden = [f for f in findings if f.kind == "metal_not_in_lef"]
-    assert len(hidden) == 1, hidden
-    assert float(hidden[0].detail.split()[0]) == pytest.approx(GRID_UM * edge_um, abs=1e-4), hidden
+    assert hidden and len(hidden) <= len(list((shape - shape.moved(dx, dy)).each())), hidden
+    assert sum(float(f.detail.split()[0]) for f in hidden) == pytest.approx(uncovered, abs=1e-4 * len(hidden)), hidden

@@ -24,7 +24,7 @@ module kontakt_sc__inv_2 (
 `endif
     assign Y = (~A);
     specify
-        (A -=> Y) = (0.1252, 0.0741);
+        (A -=> Y) = (0.1255, 0.0742);
     endspecify
 endmodule
 `endcelldefine

@@ -60,7 +60,7 @@ LAYOUTS = layouts()
 
 # Top-level labels, for LVS of the tap in its use (cell, index in row 0, label, layer, x, y in the cell)
 TOP_LABELS = {
-    "inv_2_between_taps": [(1, "A", LAYERS["li1_label"], 0.23, 1.19), (1, "Y", LAYERS["li1_label"], 1.15, 1.19),
+    "inv_2_between_taps": [(1, "A", LAYERS["li1_label"], 0.23, 1.19), (1, "Y", LAYERS["li1_label"], 0.69, 1.19),
                            (0, "VPWR", LAYERS["met1_label"], 0.23, ROW.height),
                            (0, "VGND", LAYERS["met1_label"], 0.23, 0.0)],
 }

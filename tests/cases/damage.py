@@ -30,16 +30,24 @@ def _shapes(cell: db.Cell, name: str) -> list[db.Shape]:
 
 
 def li1_spacing_below_rule(inv_gds: Path, out: Path) -> Path:
-    """DRC: widen inv_2's Y strip towards the right source strap until li1 spacing is 0.16 um (li.3: 0.17)."""
+    """DRC: widen inv_2's Y strip over its n drain towards the li1 on its right until the li1 spacing
+    is 0.16 um (li.3: 0.17)."""
     layout, cell = _load(inv_gds)
-    li = db.Region(cell.shapes(layout.layer(*LAYERS["li1"])))
-    y_strip = [p for p in li.each() if p.bbox().top - p.bbox().bottom > 2000 and p.bbox().left > 500]
-    assert len(y_strip) == 1, "expected one tall li1 strip (Y)"
-    box = y_strip[0].bbox()
-    neighbours = [p.bbox() for p in li.each() if p.bbox().left > box.right and p.bbox().bottom < box.top]
-    gap_to = min(b.left for b in neighbours)
+    li = db.Region(cell.shapes(layout.layer(*LAYERS["li1"]))).merged()
+    labels = [t.text for t in cell.shapes(layout.layer(*LAYERS["li1_label"])).each(db.Shapes.STexts)
+              if t.text.string == "Y"]
+    assert labels, "no Y label on li1"
+    at = min(labels, key=lambda t: t.y)                         # the lowest Y pin: over the n drain
+    y_strip = [p for p in li.each() if p.inside(db.Point(at.x, at.y))]
+    assert len(y_strip) == 1, "expected one li1 shape under the Y label"
+    band = db.Box(at.x, at.y - 100, at.x, at.y + 100)           # 0.2 um of the strip around the pin
+    right = max(e.p1.x for e in y_strip[0].each_edge() if e.dx() == 0 and
+                min(e.p1.y, e.p2.y) <= band.bottom and max(e.p1.y, e.p2.y) >= band.top and e.p1.x > at.x)
+    others = (li - db.Region(y_strip[0])) & db.Region(db.Box(right, band.bottom, right + 2000, band.top))
+    assert not others.is_empty(), "no li1 to the right of Y's strip"
+    gap_to = others.bbox().left
     cut = round((RULES.li_space - 0.01) / layout.dbu)
-    cell.shapes(layout.layer(*LAYERS["li1"])).insert(db.Box(box.right, box.bottom + 400, gap_to - cut, box.top - 400))
+    cell.shapes(layout.layer(*LAYERS["li1"])).insert(db.Box(right - 5, band.bottom, gap_to - cut, band.top))
     return _save(layout, out / inv_gds.name)
 
 

@@ -1,6 +1,6 @@
 # kontakt_sc__inv_2
 
-kontakt_sc__inv_2: inverter, two fingers each of nfet_01v8 (W 0.64) and pfet_01v8_hvt (W 0.985), 4 sites.
+kontakt_sc__inv_2: inverter, two fingers each of nfet_01v8 (W 0.64) and pfet_01v8_hvt (W 0.985), 3 sites.
 
 Layout `cells/inv/kontakt_sc__inv_2.py`, schematic `kontakt_sc__inv_2.spice`, LEF `kontakt_sc__inv_2.lef`, Verilog `kontakt_sc__inv_2.v`, Liberty `lib/kontakt_sc__<corner>.lib`.
 
@@ -8,8 +8,8 @@ Layout `cells/inv/kontakt_sc__inv_2.py`, schematic `kontakt_sc__inv_2.spice`, LE
 
 | | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 |
 |---|---|---|
-| size um | 1.84 x 2.72 (4 site(s)) | 1.38 x 2.72 (3 site(s)) |
-| area um2 | 5.0048 | 3.7536 |
+| size um | 1.38 x 2.72 (3 site(s)) | 1.38 x 2.72 (3 site(s)) |
+| area um2 | 3.7536 | 3.7536 |
 
 ## Pins
 
@@ -28,21 +28,21 @@ At input slew 0.122474 ns, load 12.873 fF (the kit's table point [3][3]).
 
 | figure | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
 |---|---|---|---|
-| area um2 | 5.005 | 3.754 | 1.333 |
-| leakage nW | 0.002899 | 0.004248 | 0.682 |
-| A capacitance fF | 4.652 | 4.459 | 1.043 |
-| cell_fall ps | 74.07 | 68.92 | 1.075 |
-| cell_rise ps | 125.2 | 107.5 | 1.164 |
-| fall_transition ps | 52.65 | 49.53 | 1.063 |
-| rise_transition ps | 91.57 | 72.29 | 1.267 |
-| fall_power fJ | -24.23 | -24.94 | 0.972 |
-| rise_power fJ | 34.5 | 32.85 | 1.050 |
+| area um2 | 3.754 | 3.754 | 1.000 |
+| leakage nW | 0.002899 | 0.004248 | 0.683 |
+| A capacitance fF | 5.037 | 4.459 | 1.130 |
+| cell_fall ps | 74.18 | 68.92 | 1.076 |
+| cell_rise ps | 125.5 | 107.5 | 1.167 |
+| fall_transition ps | 52.69 | 49.53 | 1.064 |
+| rise_transition ps | 91.83 | 72.29 | 1.270 |
+| fall_power fJ | -24.45 | -24.94 | 0.980 |
+| rise_power fJ | 35.09 | 32.85 | 1.068 |
 
-Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same DC pass; mean over the input states.
 
 | leakage nW | kontakt_sc__inv_2 simulated | sky130_fd_sc_hd__inv_2 simulated | sky130_fd_sc_hd__inv_2 kit Liberty |
 |---|---|---|---|
-| tt_025C_1v80 | 0.002899 | 0.002914 | 0.004248 |
+| tt_025C_1v80 | 0.0029 | 0.002913 | 0.004248 |
 
 ## ss_100C_1v60 (ss, 100 C, 1.6 V)
 
@@ -50,21 +50,21 @@ At input slew 0.223607 ns, load 18.7745 fF (the kit's table point [3][3]).
 
 | figure | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
 |---|---|---|---|
-| area um2 | 5.005 | 3.754 | 1.333 |
-| leakage nW | 0.006919 | 4.574 | 0.002 |
-| A capacitance fF | 4.506 | 4.455 | 1.011 |
-| cell_fall ps | 155.2 | 177.3 | 0.875 |
-| cell_rise ps | 237.7 | 220.4 | 1.078 |
-| fall_transition ps | 99.17 | 99.85 | 0.993 |
-| rise_transition ps | 168.7 | 152.3 | 1.108 |
-| fall_power fJ | -26.6 | -27.32 | 0.974 |
-| rise_power fJ | 35.15 | 33.96 | 1.035 |
+| area um2 | 3.754 | 3.754 | 1.000 |
+| leakage nW | 0.006874 | 4.574 | 0.002 |
+| A capacitance fF | 4.884 | 4.455 | 1.096 |
+| cell_fall ps | 155.5 | 177.3 | 0.877 |
+| cell_rise ps | 238.2 | 220.4 | 1.081 |
+| fall_transition ps | 99.18 | 99.85 | 0.993 |
+| rise_transition ps | 169 | 152.3 | 1.110 |
+| fall_power fJ | -26.77 | -27.32 | 0.980 |
+| rise_power fJ | 35.62 | 33.96 | 1.049 |
 
-Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same DC pass; mean over the input states.
 
 | leakage nW | kontakt_sc__inv_2 simulated | sky130_fd_sc_hd__inv_2 simulated | sky130_fd_sc_hd__inv_2 kit Liberty |
 |---|---|---|---|
-| ss_100C_1v60 | 0.006918 | 0.006788 | 4.574 |
+| ss_100C_1v60 | 0.006875 | 0.006787 | 4.574 |
 
 ## ff_n40C_1v95 (ff, -40 C, 1.95 V)
 
@@ -72,20 +72,64 @@ At input slew 0.122474 ns, load 14.7304 fF (the kit's table point [3][3]).
 
 | figure | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
 |---|---|---|---|
-| area um2 | 5.005 | 3.754 | 1.333 |
-| leakage nW | 0.009778 | 0.006236 | 1.568 |
-| A capacitance fF | 4.816 | 4.469 | 1.078 |
-| cell_fall ps | 56.9 | 44.69 | 1.273 |
-| cell_rise ps | 118.2 | 94.6 | 1.249 |
-| fall_transition ps | 49.93 | 47.54 | 1.050 |
-| rise_transition ps | 94.91 | 66.89 | 1.419 |
-| fall_power fJ | -31.98 | -32.18 | 0.994 |
-| rise_power fJ | 43.62 | 42.21 | 1.033 |
+| area um2 | 3.754 | 3.754 | 1.000 |
+| leakage nW | 0.009777 | 0.006236 | 1.568 |
+| A capacitance fF | 5.208 | 4.469 | 1.165 |
+| cell_fall ps | 56.92 | 44.69 | 1.274 |
+| cell_rise ps | 118.4 | 94.6 | 1.251 |
+| fall_transition ps | 49.99 | 47.54 | 1.052 |
+| rise_transition ps | 95.18 | 66.89 | 1.423 |
+| fall_power fJ | -32.23 | -32.18 | 1.002 |
+| rise_power fJ | 44.31 | 42.21 | 1.050 |
 
-Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same DC pass; mean over the input states.
 
 | leakage nW | kontakt_sc__inv_2 simulated | sky130_fd_sc_hd__inv_2 simulated | sky130_fd_sc_hd__inv_2 kit Liberty |
 |---|---|---|---|
-| ff_n40C_1v95 | 0.009778 | 0.009451 | 0.006236 |
+| ff_n40C_1v95 | 0.009777 | 0.009451 | 0.006236 |
+
+## Ours beside the kit's cell on the same bench
+
+From `reports/same_bench.md`.
+
+| cell | corner | figure | point | ours | kit cell | kit | ours / kit |
+|---|---|---|---|---|---|---|---|
+| kontakt_sc__inv_2 | tt_025C_1v80 | cell_rise ps | A->Y slew 0.122474 ns load 12.873 fF | 125.5 | sky130_fd_sc_hd__inv_2 | 124.6 | 1.007 |
+| kontakt_sc__inv_2 | tt_025C_1v80 | cell_fall ps | A->Y slew 0.122474 ns load 12.873 fF | 74.19 | sky130_fd_sc_hd__inv_2 | 73.63 | 1.008 |
+| kontakt_sc__inv_2 | tt_025C_1v80 | rise_transition ps | A->Y slew 0.122474 ns load 12.873 fF | 91.82 | sky130_fd_sc_hd__inv_2 | 90.5 | 1.014 |
+| kontakt_sc__inv_2 | tt_025C_1v80 | fall_transition ps | A->Y slew 0.122474 ns load 12.873 fF | 52.67 | sky130_fd_sc_hd__inv_2 | 52.16 | 1.010 |
+| kontakt_sc__inv_2 | tt_025C_1v80 | rise_power fJ | A->Y slew 0.122474 ns load 12.873 fF | 35.09 | sky130_fd_sc_hd__inv_2 | 34.62 | 1.013 |
+| kontakt_sc__inv_2 | tt_025C_1v80 | fall_power fJ | A->Y slew 0.122474 ns load 12.873 fF | -24.45 | sky130_fd_sc_hd__inv_2 | -24.25 | 1.008 |
+| kontakt_sc__inv_2 | tt_025C_1v80 | A capacitance fF | charge on its own ramp | 5.038 | sky130_fd_sc_hd__inv_2 | 4.574 | 1.101 |
+| kontakt_sc__inv_2 | ss_100C_1v60 | cell_rise ps | A->Y slew 0.223607 ns load 18.7745 fF | 238.2 | sky130_fd_sc_hd__inv_2 | 236.7 | 1.006 |
+| kontakt_sc__inv_2 | ss_100C_1v60 | cell_fall ps | A->Y slew 0.223607 ns load 18.7745 fF | 155.5 | sky130_fd_sc_hd__inv_2 | 154.1 | 1.009 |
+| kontakt_sc__inv_2 | ss_100C_1v60 | rise_transition ps | A->Y slew 0.223607 ns load 18.7745 fF | 169 | sky130_fd_sc_hd__inv_2 | 166.9 | 1.013 |
+| kontakt_sc__inv_2 | ss_100C_1v60 | fall_transition ps | A->Y slew 0.223607 ns load 18.7745 fF | 99.14 | sky130_fd_sc_hd__inv_2 | 98.15 | 1.010 |
+| kontakt_sc__inv_2 | ss_100C_1v60 | rise_power fJ | A->Y slew 0.223607 ns load 18.7745 fF | 35.62 | sky130_fd_sc_hd__inv_2 | 35.25 | 1.011 |
+| kontakt_sc__inv_2 | ss_100C_1v60 | fall_power fJ | A->Y slew 0.223607 ns load 18.7745 fF | -26.77 | sky130_fd_sc_hd__inv_2 | -26.61 | 1.006 |
+| kontakt_sc__inv_2 | ss_100C_1v60 | A capacitance fF | charge on its own ramp | 4.886 | sky130_fd_sc_hd__inv_2 | 4.428 | 1.103 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | cell_rise ps | A->Y slew 0.122474 ns load 14.7304 fF | 118.4 | sky130_fd_sc_hd__inv_2 | 116.9 | 1.013 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | cell_fall ps | A->Y slew 0.122474 ns load 14.7304 fF | 56.92 | sky130_fd_sc_hd__inv_2 | 56.67 | 1.005 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | rise_transition ps | A->Y slew 0.122474 ns load 14.7304 fF | 95.16 | sky130_fd_sc_hd__inv_2 | 92.28 | 1.031 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | fall_transition ps | A->Y slew 0.122474 ns load 14.7304 fF | 49.95 | sky130_fd_sc_hd__inv_2 | 49.46 | 1.010 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | rise_power fJ | A->Y slew 0.122474 ns load 14.7304 fF | 44.31 | sky130_fd_sc_hd__inv_2 | 43.78 | 1.012 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | fall_power fJ | A->Y slew 0.122474 ns load 14.7304 fF | -32.23 | sky130_fd_sc_hd__inv_2 | -32.02 | 1.007 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | A capacitance fF | charge on its own ramp | 5.208 | sky130_fd_sc_hd__inv_2 | 4.741 | 1.099 |
+
+## Noise margins
+
+From `reports/noise_margins.md`.
+
+| cell | corner | Vdd | Vtn | Vtp | vth(op) n, p | VIL sim / cf | VIH sim / cf | VOL sim / cf | VOH sim / cf | NML sim / cf | NMH sim / cf |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| kontakt_sc__inv_2 | tt_025C_1v80 | 1800 | 739 | 862 | 766, 858 | 696 / 814 | 876 / 864 | 46 / 25 | 1756 / 1775 | 649 / 789 | 879 / 911 |
+| kontakt_sc__inv_2 | ss_100C_1v60 | 1600 | 710 | 786 | 729, 781 | 655 / 749 | 798 / 775 | 40 / 13 | 1557 / 1587 | 614 / 736 | 759 / 812 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | 1950 | 765 | 931 | 793, 929 | 705 / 860 | 949 / 924 | 59 / 32 | 1907 / 1918 | 646 / 828 | 958 / 994 |
+
+## Pictures
+
+![Layout](kontakt_sc__inv_2.layout.png)
+
+![DC transfer curve, slope -1 points marked](kontakt_sc__inv_2.transfer.png)
 
 Figures of ours come from our own ngspice characterization of the Magic R+C extracted layout (combined model library); the kit's from its published Liberty.

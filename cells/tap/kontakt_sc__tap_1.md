@@ -25,7 +25,7 @@ Layout `cells/tap/kontakt_sc__tap_1.py`, schematic `kontakt_sc__tap_1.spice`, LE
 | area um2 | 1.251 | not in the kit's Liberty | |
 | leakage nW | 2.352e-08 | not in the kit's Liberty | |
 
-Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same DC pass; mean over the input states.
 
 | leakage nW | kontakt_sc__tap_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 kit Liberty |
 |---|---|---|---|
@@ -38,7 +38,7 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 | area um2 | 1.251 | not in the kit's Liberty | |
 | leakage nW | 0.0005666 | not in the kit's Liberty | |
 
-Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same DC pass; mean over the input states.
 
 | leakage nW | kontakt_sc__tap_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 kit Liberty |
 |---|---|---|---|
@@ -51,10 +51,14 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 | area um2 | 1.251 | not in the kit's Liberty | |
 | leakage nW | 2.949e-14 | not in the kit's Liberty | |
 
-Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same ngspice run; mean over the input states.
+Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same DC pass; mean over the input states.
 
 | leakage nW | kontakt_sc__tap_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 simulated | sky130_fd_sc_hd__tapvpwrvgnd_1 kit Liberty |
 |---|---|---|---|
 | ff_n40C_1v95 | 2.949e-14 | 2.949e-14 | not in the kit's Liberty |
+
+## Pictures
+
+![Layout](kontakt_sc__tap_1.layout.png)
 
 Figures of ours come from our own ngspice characterization of the Magic R+C extracted layout (combined model library); the kit's from its published Liberty.
