@@ -52,16 +52,72 @@ library ("kontakt_sc__ff_n40C_1v95") {
         index_2("0.0005000000, 0.0015442500, 0.0047694300, 0.0147304000, 0.0454949000, 0.1405110000, 0.4339700000");
     }
 
-    cell ("kontakt_sc__inv_2") {
+    cell ("kontakt_sc__decap_4") {
         area : 5.0048000000;
+        cell_footprint : "kontakt_decap";
+        dont_touch : true;
+        dont_use : true;
+        cell_leakage_power : 0.0000000000;
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+    }
+
+    cell ("kontakt_sc__fill_1") {
+        area : 1.2512000000;
+        cell_footprint : "kontakt_fill";
+        dont_touch : true;
+        dont_use : true;
+        cell_leakage_power : 0.0000000000;
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+    }
+
+    cell ("kontakt_sc__inv_2") {
+        area : 3.7536000000;
         cell_footprint : "kontakt_inv";
-        cell_leakage_power : 0.0097779659;
+        cell_leakage_power : 0.0097770856;
         leakage_power () {
-            value : 1.216592130e-05;
+            value : 1.137943950e-05;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0195437660;
+            value : 0.0195427918;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -86,9 +142,9 @@ library ("kontakt_sc__ff_n40C_1v95") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0048157949;
-            rise_capacitance : 0.0050894872;
-            fall_capacitance : 0.0045421026;
+            capacitance : 0.0052075564;
+            rise_capacitance : 0.0054974872;
+            fall_capacitance : 0.0049176256;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -97,7 +153,7 @@ library ("kontakt_sc__ff_n40C_1v95") {
             direction : output;
             function : "(!A)";
             max_capacitance : 0.4339700000;
-            max_transition : 2.2928600000;
+            max_transition : 2.2905300000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             power_down_function : "(!VPWR + VGND)";
@@ -108,46 +164,46 @@ library ("kontakt_sc__ff_n40C_1v95") {
                 cell_fall ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015442500, 0.0047694300, 0.0147304000, 0.0454949000, 0.1405110000, 0.4339700000");
-                    values("0.0102411000, 0.0117324000, 0.0160782000, 0.0288896000, 0.0678505000, 0.1879810000, 0.5589550000", \
-                        "0.0129805000, 0.0151214000, 0.0202236000, 0.0330614000, 0.0720162000, 0.1920630000, 0.5630210000", \
-                        "0.0150992000, 0.0183929000, 0.0263224000, 0.0428329000, 0.0818627000, 0.2017010000, 0.5721700000", \
-                        "0.0143021000, 0.0193074000, 0.0314779000, 0.0568959000, 0.1048710000, 0.2245670000, 0.5945830000", \
-                        "0.0046200900, 0.0120972000, 0.0304038000, 0.0692361000, 0.1426340000, 0.2776630000, 0.6470590000", \
-                        "-0.0290504000, -0.0178845000, 0.0094797500, 0.0678015000, 0.1797980000, 0.3813280000, 0.7694140000", \
-                        "-0.1223150000, -0.1061400000, -0.0657298000, 0.0213249000, 0.1897750000, 0.4972190000, 1.0400600000");
+                    values("0.0102636000, 0.0117542000, 0.0161023000, 0.0289097000, 0.0678917000, 0.1881000000, 0.5593460000", \
+                        "0.0130359000, 0.0151564000, 0.0202242000, 0.0330752000, 0.0720549000, 0.1922070000, 0.5634310000", \
+                        "0.0151850000, 0.0184488000, 0.0263458000, 0.0428357000, 0.0818935000, 0.2018420000, 0.5726490000", \
+                        "0.0144453000, 0.0194075000, 0.0315263000, 0.0569197000, 0.1048920000, 0.2246890000, 0.5950010000", \
+                        "0.0048565500, 0.0122744000, 0.0305050000, 0.0692908000, 0.1426940000, 0.2777800000, 0.6474710000", \
+                        "-0.0286342000, -0.0175579000, 0.0096841600, 0.0679188000, 0.1799080000, 0.3815050000, 0.7698240000", \
+                        "-0.1216240000, -0.1055610000, -0.0653278000, 0.0215672000, 0.1899780000, 0.4975120000, 1.0405500000");
                 }
                 cell_rise ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015442500, 0.0047694300, 0.0147304000, 0.0454949000, 0.1405110000, 0.4339700000");
-                    values("0.0200711000, 0.0244195000, 0.0372055000, 0.0746144000, 0.1872350000, 0.5333120000, 1.6016600000", \
-                        "0.0250042000, 0.0290991000, 0.0415641000, 0.0790417000, 0.1920270000, 0.5382820000, 1.6068300000", \
-                        "0.0356144000, 0.0407810000, 0.0533278000, 0.0902901000, 0.2034630000, 0.5499580000, 1.6188000000", \
-                        "0.0521330000, 0.0596749000, 0.0781197000, 0.1181630000, 0.2306480000, 0.5774190000, 1.6463800000", \
-                        "0.0804675000, 0.0911674000, 0.1181130000, 0.1763190000, 0.2954880000, 0.6413580000, 1.7100100000", \
-                        "0.1349040000, 0.1491140000, 0.1861370000, 0.2707020000, 0.4383980000, 0.7912050000, 1.8583000000", \
-                        "0.2475080000, 0.2658860000, 0.3146860000, 0.4305120000, 0.6753120000, 1.1383100000, 2.2036400000");
+                    values("0.0204293000, 0.0247666000, 0.0375453000, 0.0749453000, 0.1874890000, 0.5334020000, 1.6010400000", \
+                        "0.0253053000, 0.0293954000, 0.0418557000, 0.0793398000, 0.1922860000, 0.5383070000, 1.6061200000", \
+                        "0.0360208000, 0.0411228000, 0.0535815000, 0.0905423000, 0.2036940000, 0.5499960000, 1.6182500000", \
+                        "0.0526927000, 0.0601461000, 0.0784566000, 0.1183860000, 0.2308370000, 0.5774400000, 1.6457500000", \
+                        "0.0811691000, 0.0917937000, 0.1185920000, 0.1766130000, 0.2956480000, 0.6413430000, 1.7093600000", \
+                        "0.1356910000, 0.1498420000, 0.1867560000, 0.2711300000, 0.4386010000, 0.7911690000, 1.8576300000", \
+                        "0.2483860000, 0.2667080000, 0.3153920000, 0.4310700000, 0.6756320000, 1.1383100000, 2.2029700000");
                 }
                 fall_transition ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015442500, 0.0047694300, 0.0147304000, 0.0454949000, 0.1405110000, 0.4339700000");
-                    values("0.0050646500, 0.0067163800, 0.0122032000, 0.0291690000, 0.0813589000, 0.2424320000, 0.7394390000", \
-                        "0.0078210900, 0.0093542300, 0.0135311000, 0.0291694000, 0.0813673000, 0.2423800000, 0.7399380000", \
-                        "0.0128380000, 0.0149914000, 0.0203988000, 0.0333768000, 0.0813913000, 0.2424650000, 0.7398110000", \
-                        "0.0216670000, 0.0249427000, 0.0328717000, 0.0499277000, 0.0898093000, 0.2425380000, 0.7397950000", \
-                        "0.0375602000, 0.0423404000, 0.0541912000, 0.0794942000, 0.1287650000, 0.2551920000, 0.7398940000", \
-                        "0.0689275000, 0.0755965000, 0.0923867000, 0.1295740000, 0.2025730000, 0.3393890000, 0.7535710000", \
-                        "0.1351310000, 0.1436430000, 0.1666370000, 0.2191580000, 0.3265370000, 0.5276890000, 0.9122230000");
+                    values("0.0051888000, 0.0068466900, 0.0123302000, 0.0292448000, 0.0814281000, 0.2424800000, 0.7402820000", \
+                        "0.0079420400, 0.0094500000, 0.0136167000, 0.0292490000, 0.0814434000, 0.2425270000, 0.7404560000", \
+                        "0.0129522000, 0.0150946000, 0.0204842000, 0.0334334000, 0.0814694000, 0.2423970000, 0.7401750000", \
+                        "0.0218095000, 0.0250634000, 0.0329630000, 0.0499925000, 0.0898610000, 0.2426750000, 0.7401350000", \
+                        "0.0377313000, 0.0424922000, 0.0543116000, 0.0795825000, 0.1288210000, 0.2552870000, 0.7402720000", \
+                        "0.0691497000, 0.0757821000, 0.0925350000, 0.1296980000, 0.2026800000, 0.3394690000, 0.7538790000", \
+                        "0.1353810000, 0.1439010000, 0.1668430000, 0.2193200000, 0.3267040000, 0.5278760000, 0.9123890000");
                 }
                 rise_transition ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015442500, 0.0047694300, 0.0147304000, 0.0454949000, 0.1405110000, 0.4339700000");
-                    values("0.0149883000, 0.0204916000, 0.0374660000, 0.0898116000, 0.2514180000, 0.7504790000, 2.2916900000", \
-                        "0.0153086000, 0.0204759000, 0.0374500000, 0.0898125000, 0.2514080000, 0.7504340000, 2.2918200000", \
-                        "0.0220509000, 0.0256775000, 0.0394232000, 0.0898108000, 0.2514240000, 0.7504330000, 2.2916700000", \
-                        "0.0334557000, 0.0391929000, 0.0536136000, 0.0949052000, 0.2514160000, 0.7504780000, 2.2918300000", \
-                        "0.0518714000, 0.0604080000, 0.0812713000, 0.1262880000, 0.2591550000, 0.7504600000, 2.2918600000", \
-                        "0.0841867000, 0.0954775000, 0.1256280000, 0.1919630000, 0.3228940000, 0.7574260000, 2.2918600000", \
-                        "0.1520660000, 0.1648620000, 0.2020420000, 0.2964020000, 0.4873480000, 0.8751900000, 2.2928600000");
+                    values("0.0154132000, 0.0209002000, 0.0378441000, 0.0901252000, 0.2515370000, 0.7499550000, 2.2894300000", \
+                        "0.0156599000, 0.0208955000, 0.0378420000, 0.0901224000, 0.2515260000, 0.7499790000, 2.2893300000", \
+                        "0.0223199000, 0.0259855000, 0.0397588000, 0.0901273000, 0.2515420000, 0.7499280000, 2.2893600000", \
+                        "0.0339693000, 0.0396445000, 0.0539087000, 0.0951822000, 0.2515370000, 0.7499900000, 2.2894900000", \
+                        "0.0526308000, 0.0610725000, 0.0817669000, 0.1265550000, 0.2592500000, 0.7499800000, 2.2895100000", \
+                        "0.0850636000, 0.0963246000, 0.1263640000, 0.1924040000, 0.3229840000, 0.7569400000, 2.2895000000", \
+                        "0.1529240000, 0.1657480000, 0.2029120000, 0.2971020000, 0.4876120000, 0.8747400000, 2.2905300000");
                 }
             }
             internal_power () {
@@ -155,24 +211,24 @@ library ("kontakt_sc__ff_n40C_1v95") {
                 fall_power ("kontakt_power_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015442500, 0.0047694300, 0.0147304000, 0.0454949000, 0.1405110000, 0.4339700000");
-                    values("-0.0046988370, -0.0064646278, -0.0122712413, -0.0309599160, -0.0892995821, -0.2699077582, -0.8278276305", \
-                        "-0.0052205595, -0.0069711208, -0.0126677543, -0.0311657385, -0.0894394556, -0.2699538367, -0.8278537605", \
-                        "-0.0056420520, -0.0074607658, -0.0131859278, -0.0315221790, -0.0895763846, -0.2699459782, -0.8279088090", \
-                        "-0.0056359095, -0.0075914548, -0.0135442988, -0.0319773870, -0.0898557416, -0.2701430647, -0.8279681670", \
-                        "-0.0045238440, -0.0067179523, -0.0131306648, -0.0320971950, -0.0901499381, -0.2703080152, -0.8279587485", \
-                        "-0.0005037259, -0.0030704254, -0.0103709741, -0.0306727980, -0.0897975341, -0.2703250387, -0.8280062895", \
-                        "0.0104966745, 0.0074833127, -0.0010630703, -0.0240956625, -0.0864791658, -0.2690442124, -0.8275586475");
+                    values("-0.0049118355, -0.0066794593, -0.0124861118, -0.0311642565, -0.0895071986, -0.2701177537, -0.8280350520", \
+                        "-0.0054602145, -0.0072080263, -0.0128984978, -0.0313846650, -0.0896455901, -0.2701647877, -0.8280657450", \
+                        "-0.0059123220, -0.0077251468, -0.0134389988, -0.0317550480, -0.0897975536, -0.2701475302, -0.8281232115", \
+                        "-0.0059353905, -0.0078830383, -0.0138217838, -0.0322336755, -0.0900888641, -0.2703623813, -0.8281772850", \
+                        "-0.0048564360, -0.0070391368, -0.0134323883, -0.0323773320, -0.0904032626, -0.2705367307, -0.8281757835", \
+                        "-0.0008676037, -0.0034231836, -0.0107020704, -0.0309756915, -0.0900741806, -0.2705718892, -0.8282307930", \
+                        "0.0101047050, 0.0071013467, -0.0014247563, -0.0244264995, -0.0867773780, -0.2693140417, -0.8277988875");
                 }
                 rise_power ("kontakt_power_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0015442500, 0.0047694300, 0.0147304000, 0.0454949000, 0.1405110000, 0.4339700000");
-                    values("0.0164288085, 0.0186883247, 0.0253595662, 0.0448815120, 0.1037822614, 0.2845143113, 0.8425545375", \
-                        "0.0161285670, 0.0182733647, 0.0248016712, 0.0444150720, 0.1034768914, 0.2844265613, 0.8424921375", \
-                        "0.0160922580, 0.0181354997, 0.0244532062, 0.0438702420, 0.1030677814, 0.2843056613, 0.8423614875", \
-                        "0.0164967465, 0.0184484747, 0.0245555812, 0.0436171320, 0.1025900314, 0.2837967113, 0.8423107875", \
-                        "0.0179261745, 0.0197450297, 0.0255789412, 0.0441641070, 0.1025270464, 0.2835139613, 0.8420358375", \
-                        "0.0220558650, 0.0235993997, 0.0289007662, 0.0466893570, 0.1039595164, 0.2838669113, 0.8416789875", \
-                        "0.0329895150, 0.0340744097, 0.0382935262, 0.0543951720, 0.1096065214, 0.2870473612, 0.8429074875");
+                    values("0.0171606630, 0.0194283497, 0.0261146062, 0.0456550770, 0.1045577764, 0.2853099113, 0.8431921875", \
+                        "0.0168233715, 0.0189743897, 0.0255186862, 0.0451601670, 0.1042448014, 0.2852065613, 0.8432974875", \
+                        "0.0167666460, 0.0188142947, 0.0251425312, 0.0445827720, 0.1038144364, 0.2850817613, 0.8431590375", \
+                        "0.0171530580, 0.0191104997, 0.0252273562, 0.0443052870, 0.1033068514, 0.2845513613, 0.8430868875", \
+                        "0.0185532750, 0.0203840447, 0.0262337512, 0.0448351020, 0.1032181264, 0.2842393613, 0.8428002375", \
+                        "0.0226326750, 0.0241974647, 0.0295300312, 0.0473443620, 0.1046332414, 0.2845650113, 0.8424141375", \
+                        "0.0335084100, 0.0346147547, 0.0388767712, 0.0550258020, 0.1102656214, 0.2877279113, 0.8436133875");
                 }
             }
         }
@@ -191,6 +247,72 @@ library ("kontakt_sc__ff_n40C_1v95") {
         pg_pin ("VPWR") {
             pg_type : primary_power;
             voltage_name : "VPWR";
+        }
+    }
+
+    cell ("kontakt_sc__tiehi_1") {
+        area : 6.2560000000;
+        cell_footprint : "kontakt_tiehi";
+        cell_leakage_power : 0.0097715280;
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("HI") {
+            direction : output;
+            function : "1";
+            power_down_function : "!VPWR";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+
+    cell ("kontakt_sc__tielo_1") {
+        area : 6.2560000000;
+        cell_footprint : "kontakt_tielo";
+        cell_leakage_power : 6.056747775e-06;
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("LO") {
+            direction : output;
+            function : "0";
+            power_down_function : "VGND";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
         }
     }
 }

@@ -52,16 +52,72 @@ library ("kontakt_sc__tt_025C_1v80") {
         index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
     }
 
-    cell ("kontakt_sc__inv_2") {
+    cell ("kontakt_sc__decap_4") {
         area : 5.0048000000;
+        cell_footprint : "kontakt_decap";
+        dont_touch : true;
+        dont_use : true;
+        cell_leakage_power : 0.0000000000;
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+    }
+
+    cell ("kontakt_sc__fill_1") {
+        area : 1.2512000000;
+        cell_footprint : "kontakt_fill";
+        dont_touch : true;
+        dont_use : true;
+        cell_leakage_power : 0.0000000000;
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+    }
+
+    cell ("kontakt_sc__inv_2") {
+        area : 3.7536000000;
         cell_footprint : "kontakt_inv";
-        cell_leakage_power : 0.0028987569;
+        cell_leakage_power : 0.0028992254;
         leakage_power () {
-            value : 0.0003949293;
+            value : 0.0003949589;
             when : "!A";
         }
         leakage_power () {
-            value : 0.0054025846;
+            value : 0.0054034919;
             when : "A";
         }
         pg_pin ("VGND") {
@@ -86,9 +142,9 @@ library ("kontakt_sc__tt_025C_1v80") {
         }
         pin ("A") {
             direction : input;
-            capacitance : 0.0046521556;
-            rise_capacitance : 0.0048828333;
-            fall_capacitance : 0.0044214778;
+            capacitance : 0.0050371972;
+            rise_capacitance : 0.0052820778;
+            fall_capacitance : 0.0047923167;
             max_transition : 1.5000000000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -97,7 +153,7 @@ library ("kontakt_sc__tt_025C_1v80") {
             direction : output;
             function : "(!A)";
             max_capacitance : 0.3314310000;
-            max_transition : 1.9251600000;
+            max_transition : 1.9233800000;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             power_down_function : "(!VPWR + VGND)";
@@ -108,46 +164,46 @@ library ("kontakt_sc__tt_025C_1v80") {
                 cell_fall ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("0.0133876000, 0.0153447000, 0.0207640000, 0.0359869000, 0.0801462000, 0.2104430000, 0.5949720000", \
-                        "0.0178088000, 0.0199972000, 0.0254448000, 0.0407955000, 0.0850637000, 0.2150320000, 0.5995990000", \
-                        "0.0236321000, 0.0271462000, 0.0353044000, 0.0520256000, 0.0964209000, 0.2265030000, 0.6098460000", \
-                        "0.0296376000, 0.0351893000, 0.0481080000, 0.0740706000, 0.1227530000, 0.2529720000, 0.6364760000", \
-                        "0.0318937000, 0.0407080000, 0.0612337000, 0.1024100000, 0.1764890000, 0.3140170000, 0.6978950000", \
-                        "0.0193284000, 0.0332369000, 0.0657543000, 0.1311850000, 0.2483550000, 0.4476160000, 0.8387960000", \
-                        "-0.0356753000, -0.0141648000, 0.0365789000, 0.1397520000, 0.3256850000, 0.6396590000, 1.1628800000");
+                    values("0.0135425000, 0.0154924000, 0.0208976000, 0.0361059000, 0.0802853000, 0.2106530000, 0.5954680000", \
+                        "0.0179605000, 0.0201013000, 0.0255519000, 0.0409005000, 0.0851878000, 0.2152430000, 0.6000800000", \
+                        "0.0238462000, 0.0273185000, 0.0354209000, 0.0521123000, 0.0965341000, 0.2267040000, 0.6103420000", \
+                        "0.0299646000, 0.0354500000, 0.0482860000, 0.0741845000, 0.1228570000, 0.2531660000, 0.6369410000", \
+                        "0.0324201000, 0.0411352000, 0.0615240000, 0.1025910000, 0.1766260000, 0.3142030000, 0.6983510000", \
+                        "0.0201934000, 0.0339522000, 0.0662488000, 0.1314890000, 0.2485700000, 0.4478410000, 0.8392450000", \
+                        "-0.0342653000, -0.0129741000, 0.0374353000, 0.1402840000, 0.3260360000, 0.6400040000, 1.1633600000");
                 }
                 cell_rise ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("0.0233183000, 0.0278367000, 0.0403889000, 0.0753967000, 0.1762480000, 0.4730390000, 1.3488100000", \
-                        "0.0286638000, 0.0330114000, 0.0454458000, 0.0807012000, 0.1820020000, 0.4788380000, 1.3546600000", \
-                        "0.0420392000, 0.0466059000, 0.0586300000, 0.0936980000, 0.1953680000, 0.4923890000, 1.3683900000", \
-                        "0.0642686000, 0.0716977000, 0.0888963000, 0.1252370000, 0.2267160000, 0.5243170000, 1.4002700000", \
-                        "0.1005090000, 0.1123900000, 0.1398590000, 0.1944520000, 0.3005120000, 0.5979640000, 1.4741700000", \
-                        "0.1619100000, 0.1801390000, 0.2233270000, 0.3105150000, 0.4654500000, 0.7691330000, 1.6452600000", \
-                        "0.2751660000, 0.3015550000, 0.3657510000, 0.5011660000, 0.7481060000, 1.1627200000, 2.0408400000");
+                    values("0.0237823000, 0.0282800000, 0.0408107000, 0.0758023000, 0.1766360000, 0.4731550000, 1.3484400000", \
+                        "0.0290685000, 0.0334019000, 0.0458234000, 0.0810810000, 0.1823560000, 0.4791320000, 1.3546000000", \
+                        "0.0424968000, 0.0469445000, 0.0589672000, 0.0940334000, 0.1956940000, 0.4925950000, 1.3680000000", \
+                        "0.0649676000, 0.0722786000, 0.0893067000, 0.1255370000, 0.2270020000, 0.5245010000, 1.4000300000", \
+                        "0.1015880000, 0.1133000000, 0.1405110000, 0.1948410000, 0.3007640000, 0.5981130000, 1.4739200000", \
+                        "0.1634480000, 0.1814790000, 0.2243450000, 0.3111470000, 0.4657660000, 0.7692550000, 1.6449900000", \
+                        "0.2771980000, 0.3033850000, 0.3672090000, 0.5021550000, 0.7486400000, 1.1628900000, 2.0405600000");
                 }
                 fall_transition ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("0.0070043700, 0.0093318300, 0.0161760000, 0.0362517000, 0.0953575000, 0.2696730000, 0.7846800000", \
-                        "0.0085919000, 0.0103686000, 0.0163849000, 0.0362471000, 0.0953496000, 0.2697390000, 0.7844560000", \
-                        "0.0142394000, 0.0165027000, 0.0220307000, 0.0380083000, 0.0953603000, 0.2697810000, 0.7847710000", \
-                        "0.0243397000, 0.0276882000, 0.0356156000, 0.0526501000, 0.0994485000, 0.2696750000, 0.7847540000", \
-                        "0.0423297000, 0.0476157000, 0.0597871000, 0.0845580000, 0.1326630000, 0.2756800000, 0.7847750000", \
-                        "0.0746423000, 0.0830137000, 0.1022740000, 0.1405190000, 0.2106910000, 0.3430940000, 0.7892940000", \
-                        "0.1345700000, 0.1476760000, 0.1780180000, 0.2384360000, 0.3463330000, 0.5356110000, 0.9142840000");
+                    values("0.0072193100, 0.0095259000, 0.0163213000, 0.0363529000, 0.0954535000, 0.2699120000, 0.7848670000", \
+                        "0.0087014300, 0.0104933000, 0.0165140000, 0.0363551000, 0.0954421000, 0.2698940000, 0.7847350000", \
+                        "0.0143628000, 0.0166087000, 0.0220962000, 0.0380857000, 0.0954598000, 0.2699370000, 0.7851320000", \
+                        "0.0244776000, 0.0278001000, 0.0356917000, 0.0526933000, 0.0995191000, 0.2698240000, 0.7851220000", \
+                        "0.0425476000, 0.0477772000, 0.0598931000, 0.0846204000, 0.1326880000, 0.2758090000, 0.7851460000", \
+                        "0.0750111000, 0.0833133000, 0.1024570000, 0.1406170000, 0.2107530000, 0.3431510000, 0.7896120000", \
+                        "0.1352250000, 0.1481970000, 0.1783690000, 0.2386240000, 0.3464570000, 0.5357300000, 0.9144650000");
                 }
                 rise_transition ("kontakt_delay_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("0.0173361000, 0.0229612000, 0.0395797000, 0.0886441000, 0.2334990000, 0.6612230000, 1.9241900000", \
-                        "0.0172703000, 0.0229193000, 0.0395687000, 0.0886426000, 0.2335060000, 0.6611860000, 1.9240700000", \
-                        "0.0214488000, 0.0256806000, 0.0401274000, 0.0886413000, 0.2335060000, 0.6612320000, 1.9241900000", \
-                        "0.0346810000, 0.0397451000, 0.0516145000, 0.0915727000, 0.2335120000, 0.6612330000, 1.9241900000", \
-                        "0.0569288000, 0.0645696000, 0.0822598000, 0.1194930000, 0.2387980000, 0.6611880000, 1.9241700000", \
-                        "0.0932001000, 0.1057130000, 0.1343650000, 0.1902040000, 0.2977610000, 0.6665840000, 1.9241700000", \
-                        "0.1542290000, 0.1729680000, 0.2183250000, 0.3095740000, 0.4674920000, 0.7791880000, 1.9251600000");
+                    values("0.0177347000, 0.0233486000, 0.0399478000, 0.0889626000, 0.2336540000, 0.6608930000, 1.9222800000", \
+                        "0.0177074000, 0.0233360000, 0.0399454000, 0.0889642000, 0.2336620000, 0.6608830000, 1.9223000000", \
+                        "0.0217024000, 0.0259702000, 0.0404604000, 0.0889663000, 0.2336620000, 0.6609010000, 1.9223600000", \
+                        "0.0350554000, 0.0400725000, 0.0518326000, 0.0918332000, 0.2336690000, 0.6609020000, 1.9224200000", \
+                        "0.0575489000, 0.0650759000, 0.0826199000, 0.1196720000, 0.2389040000, 0.6608540000, 1.9223800000", \
+                        "0.0942728000, 0.1066280000, 0.1350000000, 0.1905200000, 0.2978050000, 0.6662280000, 1.9223800000", \
+                        "0.1558060000, 0.1743650000, 0.2194160000, 0.3101970000, 0.4676850000, 0.7787940000, 1.9233800000");
                 }
             }
             internal_power () {
@@ -155,24 +211,24 @@ library ("kontakt_sc__tt_025C_1v80") {
                 fall_power ("kontakt_power_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("-0.0038988000, -0.0053038422, -0.0097278876, -0.0233424900, -0.0639617580, -0.1841655960, -0.5392441980", \
-                        "-0.0043518060, -0.0057302982, -0.0100483416, -0.0234974880, -0.0640116360, -0.1842093180, -0.5392651860", \
-                        "-0.0047851020, -0.0062002062, -0.0105049836, -0.0238054680, -0.0641706480, -0.1843054560, -0.5393067660", \
-                        "-0.0049982580, -0.0064954242, -0.0109290096, -0.0242344260, -0.0644265900, -0.1843774560, -0.5393673180", \
-                        "-0.0047976120, -0.0063860202, -0.0110156976, -0.0245698200, -0.0647838540, -0.1845627660, -0.5394118860", \
-                        "-0.0036815400, -0.0053956422, -0.0102953556, -0.0242931600, -0.0649337760, -0.1847813580, -0.5395158720", \
-                        "-0.0002608344, -0.0021733650, -0.0075244104, -0.0223081686, -0.0639303480, -0.1845342900, -0.5395013820");
+                    values("-0.0040781160, -0.0054856062, -0.0099110196, -0.0235202220, -0.0641403360, -0.1843463700, -0.5394198960", \
+                        "-0.0045515700, -0.0059288202, -0.0102427236, -0.0236836620, -0.0641932200, -0.1843897680, -0.5394472560", \
+                        "-0.0050098860, -0.0064210662, -0.0107171136, -0.0240048360, -0.0643586400, -0.1844883540, -0.5394902400", \
+                        "-0.0052440480, -0.0067369842, -0.0111620376, -0.0244512180, -0.0646245180, -0.1845642060, -0.5395494420", \
+                        "-0.0050597280, -0.0066436002, -0.0112654116, -0.0248052420, -0.0649987740, -0.1847584440, -0.5395975740", \
+                        "-0.0039607200, -0.0056694942, -0.0105594696, -0.0245450520, -0.0651680820, -0.1849921740, -0.5397089400", \
+                        "-0.0005611284, -0.0024664477, -0.0078051636, -0.0225736452, -0.0641805300, -0.1847641860, -0.5397076080");
                 }
                 rise_power ("kontakt_power_7x7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0014764100, 0.0043595800, 0.0128730000, 0.0380118000, 0.1122420000, 0.3314310000");
-                    values("0.0146198880, 0.0164349558, 0.0215016804, 0.0356745600, 0.0766268640, 0.1969491600, 0.5519809800", \
-                        "0.0142623180, 0.0160119558, 0.0210434004, 0.0353412000, 0.0764171640, 0.1968789600, 0.5520169800", \
-                        "0.0140561640, 0.0157320558, 0.0206362404, 0.0348868800, 0.0761448240, 0.1966125600, 0.5519845800", \
-                        "0.0140563620, 0.0156695958, 0.0204400404, 0.0344988000, 0.0757283040, 0.1964451600, 0.5519071800", \
-                        "0.0144066600, 0.0159599358, 0.0205961004, 0.0344181600, 0.0753818040, 0.1961121600, 0.5515453800", \
-                        "0.0155905740, 0.0170521758, 0.0215025804, 0.0350051400, 0.0755238240, 0.1958781600, 0.5512789800", \
-                        "0.0189498600, 0.0202262958, 0.0243095004, 0.0372529800, 0.0770072040, 0.1964739600, 0.5513059800");
+                    values("0.0152529840, 0.0170721558, 0.0221460804, 0.0363312000, 0.0772822440, 0.1976385600, 0.5526325800", \
+                        "0.0148608180, 0.0166158558, 0.0216597204, 0.0359764200, 0.0770642640, 0.1975359600, 0.5526847800", \
+                        "0.0146341800, 0.0163136358, 0.0212270004, 0.0354974400, 0.0767784240, 0.1972659600, 0.5526415800", \
+                        "0.0146217960, 0.0162376758, 0.0210146004, 0.0350868600, 0.0763401240, 0.1970841600, 0.5525605800", \
+                        "0.0149600520, 0.0165168558, 0.0211595004, 0.0349912800, 0.0759716640, 0.1967295600, 0.5521897800", \
+                        "0.0161252100, 0.0175937958, 0.0220544604, 0.0355672800, 0.0760983840, 0.1964721600, 0.5519035800", \
+                        "0.0194536800, 0.0207419958, 0.0248433804, 0.0378037800, 0.0775707840, 0.1970517600, 0.5519071800");
                 }
             }
         }
@@ -191,6 +247,72 @@ library ("kontakt_sc__tt_025C_1v80") {
         pg_pin ("VPWR") {
             pg_type : primary_power;
             voltage_name : "VPWR";
+        }
+    }
+
+    cell ("kontakt_sc__tiehi_1") {
+        area : 6.2560000000;
+        cell_footprint : "kontakt_tiehi";
+        cell_leakage_power : 0.0027019636;
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("HI") {
+            direction : output;
+            function : "1";
+            power_down_function : "!VPWR";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+    }
+
+    cell ("kontakt_sc__tielo_1") {
+        area : 6.2560000000;
+        cell_footprint : "kontakt_tielo";
+        cell_leakage_power : 0.0001987043;
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            related_bias_pin : "VNB";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            physical_connection : device_layer;
+            voltage_name : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            physical_connection : device_layer;
+            voltage_name : "VPB";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            related_bias_pin : "VPB";
+            voltage_name : "VPWR";
+        }
+        pin ("LO") {
+            direction : output;
+            function : "0";
+            power_down_function : "VGND";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
         }
     }
 }
