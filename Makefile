@@ -7,7 +7,7 @@ BUILD  := build
 GDS    := $(BUILD)/gds
 STAMP  := $(BUILD)/.requirements
 
-.PHONY: all setup gds views lef liberty verify datasheet reports test clean
+.PHONY: all setup gds views lef liberty verify dc noise pictures datasheet reports test clean
 
 all: views reports
 
@@ -29,12 +29,23 @@ lef: gds
 liberty: gds
 	$(PYTHON) -m signoff.characterize $(GDS) lib cells --jobs $(JOBS)
 
+# DC figures of the cells without inputs (decap C and leakage, tie levels), noise margins with the
+# transfer curves, layout pictures: reports/ and cells/<family>/<cell>.{layout,transfer}.png.
+dc: gds
+	$(PYTHON) -m signoff.dc_bench report reports --jobs $(JOBS)
+
+noise: gds
+	$(PYTHON) -m signoff.noise_margin report reports/noise_margins.md --jobs $(JOBS)
+
+pictures: gds
+	$(PYTHON) -m signoff.pictures $(GDS)
+
 # The independent bench (signoff/verify.py) re-simulates every committed Liberty figure; the
 # datasheets read its report for the leakage beside the kit's cells.
 verify: liberty
 	$(PYTHON) -m signoff.verify report reports --jobs $(JOBS)
 
-datasheet: liberty lef verify
+datasheet: liberty lef verify dc noise pictures
 	$(PYTHON) -m signoff.datasheet
 
 # Short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's; the routed block's

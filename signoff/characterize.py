@@ -26,6 +26,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -77,8 +78,12 @@ SLEW_LO, SLEW_HI = 0.2, 0.8
 NOMINAL_VDD = 1.8             # tap leakage is also reported here, whatever the corner
 # DC leakage points run with these simulator settings (S, A): the default gmin of 1e-12 S on every
 # node was measured instead of the devices (up to 17x the devices' leakage at tt).
-LEAK_GMIN = 1e-18
-LEAK_ABSTOL = 1e-18
+LEAK_GMIN = 1e-24
+LEAK_ABSTOL = 1e-24
+# A cell without inputs whose DC power is below this is published with 0 leakage: the decaps' DC
+# current (the models have no gate tunnelling) comes out as a few aA that changes sign between
+# corners and with the solver's tolerances, i.e. below what the bench resolves. 1 fW is ~0.6 fA at 1.8 V.
+STATIC_LEAK_FLOOR_NW = 1e-6
 
 
 class CharError(RuntimeError):
@@ -131,7 +136,10 @@ def _run_ngspice(deck_text: str, run: Path) -> tuple[list[list[str]], float]:
     (run / "ngspice.out").write_text(log)
     rows = [line.split() for line in proc.stdout.splitlines()
             if line.split() and line.split()[0] in ("POINT", "LEAK", "DONE")]
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    # an error, or an operating point ngspice found only by its last resort, a transient op (it can
+    # settle off the DC point): gmin stepping that fails before another method completes is no error
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")
+              or re.search(r"source stepping failed|transient op", line, re.I)]
     if proc.returncode != 0 or errors or not rows or rows[-1] != ["DONE"]:
         tail = "\n".join((errors or log.splitlines())[-20:])
         raise CharError(f"ngspice failed in {run} (exit {proc.returncode}):\n{tail}")
@@ -326,7 +334,8 @@ def characterize_tap(cell: str, netlist: Path, corner: Corner, run: Path, gds: P
 
 def characterize_static(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
     """A cell without inputs (fill, decap, tie): leakage power = power delivered by every supply at
-    DC (LEAK_GMIN / LEAK_ABSTOL); each output's DC level must be its FUNCTION's constant."""
+    DC (LEAK_GMIN / LEAK_ABSTOL; 0 below STATIC_LEAK_FLOOR_NW); each output's DC level must be its
+    FUNCTION's constant."""
     vdd = corner.vdd
     pins = cells.pins(cell)
     ports = [p.lower() for p in subckt_ports(netlist, cell)]
@@ -353,6 +362,8 @@ def characterize_static(cell: str, netlist: Path, corner: Corner, run: Path) -> 
         if want is None or abs(v - want) > 0.1 * vdd:
             raise CharError(f"{run}: {cell} output {out} at {v:.4g} V, its function says {function.get(out)}")
     power_nw = -sum(level[p] * i for p, i in currents.items()) * 1e9
+    if abs(power_nw) < STATIC_LEAK_FLOOR_NW:
+        power_nw = 0.0
     return {
         "cell": cell, "kind": "static", "corner": corner.name, "vdd": vdd, "temp": corner.temp_c,
         "netlist": str(netlist), "function": function, "output_levels": levels,

@@ -63,7 +63,7 @@ def _index_point(lib: dict, cell: str) -> str:
 
 def leakage_lines(repo: Path, cell: str, corner: str) -> list[str]:
     """Leakage of ours and of the kit's cell, both simulated on the independent bench in the same
-    ngspice run, beside the kit Liberty's figure: from the committed verification report."""
+    DC pass, beside the kit Liberty's figure: from the committed verification report."""
     report = repo / "reports" / verify.REPORT_NAME
     if not report.exists():
         raise FileNotFoundError(f"{report} missing: run `python3 -m signoff.verify report reports/`")
@@ -74,15 +74,16 @@ def leakage_lines(repo: Path, cell: str, corner: str) -> list[str]:
     stated = "not in the kit's Liberty" if r["kit_lib"] is None else f"{r['kit_lib']:.4g}"
     return ["", f"Leakage, nW, simulated on the independent bench (`reports/{verify.REPORT_NAME}`): "
             "ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the "
-            "same ngspice run; mean over the input states.", "",
+            "same DC pass; mean over the input states.", "",
             f"| leakage nW | {cell} simulated | {r['kit_cell']} simulated | {r['kit_cell']} kit Liberty |",
             "|---|---|---|---|",
             f"| {corner} | {r['ours']:.4g} | {r['kit_sim']:.4g} | {stated} |"]
 
 
-# Reports of the DC benches whose table rows about a cell (a row naming the cell or its kit
+# Reports of the benches (the kit cell on the same bench, DC figures, noise margins) whose table
+# rows about a cell (a row naming the cell or its kit
 # equivalent) stand in that cell's datasheet, with the table's header and the report's title.
-DC_REPORTS = ("decap_dc.md", "tie_levels.md", "noise_margins.md")
+DC_REPORTS = ("same_bench.md", "decap_dc.md", "tie_levels.md", "noise_margins.md")
 
 
 def report_rows(repo: Path, cell: str) -> list[str]:

@@ -24,7 +24,8 @@ Definitions reproduced (Liberty units ns, pF, pJ, nW):
 - pin capacitance: charge delivered by the input source during its own ramp / Vdd at table point
   [3][3] (rise: the input rising; fall: falling); `capacitance` is the mean of the two;
 - leakage: power delivered by every source (supplies, bias pins, inputs) at DC, per input vector, with
-  LEAK_OPTIONS (ngspice's default gmin of 1e-12 S per node would be measured instead of the devices);
+  LEAK_OPTIONS (ngspice's default gmin of 1e-12 S per node would be measured instead of the devices),
+  reached by continuation from ngspice's defaults (LEAK_CONTINUATION);
   a `when` state is the mean over the vectors that satisfy it, cell_leakage_power the mean over all
   vectors (equally likely);
 - well taps (LEF class CORE WELLTAP): Magic extracts no device in a tap, so the n-well/substrate
@@ -71,6 +72,10 @@ TOL_TIME_REL, TOL_TIME_ABS = 0.02, 0.001     # 2 % or 1 ps (ns), whichever large
 TOL_CAP = 0.05
 TOL_POWER = 0.05
 TOL_LEAK = 0.10
+# A published leakage of 0 (a cell whose DC current is below what a bench resolves: the decaps) must
+# simulate below LEAK_ZERO_NW here: 1 fW, ~0.6 fA at 1.8 V (the logic cells and ties leak pW; a
+# tap's figure is its n-well junction, an element of its own, compared at TOL_LEAK however small).
+LEAK_ZERO_NW = 1e-6
 
 # DC leakage deck: gmin and abstol far below the devices' currents (fA..pA), reltol tight so the
 # smaller supply currents are converged too.
@@ -390,7 +395,11 @@ def run_deck(deck: str, run: Path, name: str) -> tuple[dict[str, float], float]:
     seconds = time.monotonic() - start
     log = proc.stdout + proc.stderr
     (run / f"{name}.log").write_text(log)
-    bad = [l for l in log.splitlines() if re.search(r"\berror\b|failed", l, re.I)]
+    # ngspice tries dynamic gmin stepping, then true gmin stepping, then source stepping, then a
+    # transient op: a gmin stepping that fails before another method completes is no failure, but a
+    # failed source stepping or a transient op is (the transient op can settle off the DC point).
+    bad = [l for l in log.splitlines() if re.search(r"\berror\b|failed|transient op", l, re.I)
+           and not re.search(r"(dynamic|true) gmin stepping failed", l, re.I)]
     if proc.returncode != 0 or bad:
         raise VerifyError(f"ngspice {run / name}.sp (exit {proc.returncode}):\n" + "\n".join(bad[-20:]))
     return {k: float(v) for k, v in MEAS_RE.findall(proc.stdout)}, seconds
@@ -428,10 +437,17 @@ def vectors(dut: Dut) -> list[dict[str, int]]:
 # ---------------------------------------------------------------------------------------------
 # DC deck: truth table and leakage of every cell (ours and the kit's) at one corner
 # ---------------------------------------------------------------------------------------------
+# The DC deck reaches LEAK_OPTIONS by continuation: each operating point starts from the one before,
+# gmin and abstol stepping down from ngspice's defaults. Started cold at 1e-30, a latch-like cell (a
+# tie's keeper and inverter) leaves ngspice's own gmin and source stepping stranded and its
+# transient op settling on a point that is not the DC solution (nA through a crowbar).
+LEAK_CONTINUATION = (1e-12, 1e-15, 1e-18, 1e-21, 1e-24, 1e-27)
+
+
 def dc_deck(corner: Corner, duts: list[Dut]) -> tuple[str, list[tuple[str, dict, str]]]:
     vdd = corner.vdd
     lines = _header(f"DC truth table and leakage at {corner.name}", corner, duts)
-    meas, copies = [], []
+    values, copies = [], []
     for n, dut in enumerate(duts):
         for m, vec in enumerate(vectors(dut)):
             tag = f"c{n}v{m}"
@@ -439,13 +455,17 @@ def dc_deck(corner: Corner, duts: list[Dut]) -> tuple[str, list[tuple[str, dict,
             lines += body
             copies.append((dut.cell, vec, tag))
             for p in list(dut.supplies) + dut.inputs:
-                meas.append(f".meas dc i_{tag}_{p.lower()} find i(v{tag}_{p.lower()}) at=0")
+                values.append((f"i_{tag}_{p.lower()}", f"i(v{tag}_{p.lower()})"))
             for p in dut.outputs:
-                meas.append(f".meas dc y_{tag}_{p.lower()} find v({nodes[p]}) at=0")
-    lines.append("vsweep sweep 0 DC 0")
-    lines.append(".option " + " ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items()))
-    lines.append(".dc vsweep 0 1 1")
-    return "\n".join(lines + meas + [".end", ""]), copies
+                values.append((f"y_{tag}_{p.lower()}", f"v({nodes[p]})"))
+    lines.append(".control")
+    for step in LEAK_CONTINUATION:
+        lines += [f"option gmin={step:g} abstol={step:g} reltol={LEAK_OPTIONS['reltol']:g}", "op"]
+    lines += ["option " + " ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items()), "op"]
+    for name, expr in values:
+        lines += [f"let {name} = {expr}", f"print {name}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), copies
 
 
 @dataclass
@@ -453,6 +473,18 @@ class DcResult:
     truth: dict[str, list[tuple[dict, dict]]] = field(default_factory=dict)  # cell -> [(vec, {out: 0/1})]
     leakage: dict[str, list[tuple[dict, float]]] = field(default_factory=dict)  # cell -> [(vec, nW)]
     seconds: float = 0.0
+
+
+def run_dc_each(corner: Corner, duts: list[Dut], run: Path, jobs: int = 1) -> DcResult:
+    """run_dc for each dut in a deck of its own (one cell's hard operating point cannot strand the
+    others'), at most `jobs` at a time, merged into one DcResult."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        parts = list(pool.map(lambda d: run_dc(corner, [d], Path(run) / d.cell), duts))
+    res = DcResult(seconds=sum(p.seconds for p in parts))
+    for part in parts:
+        res.truth.update(part.truth)
+        res.leakage.update(part.leakage)
+    return res
 
 
 def run_dc(corner: Corner, duts: list[Dut], run: Path) -> DcResult:
@@ -600,13 +632,14 @@ def table_points(lib, cell: str, output: str, related: str) -> list[tuple[float,
     return [(tables[0].slews[i], tables[0].loads[j]) for i, j in POINTS]
 
 
-def simulate_timing(corner: Corner, dut: Dut, dc: DcResult, lib, run: Path) -> dict:
-    """Arcs, senses and every timing/power/capacitance figure of dut at corner."""
+def simulate_timing(corner: Corner, dut: Dut, dc: DcResult, lib, run: Path, lib_cell: str | None = None) -> dict:
+    """Arcs, senses and every timing/power/capacitance figure of dut at corner, at the table points of
+    lib_cell (default dut's own cell; a kit cell takes those of our cell of the same function)."""
     arcs = arcs_from_truth(dut, dc.truth[dut.cell])
     result = {"arcs": [], "pins": {}, "seconds": 0.0}
     if not arcs:
         return result
-    points = {(a["output"], a["related"]): table_points(lib, dut.cell, a["output"], a["related"])
+    points = {(a["output"], a["related"]): table_points(lib, lib_cell or dut.cell, a["output"], a["related"])
               for a in arcs}
     copies, seconds = run_tran(corner, dut, arcs, points, run)
     result["seconds"] = seconds
@@ -635,11 +668,19 @@ def simulate_timing(corner: Corner, dut: Dut, dc: DcResult, lib, run: Path) -> d
 def simulate_corner(corner: Corner, duts: dict[str, Dut], lib, run: Path,
                     jobs: int = 1) -> dict[str, dict]:
     """Everything simulated at one corner: {cell: {...}} for our cells and the kit's cells."""
-    dc = run_dc(corner, list(duts.values()), Path(run) / corner.name / "dc")
+    dc = run_dc_each(corner, list(duts.values()), Path(run) / corner.name / "dc", jobs)
     ours = [c for c in duts if c in cells.CELLS]
+    # the kit cell of each of our cells that has arcs, timed on this bench at our cell's table points
+    kit_points = {}
+    for c in ours:
+        k = cells.kit_equivalent(c)
+        if k in duts and k not in kit_points and arcs_from_truth(duts[c], dc.truth[c]):
+            kit_points[k] = c
+    timed = [(c, None) for c in ours] + list(kit_points.items())
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        timing = dict(zip(ours, pool.map(
-            lambda c: simulate_timing(corner, duts[c], dc, lib, Path(run) / corner.name / c), ours)))
+        timing = dict(zip([c for c, _ in timed], pool.map(
+            lambda t: simulate_timing(corner, duts[t[0]], dc, lib, Path(run) / corner.name / t[0], t[1]),
+            timed)))
     out = {}
     for cell, dut in duts.items():
         leak = dc.leakage[cell]
@@ -701,6 +742,13 @@ class Row:
 
 def _within(lib_value: float, sim: float, rel: float, absolute: float = 0.0) -> bool:
     return abs(lib_value - sim) <= max(rel * abs(sim), absolute)
+
+
+def _leak_ok(lib_value: float, sim: float) -> bool:
+    """TOL_LEAK, or for a published 0 a simulated DC power below LEAK_ZERO_NW."""
+    if lib_value == 0.0:
+        return abs(sim) < LEAK_ZERO_NW
+    return _within(lib_value, sim, TOL_LEAK)
 
 
 def _single(group, what: str, rows: list[Row], base: tuple[str, str]) -> list:
@@ -795,12 +843,12 @@ def compare(lib, cell: str, corner: str, sim: dict) -> list[Row]:
             continue
         simv = sum(hits) / len(hits)
         rows.append(Row(*base, f"leakage_power when {when}", "DC", float(vals[0]), simv,
-                        _within(float(vals[0]), simv, TOL_LEAK), f"{TOL_LEAK:.0%}"))
+                        _leak_ok(float(vals[0]), simv), f"{TOL_LEAK:.0%}, 0: < {LEAK_ZERO_NW:g} nW"))
     total = _single(_attrs(lc, "cell_leakage_power"), "cell_leakage_power", rows, base)
     simv = sim["leakage_avg"]
     if total:
         rows.append(Row(*base, "cell_leakage_power", "DC", float(total[0]), simv,
-                        _within(float(total[0]), simv, TOL_LEAK), f"{TOL_LEAK:.0%}"))
+                        _leak_ok(float(total[0]), simv), f"{TOL_LEAK:.0%}, 0: < {LEAK_ZERO_NW:g} nW"))
     else:
         rows.append(Row(*base, "cell_leakage_power", "DC", "missing", simv, False))
     return rows
@@ -843,6 +891,53 @@ def leakage_table(results: dict[str, dict[str, dict]]) -> list[tuple[str, str, f
 
 
 LEAK_HEADER = "| cell | corner | ours simulated nW | kit cell | kit simulated nW | kit Liberty nW |"
+SAME_BENCH_NAME = "same_bench.md"
+
+
+def same_bench_rows(results: dict[str, dict[str, dict]]) -> list[tuple[str, str, str, str, float, str, float]]:
+    """(cell, corner, figure, point, ours, kit cell, kit) at the middle table point, for each of our
+    cells with arcs whose kit cell was timed on this bench: delays, transitions, internal energy, and
+    each input's capacitance."""
+    out = []
+    for corner in (k.name for k in tech.CORNERS if k.name in results):
+        res = results[corner]
+        for cell in (c for c in res if c in cells.CELLS):
+            kit_cell = cells.kit_equivalent(cell)
+            ours, kit = res[cell], res.get(kit_cell, {})
+            if not ours.get("arcs") or not kit.get("arcs"):
+                continue
+            for arc in ours["arcs"]:
+                other = next((a for a in kit["arcs"] if (a["output"], a["related"]) == (arc["output"], arc["related"])), None)
+                if other is None:
+                    continue
+                mid = arc["points"][POINTS.index(MID)]
+                where = f"{arc['related']}->{arc['output']} slew {mid[0]:g} ns load {mid[1] * 1e3:g} fF"
+                for kind, scale in (("cell_rise", 1e3), ("cell_fall", 1e3), ("rise_transition", 1e3),
+                                    ("fall_transition", 1e3), ("rise_power", 1e3), ("fall_power", 1e3)):
+                    unit = "ps" if "power" not in kind else "fJ"
+                    out.append((cell, corner, f"{kind} {unit}", where, arc["figures"][(kind, mid)] * scale,
+                                kit_cell, other["figures"][(kind, mid)] * scale))
+            for pin, caps in ours["pins"].items():
+                if pin in kit.get("pins", {}):
+                    out.append((cell, corner, f"{pin} capacitance fF", "charge on its own ramp",
+                                caps["capacitance"] * 1e3, kit_cell, kit["pins"][pin]["capacitance"] * 1e3))
+    return out
+
+
+def write_same_bench(out_dir: Path, results: dict[str, dict[str, dict]]) -> Path:
+    lines = ["# Ours beside the kit's cell on the same bench", "",
+             "Written by `python3 -m signoff.verify report reports/` (signoff/verify.py): each of our cells "
+             "with timing arcs and the kit's cell of the same function (cut from the kit GDS, extracted "
+             "the same way), simulated on the independent bench in the same run, at the middle point of "
+             "our Liberty's tables. Internal energy per output edge, the load's 1/2 C Vdd^2 taken off.", "",
+             "| cell | corner | figure | point | ours | kit cell | kit | ours / kit |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cell, corner, figure, where, ours, kit_cell, kit in same_bench_rows(results):
+        ratio = f"{ours / kit:.3f}" if kit else ""
+        lines.append(f"| {cell} | {corner} | {figure} | {where} | {ours:.4g} | {kit_cell} | {kit:.4g} | {ratio} |")
+    path = Path(out_dir) / SAME_BENCH_NAME
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 def write_report(out_dir: Path, results: dict[str, dict[str, dict]], rows: list[Row],
@@ -863,17 +958,21 @@ def write_report(out_dir: Path, results: dict[str, dict[str, dict]], rows: list[
         "bench that shares only the Magic R+C extracted netlist and the kit's model library with the "
         "characterizer; PWL stimulus, one copy of the cell per table point, `.meas` in the deck; the "
         "Liberty read with liberty-parser. Leakage DC options: "
-        + ", ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items()) + "; transient reltol "
+        + ", ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items())
+        + " (reached by continuation, each operating point from the one before: gmin and abstol "
+        + ", ".join(f"{v:g}" for v in LEAK_CONTINUATION) + "); transient reltol "
         f"{TRAN_RELTOL:g}, largest step 1/{TRAN_STEPS_PER_RAMP} of the fastest input ramp.", "",
         f"Tolerances: delays and transitions {TOL_TIME_REL:.0%} or {TOL_TIME_ABS * 1e3:g} ps "
         f"(whichever larger), pin capacitance {TOL_CAP:.0%}, internal power {TOL_POWER:.0%}, "
-        f"leakage {TOL_LEAK:.0%}; ratio = Liberty / simulated.", "",
+        f"leakage {TOL_LEAK:.0%} (a published 0 must simulate below {LEAK_ZERO_NW:g} nW); "
+        "ratio = Liberty / simulated.", "",
         f"Result: {len(rows) - len(failed)} of {len(rows)} checks pass, {len(failed)} fail.", "",
         "## Worst ratio per figure kind", "", "| figure | worst ratio |", "|---|---|"]
     lines += [f"| {k} | {v:.4f} |" for k, v in sorted(worst.items())]
     lines += ["", "## Leakage, ours beside the kit's cell of the same function", "",
-              "Both simulated on this bench in the same ngspice run (the kit cell cut out of the kit "
-              "GDS and extracted the same way); mean over the input states.", "",
+              "Both simulated on this bench in the same DC pass, one deck a cell with the same options "
+              "(the kit cell cut out of the kit GDS and extracted the same way); mean over the input "
+              "states.", "",
               LEAK_HEADER, "|---|---|---|---|---|---|"]
     for cell, corner, ours, kit_cell, kit_sim, kit_lib in leakage_table(results):
         lines.append(f"| {cell} | {corner} | {ours:.4g} | {kit_cell} | {kit_sim:.4g} | "
@@ -921,7 +1020,105 @@ def report(out_dir: Path, gds_dir: Path = REPO / "build" / "gds", run: Path | No
     results = simulate_all(gds_dir, run, jobs=jobs)
     libs = {k.name: read_liberty(REPO / "lib" / f"{tech.LIBRARY}__{k.name}.lib") for k in tech.CORNERS}
     rows = compare_all(libs, results)
+    write_same_bench(out_dir, results)
     return write_report(out_dir, results, rows, time.monotonic() - start)
+
+
+# ---------------------------------------------------------------------------------------------
+# Independent checks of the DC figures of signoff/dc_bench.py (decap capacitance and leakage, tie
+# levels): other stimulus, other analysis, .meas in the deck.
+# ---------------------------------------------------------------------------------------------
+DECAP_STEP_V = 0.01          # VPWR steps up by 10 mV ...
+# The tie levels are mV under a uA load: gmin 1e-15 S (fA at 1.8 V) is nine orders below the load; the
+# leakage options (1e-30) would leave the sweep to fight a diode-held node's near-singular Jacobian.
+TIE_OPTIONS = {"gmin": 1e-15, "abstol": 1e-15, "reltol": 1e-6}
+DECAP_STEP_NS = 1.0          # ... in 1 ns; the charge is integrated over DECAP_SETTLE_NS
+DECAP_SETTLE_NS = 50.0
+
+
+def decap_charge(dut: Dut, corner: Corner, run: Path) -> dict[str, float]:
+    """Capacitance between the rails from the charge VPWR delivers on a 10 mV step at Vdd
+    (C = Q / dV, a transient), and the DC current VPWR delivers at Vdd (leakage, a .dc deck with
+    LEAK_OPTIONS: the transient's time step control fails with abstol that low)."""
+    vdd = corner.vdd
+    t0, t1 = 5.0, 5.0 + DECAP_STEP_NS
+    nodes = {p: ("rail_p" if dut.supplies.get(p) == "power" else "rail_g") for p in dut.ports}
+    dut_lines = ["vgnd rail_g 0 DC 0", f"x1 {' '.join(nodes[p] for p in dut.ports)} {dut.cell}"]
+    tran = _header(f"decap charge step at {corner.name}", corner, [dut]) + dut_lines + [
+        f"vstep rail_p 0 PWL(0 {vdd} {t0}n {vdd} {t1}n {vdd + DECAP_STEP_V})",
+        f".option reltol={LEAK_OPTIONS['reltol']:g} abstol=1e-15",
+        f".tran 0.01n {t0 + DECAP_SETTLE_NS}n 0 0.05n",
+        f".meas tran i_dc find i(vstep) at={t0 / 2}n",
+        f".meas tran q integ i(vstep) from={t0}n to={t0 + DECAP_SETTLE_NS}n", ".end", ""]
+    meas, _ = run_deck("\n".join(tran), run, "decap_tran")
+    dc = _header(f"decap DC current at {corner.name}", corner, [dut]) + dut_lines + [
+        f"vstep rail_p 0 DC {vdd}", "vsweep sweep 0 DC 0",
+        ".option " + " ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items()),
+        ".dc vsweep 0 1 1", ".meas dc i_leak find i(vstep) at=0", ".end", ""]
+    leak, _ = run_deck("\n".join(dc), run, "decap_dc")
+    if "q" not in meas or "i_dc" not in meas or "i_leak" not in leak:
+        raise VerifyError(f"{run}: no decap measurement")
+    q = -(meas["q"] - meas["i_dc"] * DECAP_SETTLE_NS * 1e-9)      # the DC current's share is not charge
+    return {"c_ff": q / DECAP_STEP_V * 1e15, "leak_fa": -leak["i_leak"] * 1e15}
+
+
+def tie_sweep(dut: Dut, corner: Corner, output: str, level: str, load_ua: float, run: Path) -> float:
+    """A tie output's level at load_ua, read off a DC sweep of the load current 0 .. 2 load_ua."""
+    vdd = corner.vdd
+    lines = _header(f"tie load sweep at {corner.name}", corner, [dut])
+    body, nodes = _copy(dut, "t", vdd, {})
+    out = nodes[output]
+    lines += body
+    lines.append(f"iload {out} 0 DC 0" if level == "1" else f"iload 0 {out} DC 0")
+    lines += [".option " + " ".join(f"{k}={v:g}" for k, v in TIE_OPTIONS.items()),
+              f".dc iload 0 {2 * load_ua}u {load_ua / 20}u",
+              f".meas dc vout find v({out}) at={load_ua}u", ".end", ""]
+    meas, _ = run_deck("\n".join(lines), run, "tie")
+    if "vout" not in meas:
+        raise VerifyError(f"{run}: no tie measurement")
+    return meas["vout"]
+
+
+def transfer_points(netlist: Path, subckt: str, ports: list[str], drive: str, sense: str,
+                    corner: Corner, run: Path) -> dict[str, float]:
+    """The slope -1 points of a DC transfer curve, independently of signoff/noise_margin.py: a
+    0.5 mV sweep from Vdd down, ngspice's own deriv() and meas ... when (first and last crossing).
+    ports: the subckt's ports in order; VPWR/VPB-like at Vdd, VGND/VNB-like at 0 (by name)."""
+    vdd = corner.vdd
+    lines = [f"* transfer points at {corner.name} (signoff/verify.py)",
+             f'.lib "{tech.pdk_paths()["models"]}" {corner.process}', f'.include "{Path(netlist).resolve()}"',
+             f".temp {corner.temp_c:g}", f"vdd tp_vdd 0 DC {vdd}", f"vin tp_in 0 DC {vdd}"]
+    nodes = []
+    for p in ports:
+        if p == drive:
+            nodes.append("tp_in")
+        elif p == sense:
+            nodes.append("tp_out")
+        elif p.upper() in POWER_NAMES:
+            nodes.append("tp_vdd")
+        elif p.upper() in GROUND_NAMES:
+            nodes.append("0")
+        else:
+            nodes.append(f"tp_{p.lower()}")
+    # swept down from Vdd (a tie's keeper starts on): the first crossing of -1 is VIH, the last VIL
+    lines += [f"xdut {' '.join(nodes)} {subckt}", ".option reltol=1e-7 vntol=1e-9 itl2=500",
+              ".control", f"dc vin {vdd} 0 -0.0005", "let g = deriv(v(tp_out))",
+              "meas dc vih when g=-1 fall=1", "meas dc vil when g=-1 rise=last",
+              "meas dc vol find v(tp_out) when g=-1 fall=1", "meas dc voh find v(tp_out) when g=-1 rise=last",
+              'echo "TP $&vil $&vih $&voh $&vol"', ".endc", ".end", ""]
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT.read_text())
+    (run / "tp.sp").write_text("\n".join(lines))
+    proc = subprocess.run(["ngspice", "-b", "tp.sp"], cwd=run, env=dict(os.environ, TMPDIR="/tmp"),
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
+    (run / "tp.log").write_text(proc.stdout + proc.stderr)
+    row = [l.split() for l in proc.stdout.splitlines() if l.startswith("TP ")]
+    if re.search(r"source stepping failed|transient op", proc.stdout + proc.stderr, re.I):
+        raise VerifyError(f"{run}/tp.sp: an operating point found only by ngspice's last resort")
+    if proc.returncode != 0 or len(row) != 1 or len(row[0]) != 5:
+        raise VerifyError(f"{run}/tp.sp: no transfer points")
+    return dict(zip(("vil", "vih", "voh", "vol"), (float(v) for v in row[0][1:])))
 
 
 def main(argv: list[str]) -> int:
@@ -939,3 +1136,4 @@ def main(argv: list[str]) -> int:
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
+

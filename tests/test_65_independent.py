@@ -175,7 +175,7 @@ def test_bench_is_converged(simulated, built, run_dir, monkeypatch):
     monkeypatch.setattr(verify, "TRAN_RELTOL", 0.5 * verify.TRAN_RELTOL)
     ours = [c for c in duts if c in cells.CELLS]
     assert ours, "no cell with a timing arc"
-    dc = verify.run_dc(corner, [duts[c] for c in ours], run / "dc")
+    dc = verify.run_dc_each(corner, [duts[c] for c in ours], run / "dc")
     for cell in ours:
         fine = verify.simulate_timing(corner, duts[cell], dc, lib, run / cell)
         coarse = simulated[corner.name][cell]
@@ -194,14 +194,17 @@ def test_bench_is_converged(simulated, built, run_dir, monkeypatch):
 
 
 def test_kit_cells_on_the_same_bench(simulated):
-    """The kit's cell of the same function was simulated in the same DC run as ours, with the
-    same input vectors and the same truth table."""
+    """The kit's cell of the same function was simulated in the same DC pass as ours (one deck a cell,
+    the same options and continuation), with the same input vectors and, on each of our outputs,
+    the same truth table (the kit's conb_1 has both constants where each tie of ours has one)."""
     for corner, by_cell in simulated.items():
         for cell in cells.CELLS:
             kit_cell = cells.kit_equivalent(cell)
             ours, kit = by_cell[cell], by_cell[kit_cell]
-            assert ours["dc_seconds"] == kit["dc_seconds"], "not the same ngspice run"
-            assert [o for _, o in ours["truth"]] == [o for _, o in kit["truth"]], (cell, corner)
+            assert ours["dc_seconds"] == kit["dc_seconds"], "not the same DC pass"
+            assert [v for v, _ in ours["truth"]] == [v for v, _ in kit["truth"]], (cell, corner)
+            assert [o for _, o in ours["truth"]] == [{p: k[p] for p in o} for (_, o), (_, k) in
+                                                     zip(ours["truth"], kit["truth"])], (cell, corner)
             assert len(kit["leakage"]) == len(ours["leakage"])
             assert bool(ours["junction"]) == bool(kit["junction"]), (cell, kit_cell)
 
@@ -222,3 +225,13 @@ def test_report_reads_back(simulated, run_dir):
         stated = verify.kit_stated_leakage(CORNERS[t["corner"]], t["kit_cell"])
         assert t["kit_lib"] == (None if stated is None else pytest.approx(stated, rel=1e-3))
     assert path.read_text().count("| FAIL |") == sum(not r.ok for r in rows)
+
+
+@pytest.mark.parametrize("lib_value,sim,ok", [
+    (0.0, 0.99 * verify.LEAK_ZERO_NW, True), (0.0, -0.99 * verify.LEAK_ZERO_NW, True),
+    (0.0, 1.01 * verify.LEAK_ZERO_NW, False), (0.0, -1.01 * verify.LEAK_ZERO_NW, False),
+    (1.099e-3, 1e-3, True), (0.901e-3, 1e-3, True), (1.101e-3, 1e-3, False), (0.899e-3, 1e-3, False),
+    (2.9e-14, 2.9e-14, True), (2.9e-13, 2.9e-14, False),     # a junction current: 10 %, however small
+])
+def test_leakage_gate_just_past_and_inside(lib_value, sim, ok):
+    assert verify._leak_ok(lib_value, sim) is ok

@@ -25,3 +25,28 @@ def test_datasheet_compares_with_the_kit(kit):
         rows = [line for line in text.splitlines() if line.startswith(f"| {figure} |") and line.count("|") == 5]
         assert len(rows) == len(tech.CORNERS), figure         # one row a corner, with the kit's figure beside ours
         assert all("not in the kit" not in r for r in rows)
+
+
+@pytest.mark.parametrize("cell", sorted(cells.CELLS))
+def test_layout_picture_is_small_and_current(built, cell, tmp_path):
+    """Each cell's layout picture is committed, under 60 KB, drawn from the built GDS as it is now,
+    and shown in its datasheet."""
+    from signoff import pictures
+    committed = cells.view(cell, "layout.png")
+    assert committed.exists(), f"{committed} missing: run `make`"
+    assert 0 < committed.stat().st_size <= pictures.MAX_BYTES
+    fresh = pictures.layout_png(built / f"{cell}.gds", cell, tmp_path / f"{cell}.layout.png")
+    assert fresh.read_bytes() == committed.read_bytes(), f"{committed} is stale: run `make`"
+    assert f"]({cell}.layout.png)" in cells.view(cell, "md").read_text()
+
+
+def test_transfer_pictures_of_every_swept_cell():
+    from signoff import noise_margin, pictures
+    swept = noise_margin.swept_cells()
+    assert swept and cells.of_kind("tie")
+    for cell in swept:
+        png = cells.view(cell, "transfer.png")
+        assert png.exists() and 0 < png.stat().st_size <= pictures.MAX_BYTES, png
+        assert f"]({cell}.transfer.png)" in cells.view(cell, "md").read_text()
+    for cell in set(cells.CELLS) - set(swept):
+        assert not cells.view(cell, "transfer.png").exists(), cell

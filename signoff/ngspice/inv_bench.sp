@@ -58,7 +58,8 @@ foreach sl @SLEWS@
 end
 * Leakage: ngspice's default gmin (1e-12 S from every node to ground) and abstol (1 pA) are larger
 * than the devices' own leakage (sub-pA at tt); both are lowered for the DC points so that the
-* devices are measured (gmin 1e-16, 1e-18 and 1e-20 S agree within 0.5 % on inv_2).
+* devices are measured (gmin 1e-16, 1e-18 and 1e-20 S agree within 0.5 % on inv_2; the library's
+* LEAK_GMIN, 1e-24, leaves the decaps' aA currents unmasked too).
 option gmin=@LEAK_GMIN@ abstol=@LEAK_ABSTOL@
 alter vin dc = 0
 op
