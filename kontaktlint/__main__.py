@@ -1,13 +1,20 @@
 """kontaktlint command line.
 
     python3 -m kontaktlint --gds X.gds [--lef X.lef ...] [--cells a,b] [--no-xor]
-        Contact count, LEF against GDS (with --lef) and kit XOR on our cells; prints the findings per
-        cell, grouped by check and kind. Exit code 1 when there is any finding, 2 on a usage error.
+        Contact count, tie topology, LEF against GDS (with --lef) and kit XOR on our cells; prints the
+        findings per cell, grouped by check and kind. Exit code 1 when there is any finding, 2 on a
+        usage error.
 
     python3 -m kontaktlint kit --out reports/ [--ours build/gds/kontakt_sc.gds]
         Contact count and LEF against GDS over every cell of the kit library (GDS and LEF from
         tech.pdk_paths()); writes kit_contact_count.md and kit_lef_vs_gds.md into --out. With --ours,
         also kit_xor.md: our cells against the kit (EQUAL, NEAR: only one-grid-step slivers, or differs). Findings on the kit are reported; exit code 0.
+        Also kit_tie_topology.md: tie topology over every kit cell (ties from the kit's Liberty).
+
+    python3 -m kontaktlint block --gds BLOCK.gds [--top TOP] [--power VPWR] [--ground VGND]
+        Tie topology over a whole (routed) block, extracted hierarchically from TOP (default: the
+        only top cell): FET gates on a power/ground net, tie outputs on a rail. Prints the findings;
+        exit code 1 when there is any finding, 2 on a usage error.
 """
 from __future__ import annotations
 
@@ -18,7 +25,7 @@ from collections import Counter, defaultdict
 from pathlib import Path
 
 from kontaktlint import layout_nets, tech
-from kontaktlint.checks import Finding, contact_count, kit_xor, lef_vs_gds
+from kontaktlint.checks import Finding, contact_count, kit_xor, lef_vs_gds, tie_topology
 
 TOP_LINES = 20
 
@@ -73,9 +80,11 @@ def run_cells(argv: list[str]) -> int:
             print(str(exc), file=sys.stderr)
             return 2
         kit = kit_xor.KitIndex(layout_nets.read(paths["kit_gds"]))
+    kit_ties = tie_topology.kit_ties_if_any()
     for cell in cells:
         nets = layout_nets.extract(layout, cell)
         findings += contact_count.check(nets)
+        findings += tie_topology.check(layout, cell, kit=kit_ties)
         if args.lef:
             if cell in macros:
                 findings += lef_vs_gds.check(nets, macros[cell])[0]
@@ -144,8 +153,10 @@ def kit_reports(out_dir: Path, ours: Path | None = None) -> dict[str, object]:
          f"- LEF shapes on layers without a GDS layer in tech.LAYERS (pwell, met2..): {unchecked}, not checked",
          f"- cells with findings: {len({f.cell for f in lv})}; findings: {len(lv)}"],
         lv))
+    tie_text, tie = tie_topology.kit_report(layout, cells)
+    (out_dir / "kit_tie_topology.md").write_text(tie_text)
     result: dict[str, object] = {"cells": len(cells), "compared": compared, "contact_count": cc,
-                                 "lef_vs_gds": lv}
+                                 "lef_vs_gds": lv, "tie_topology": tie["findings"]}
     if ours is not None:
         our_layout = layout_nets.read(ours)
         index = kit_xor.KitIndex(layout)
@@ -177,7 +188,8 @@ def run_kit(argv: list[str]) -> int:
         print(str(exc), file=sys.stderr)
         return 2
     print(f"kit: {result['cells']} cells; contact_count {len(result['contact_count'])} findings; "
-          f"lef_vs_gds {len(result['lef_vs_gds'])} findings ({result['compared']} cells with a macro)")
+          f"lef_vs_gds {len(result['lef_vs_gds'])} findings ({result['compared']} cells with a macro); "
+          f"tie_topology {len(result['tie_topology'])} findings")
     if "kit_xor" in result:
         xf = result["kit_xor"]
         print(f"kit_xor: {sum(f.kind == 'equals_kit_cell' for f in xf)} of our cells equal a kit cell, "
@@ -186,10 +198,46 @@ def run_kit(argv: list[str]) -> int:
     return 0
 
 
+def run_block(argv: list[str]) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m kontaktlint block")
+    ap.add_argument("--gds", required=True, type=Path)
+    ap.add_argument("--top", help="top cell (default: the GDS's only top cell)")
+    ap.add_argument("--power", default=",".join(tie_topology.POWER), help="power net names, comma separated")
+    ap.add_argument("--ground", default=",".join(tie_topology.GROUND), help="ground net names, comma separated")
+    args = ap.parse_args(argv)
+    start = time.monotonic()
+    if not args.gds.exists():
+        print(f"error: no file {args.gds}", file=sys.stderr)
+        return 2
+    layout = layout_nets.read(args.gds)
+    if args.top and layout.cell(args.top) is None:
+        print(f"error: no cell {args.top} in {args.gds}", file=sys.stderr)
+        return 2
+    try:
+        result = tie_topology.check_block(layout, args.top, tuple(args.power.split(",")),
+                                          tuple(args.ground.split(",")))
+    except ValueError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 2
+    by_kind: dict[str, list[Finding]] = defaultdict(list)
+    for f in result.findings:
+        by_kind[f.kind].append(f)
+    print(f"{result.top}: {result.instances} instances, {result.fets} FETs, {result.nets} nets "
+          f"({result.power_nets} named {args.power}, {result.ground_nets} named {args.ground})")
+    for kind, items in sorted(by_kind.items()):
+        print(f"  tie_topology {kind} ({len(items)}):")
+        for f in items:
+            print(f"    {f.line()}")
+    print(f"{len(result.findings)} findings, {time.monotonic() - start:.1f} s")
+    return 1 if result.findings else 0
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if argv and argv[0] == "kit":
         return run_kit(argv[1:])
+    if argv and argv[0] == "block":
+        return run_block(argv[1:])
     return run_cells(argv)
 
 

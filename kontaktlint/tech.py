@@ -47,6 +47,21 @@ LAYERS: dict[str, tuple[int, int]] = {
     "prboundary": (235, 4),    # Magic takes the LEF FIXED_BBOX from it
 }
 
+# The routing stack above met1, for checks of a routed block (drawing, pin and label purposes; the
+# flow's GDS carries pins on datatype 16). Kept apart from LAYERS, whose keys the LEF check matches
+# against LEF layer names for the cells' own layers.
+ROUTING_LAYERS: dict[str, tuple[int, int]] = {
+    "via": (68, 44),
+    "met2": (69, 20), "met2_pin": (69, 16), "met2_label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20), "met3_pin": (70, 16), "met3_label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20), "met4_pin": (71, 16), "met4_label": (71, 5),
+    "via4": (71, 44),
+    "met5": (72, 20), "met5_pin": (72, 16), "met5_label": (72, 5),
+}
+ROUTING_STACK = ("met1", "via", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
+
 # Layers compared by the kit XOR check (issue: diff, tap, poly, li1, met1)
 XOR_LAYERS = ("diff", "tap", "poly", "li1", "met1")
 
@@ -147,6 +162,15 @@ def track_y(j: int) -> float:
 # tapcell -distance is the distance between taps in one row: every diffusion must lie within
 # RULES.latchup_um of a tap, so two taps may stand at most 2 x 15 um apart; the kit's flow uses 14 um.
 tap_distance_um = 14.0
+
+
+# --------------------------------------------------------------------------------------------
+# Tie cells: the DC load each tie output must carry, and the level it must keep while it does
+# (signoff/dc_bench.py states it at tt and ss; tests/test_43_dc_figures.py checks it)
+# --------------------------------------------------------------------------------------------
+TIE_LOAD_UA = 1.0           # drawn from a tie-high output, pushed into a tie-low output: a tie drives
+                            # only gate inputs (fA..pA at DC); 1 uA is six orders above that
+TIE_SWING_FRACTION = 0.99   # tie-high >= 0.99 Vdd, tie-low <= 0.01 Vdd with that load
 
 
 # --------------------------------------------------------------------------------------------

@@ -1,4 +1,7 @@
-"""QA checks of kontaktlint. Every check returns a list of Finding."""
+"""QA checks of kontaktlint. Every check returns a list of Finding.
+
+contact_count (redundant contacts), lef_vs_gds, kit_xor, tie_topology (tie outputs driven through a
+FET's diffusion, no FET gate on a rail; also over a whole block GDS)."""
 from __future__ import annotations
 
 from dataclasses import dataclass

@@ -19,12 +19,13 @@ a finding when a second contact would fit, judged as follows (all numbers from t
     "Two opposite sides" may be left/right or bottom/top; either choice is allowed, for each
     layer on its own. The allowed centres form the region V (Minkowski erosion of the landing
     shape and of the upper island, intersected, minus the keep-out around gates/diff).
-2.  Two contacts fit when V holds two centres one contact pitch (size + spacing: licon
-    0.17 + 0.17, mcon 0.17 + 0.19) apart along x or along y, i.e. V AND (V shifted by one pitch)
-    is not empty. The existing contact may move; only the room is judged.
+2.  Two contacts fit when V holds two centres at least one contact pitch (size + spacing: licon
+    0.17 + 0.17, mcon 0.17 + 0.19) apart along x or along y, i.e. V's extent along x or y reaches
+    a pitch (V may be several pieces). The existing contact may move; only the room is judged.
 
-The upper island is the one the existing contact touches: a second contact must join the same
-two shapes. The test is exact for Manhattan shapes: the geometry is scaled by SCALE so that a
+The second contact must land on the same landing shape and join it to the same node: under any
+island of the node's upper layer, not only the one the existing contact touches (a node whose li1
+is in two islands joined above, in met1, has two paths when each island holds a licon). The test is exact for Manhattan shapes: the geometry is scaled by SCALE so that a
 quarter-nanometre margin turns the closed centre sets (which may be a line or a point when a
 contact fits exactly) into regions of positive area without changing any yes/no answer. The
 keep-out around gates and diff is grown with square corners (a little stricter than a Euclidean
@@ -62,11 +63,15 @@ def _keepout(shape: db.Region, half: float, space: float) -> db.Region:
 
 
 def _two_fit(valid: db.Region, pitch: float) -> str:
-    """"x" or "y" when two centres one pitch apart fit in `valid`, else ""."""
-    step = _d(pitch) + 1
-    if not (valid & valid.moved(-step, 0)).is_empty():
+    """"x" or "y" when two centres at least one pitch apart along it fit in `valid`, else "": the
+    extent of `valid` along x (or y) reaches a pitch. `valid` may be several pieces (the node's
+    upper layer in several islands), so its extent, not a shifted copy of it, is what counts."""
+    if valid.is_empty():
+        return ""
+    box = valid.bbox()
+    if box.width() > _d(pitch):
         return "x"
-    if not (valid & valid.moved(0, -step)).is_empty():
+    if box.height() > _d(pitch):
         return "y"
     return ""
 
@@ -94,7 +99,7 @@ def check(nets: layout_nets.CellNets) -> list[Finding]:
                 cuts = S[cut].overlapping(piece)
                 if cuts.count() != 1:
                     continue
-                above = S.get(upper, db.Region()).interacting(cuts)
+                above = S.get(upper, db.Region())      # any island of the node's upper layer
                 if landing == "sd":
                     diff = L["diff"].interacting(piece)
                     valid = (_centres(diff, half_l, R.diff_licon_enc, R.diff_licon_enc_dir) & piece) \

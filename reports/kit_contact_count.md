@@ -1,12 +1,12 @@
 # Contact count over the kit (sky130_fd_sc_hd)
 
 - cells checked (carrying areaid.sc): 446
-- cells with findings: 29
-- findings: 35 (one contact on a landing shape where two fit; see kontaktlint/checks/contact_count.py)
+- cells with findings: 30
+- findings: 36 (one contact on a landing shape where two fit; see kontaktlint/checks/contact_count.py)
 
 | kind | findings |
 |---|---|
-| single_licon_diff | 28 |
+| single_licon_diff | 29 |
 | single_licon_poly | 7 |
 
 Top offenders (cells with most findings, at most 20):
