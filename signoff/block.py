@@ -1,8 +1,10 @@
 """A block placed and routed by OpenROAD-flow-scripts (platform sky130hd) with the kontakt_sc cells,
 then signed off on its merged GDS.
 
-The block (signoff/orfs/): kontakt_ring, a Johnson counter of kit flip-flops with 21
-kontakt_sc__inv_2 between the stages and kontakt_sc__tap_1 as the only well tap.
+The block (signoff/orfs/): kontakt_gcd, OpenROAD-flow-scripts' own gcd (read from $FLOW_HOME, never
+copied) under a thin wrapper with a constant output, synthesized with the kit's inverters and tie
+cell dont_use: every inverter, the well tap, the fill and decap cells and both tie cells are ours,
+each taken from the cell registry by its role (roles()).
 
 `run_block(repo, gds_dir, run)` runs, each in its own folder under run/:
   flow/         `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=signoff/orfs/config.mk WORK_HOME=flow
@@ -49,22 +51,28 @@ from kontaktlint import tech
 from signoff import klayout_drc, magic
 from signoff.magic import ToolError, run_tool, tool_env
 
-TOP = "kontakt_ring"
+TOP = "kontakt_gcd"
 PLATFORM = "sky130hd"
 INV = "kontakt_sc__inv_2"
 TAP = "kontakt_sc__tap_1"
+KIT_PREFIX = "sky130_fd_sc_hd__"
 KIT_TAP_PATTERN = re.compile(r"^sky130_fd_sc_hd__tapvpwrvgnd")
-MIN_INVS = 20
+KIT_FILL_PATTERN = re.compile(r"^sky130_fd_sc_hd__(fill|decap)_")
+MIN_SIGNAL_NETS = 100     # gcd has some 300 signal nets; a block that lost its logic has few
 MATCH = re.compile(r"^Final result: Circuits match uniquely\.\s*$", re.M)
 
 HERE = Path(__file__).resolve().parent
 ORFS = HERE / "orfs"
 SPEC = ORFS / "block_spec.toml"
-RING_V = ORFS / "ring.v"
+WRAPPER_V = ORFS / "kontakt_gcd.v"
 
 
 class BlockError(RuntimeError):
     """The flow did not finish with a routed GDS."""
+
+
+class LibraryError(BlockError):
+    """The library lacks a cell of a role the block needs, or a view of one of its cells."""
 
 
 def nproc() -> int:
@@ -79,17 +87,176 @@ def flow_home() -> Path:
     return Path(home)
 
 
+def gcd_source() -> Path:
+    """ORFS's gcd, read where the flow ships it (never copied into this repository)."""
+    path = flow_home() / "designs" / "src" / "gcd" / "gcd.v"
+    if not path.exists():
+        raise BlockError(f"no gcd source at {path}")
+    return path
+
+
 def results_dir(flow: Path) -> Path:
     return flow / "results" / PLATFORM / TOP / "base"
+
+
+# --------------------------------------------------------------------------------------------
+# Which of our cells plays which role: read from the cell registry, never typed
+# --------------------------------------------------------------------------------------------
+def _tie(level: str) -> tuple[str, str]:
+    """(cell, output pin) of the tie cell whose output FUNCTION is the constant `level` ("1"/"0");
+    its LEF_CLASS must agree (CORE TIEHIGH / CORE TIELOW) where it names a tie class."""
+    word, other = ("TIEHIGH", "TIELOW") if level == "1" else ("TIELOW", "TIEHIGH")
+    found = []
+    for cell in cells.of_kind("tie"):
+        outs = [pin for pin, f in cells.function(cell).items()
+                if f.strip() == level and cells.pins(cell).get(pin, ("",))[0] == "output"]
+        lef = cells.lef_class(cell).split()
+        if outs and other in lef:
+            raise LibraryError(f"{cell}: output {outs[0]} is constant {level} but LEF CLASS is {' '.join(lef)}")
+        if not outs and word in lef:
+            raise LibraryError(f"{cell}: LEF CLASS {' '.join(lef)} but no output of FUNCTION {level!r}")
+        if outs:
+            found.append((cells.module(cell).SITES, cell, outs[0]))
+    if not found:
+        what = "tie-high" if level == "1" else "tie-low"
+        raise LibraryError(f"no {what} cell in the library (a cell of KIND 'tie' with an output of "
+                           f"FUNCTION {level!r})")
+    _, cell, pin = min(found)
+    return cell, pin
+
+
+def _is_inverter(fn: dict[str, str], inputs: list[str]) -> bool:
+    if len(fn) != 1 or len(inputs) != 1:
+        return False
+    expr = re.sub(r"\s+", "", next(iter(fn.values())))
+    return expr in (f"!{inputs[0]}", f"(!{inputs[0]})", f"{inputs[0]}'", f"({inputs[0]}')")
+
+
+def roles() -> dict:
+    """Our cells by role, from the registry: {"tap": cell, "fill": [cells], "tiehi": (cell, pin),
+    "tielo": (cell, pin), "inverters": [cells]}. A missing role raises LibraryError."""
+    taps = cells.of_kind("tap")
+    if not taps:
+        raise LibraryError("no tap cell in the library (a cell of KIND 'tap')")
+    if len(taps) > 1:
+        raise LibraryError(f"more than one tap cell in the library: {taps}")
+    fill = cells.of_kind("fill", "decap")
+    if not cells.of_kind("fill"):
+        raise LibraryError("no fill cell in the library (a cell of KIND 'fill')")
+    if not cells.of_kind("decap"):
+        raise LibraryError("no decap cell in the library (a cell of KIND 'decap')")
+    if min(cells.module(c).SITES for c in fill) != 1:
+        raise LibraryError(f"no 1-site fill cell among {fill}: filler placement cannot close every gap")
+    invs = [c for c in cells.of_kind("logic")
+            if _is_inverter(cells.function(c), cells.signal_pins(c, "input"))]
+    if not invs:
+        raise LibraryError("no inverter in the library (a logic cell of FUNCTION !A)")
+    # fill cells largest first, as filler_placement tries them
+    fill = sorted(fill, key=lambda c: (-cells.module(c).SITES, c))
+    return {"tap": taps[0], "fill": fill, "tiehi": _tie("1"), "tielo": _tie("0"), "inverters": invs}
+
+
+_LIB_CELL = re.compile(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', re.M)
+
+
+def _liberty_cells(text: str) -> dict[str, str]:
+    """{cell: its group text} of a Liberty file (cell groups at library level)."""
+    starts = [(m.group(1), m.start()) for m in _LIB_CELL.finditer(text)]
+    return {name: text[a:(starts[i + 1][1] if i + 1 < len(starts) else len(text))]
+            for i, (name, a) in enumerate(starts)}
+
+
+def kit_dont_use(liberty: Path) -> list[str]:
+    """The kit cells to keep out of the block, read from the platform's Liberty: every inverter (one
+    signal input, one output of FUNCTION !input, not three-state: inv_*, clkinv_*, clkinvlp_*,
+    bufinv_*, lpflow_clkinvkapwr_*) so that each inverter is ours, and every tie cell (an output of
+    constant FUNCTION: conb_1) so that each tie is ours."""
+    out = []
+    for name, body in _liberty_cells(Path(liberty).read_text(errors="replace")).items():
+        if not name.startswith(KIT_PREFIX):
+            continue
+        pins = re.findall(r'^\s*pin\s*\(\s*"?(\w+)"?\s*\)\s*\{(.*?)^\s{8}\}', body, re.M | re.S)
+        inputs = [p for p, b in pins if re.search(r'direction\s*:\s*"?input', b)]
+        outputs = {p: b for p, b in pins if re.search(r'direction\s*:\s*"?output', b)}
+        fns = {p: m.group(1) for p, b in outputs.items() if (m := re.search(r'\bfunction\s*:\s*"([^"]*)"', b))}
+        tristate = any("three_state" in b for b in outputs.values())
+        if outputs and fns and all(f.strip() in ("0", "1") for f in fns.values()) and len(fns) == len(outputs):
+            out.append(name)
+        elif not tristate and len(outputs) == 1 and _is_inverter(fns, inputs):
+            out.append(name)
+    return sorted(out)
+
+
+def platform_liberty() -> Path:
+    return flow_home() / "platforms" / PLATFORM / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+def library_views(repo: Path, gds_dir: Path) -> dict:
+    """Every cell of the registry has its views where the flow takes them: LEF (cells/<family>/),
+    a group in each corner's Liberty (lib/), a cell in the built kontakt_sc.gds and its SPICE.
+    Returns {"lefs": [...], "gds": path}; a missing view raises LibraryError."""
+    repo, gds_dir = Path(repo).resolve(), Path(gds_dir).resolve()
+    missing = []
+    lefs = []
+    for cell in cells.CELLS:
+        for suffix in ("lef", "spice"):
+            if not cells.view(cell, suffix).exists():
+                missing.append(f"{cell}: no {cells.view(cell, suffix)}")
+        lefs.append(cells.view(cell, "lef"))
+    for corner in tech.CORNERS:
+        lib = repo / "lib" / f"kontakt_sc__{corner.name}.lib"
+        have = set(_liberty_cells(lib.read_text())) if lib.exists() else set()
+        missing += [f"{cell}: not in {lib}" for cell in cells.CELLS if cell not in have]
+    gds = gds_dir / f"{tech.LIBRARY}.gds"
+    if gds.exists():
+        import klayout.db as db
+        layout = db.Layout()
+        layout.read(str(gds))
+        missing += [f"{cell}: not in {gds}" for cell in cells.CELLS if not layout.has_cell(cell)]
+    else:
+        missing.append(f"no {gds}")
+    if missing:
+        raise LibraryError("library views missing (run `make`):\n  " + "\n  ".join(missing))
+    return {"lefs": lefs, "gds": gds}
+
+
+def flow_env(repo: Path, gds_dir: Path) -> dict[str, str]:
+    """The environment config.mk reads (see its head): paths and our cells' roles."""
+    r = roles()
+    views = library_views(repo, gds_dir)
+    return tool_env(KONTAKT_REPO=Path(repo).resolve(), KONTAKT_GDS=Path(gds_dir).resolve(),
+                    KONTAKT_TAP_DISTANCE=repr(float(tech.tap_distance_um)),
+                    KONTAKT_LEFS=" ".join(str(p) for p in views["lefs"]),
+                    KONTAKT_TAP_CELL=r["tap"], KONTAKT_FILL_CELLS=" ".join(r["fill"]),
+                    KONTAKT_TIEHI=" ".join(r["tiehi"]), KONTAKT_TIELO=" ".join(r["tielo"]),
+                    KONTAKT_DONT_USE=" ".join(kit_dont_use(platform_liberty())),
+                    KONTAKT_FLOW_LIBS=" ".join(flow_liberty(repo)),
+                    KONTAKT_KIT_GDS=tech.pdk_paths()["kit_gds"])
+
+
+def flow_liberty(repo: Path) -> list[str]:
+    """The Liberty files of the spec's flow corner, ours (under the repository) last."""
+    libs = [str(spec_path(t, repo)) for t in load_spec()["flow"]["liberty"]]
+    if not libs[-1].startswith(str(Path(repo).resolve())):
+        raise LibraryError(f"block_spec.toml [flow] liberty must end with our Liberty: {libs}")
+    missing = [p for p in libs if not Path(p).exists()]
+    if missing:
+        raise LibraryError(f"flow corner Liberty files missing: {missing}")
+    return libs
+
+
+def _make_cmd(repo: Path, work: Path) -> list[str]:
+    return ["make", "-f", str(flow_home() / "Makefile"),
+            f"DESIGN_CONFIG={Path(repo).resolve() / 'signoff' / 'orfs' / 'config.mk'}", f"WORK_HOME={work}"]
 
 
 def run_flow(repo: Path, gds_dir: Path, flow: Path, num_cores: int) -> Path:
     """Plain `make` once in flow/ (WORK_HOME); return the routed, merged 6_final.gds."""
     flow.mkdir(parents=True, exist_ok=True)
-    env = tool_env(KONTAKT_REPO=Path(repo).resolve(), KONTAKT_GDS=Path(gds_dir).resolve(),
-                   KONTAKT_TAP_DISTANCE=repr(float(tech.tap_distance_um)))
-    cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={Path(repo).resolve() / 'signoff' / 'orfs' / 'config.mk'}",
-           f"WORK_HOME={flow}", f"NUM_CORES={num_cores}"]
+    env = flow_env(repo, gds_dir)
+    (flow / "flow_env.json").write_text(json.dumps({k: v for k, v in env.items() if k.startswith("KONTAKT_")},
+                                                   indent=1))
+    cmd = _make_cmd(repo, flow) + [f"NUM_CORES={num_cores}"]
     with open(flow / "make.log", "w") as log:
         proc = subprocess.run(cmd, cwd=flow, env=env, stdin=subprocess.DEVNULL, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -133,12 +300,12 @@ def extract(gds: Path, run: Path) -> Path:
 
 
 def cell_spice(repo: Path) -> list[Path]:
-    """Every cell's SPICE: the kit library, then ours (inv, tap)."""
+    """Every cell's SPICE: the kit library, then every cell of ours (the registry)."""
     repo = Path(repo).resolve()
     ours = [cells.view(cell, "spice") for cell in cells.CELLS]
-    for cell in (INV, TAP):
-        if not any(p.stem == cell for p in ours):
-            raise ToolError(f"no SPICE for {cell} under {repo / 'cells'}")
+    missing = [str(p) for p in ours if not p.exists()]
+    if missing:
+        raise ToolError(f"no SPICE: {', '.join(missing)}")
     return [tech.pdk_paths()["kit_spice"], *ours]
 
 
@@ -324,7 +491,9 @@ def sdc_values(sdc: Path, verilog: Path, run: Path, repo: Path) -> dict:
     return values
 
 
-FLOW_VARS = ("SDC_FILE", "LIB_FILES", "RCX_RULES", "PLATFORM", "DESIGN_NAME")
+FLOW_VARS = ("SDC_FILE", "LIB_FILES", "GDS_FILES", "RCX_RULES", "PLATFORM", "DESIGN_NAME", "VERILOG_FILES",
+             "TAP_CELL_NAME", "TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT", "FILL_CELLS", "DONT_USE_CELLS",
+             "ADDITIONAL_LEFS", "ADDITIONAL_GDS")
 
 
 def flow_config(repo: Path, gds_dir: Path, run: Path, names: tuple[str, ...] = FLOW_VARS) -> dict[str, str]:
@@ -332,10 +501,9 @@ def flow_config(repo: Path, gds_dir: Path, run: Path, names: tuple[str, ...] = F
     run in run/ with WORK_HOME=run: nothing is built)."""
     run = Path(run).resolve()
     run.mkdir(parents=True, exist_ok=True)
-    env = tool_env(KONTAKT_REPO=Path(repo).resolve(), KONTAKT_GDS=Path(gds_dir).resolve(),
-                   KONTAKT_TAP_DISTANCE=repr(float(tech.tap_distance_um)))
-    cmd = ["make", "--no-print-directory", "-f", str(flow_home() / "Makefile"),
-           f"DESIGN_CONFIG={Path(repo).resolve() / 'signoff' / 'orfs' / 'config.mk'}", f"WORK_HOME={run}"]
+    env = flow_env(repo, gds_dir)
+    cmd = _make_cmd(repo, run)
+    cmd.insert(1, "--no-print-directory")
     cmd += [f"print-{n}" for n in names]
     proc = subprocess.run(cmd, cwd=run, env=env, stdin=subprocess.DEVNULL, capture_output=True,
                           text=True)
@@ -399,8 +567,9 @@ def parse_paths(text: str) -> dict[str, list[float]]:
     return out
 
 
-# One of our inverters and one kit flip-flop of ring.v: their arcs name the PVT of the Liberty used.
-DCALC_ARCS = ("inv_0/A", "inv_0/Y", "ff_0/CLK", "ff_0/Q")
+# One of our inverters and one kit flip-flop of the routed block (the first instance by name of a
+# master matching the pattern): their arcs name the PVT of the Liberty used. (pattern, from, to)
+DCALC_ARCS = ((INV, "A", "Y"), ("sky130_fd_sc_hd__df*", "CLK", "Q"))
 _DCALC_PVT = re.compile(rf"^P = {_NUM} V = {_NUM} T = {_NUM}$", re.M)
 
 
@@ -421,7 +590,7 @@ def timing(repo: Path, odb: Path, run: Path, spec: dict | None = None) -> dict:
     spef = run / f"{TOP}.spef"
     env = tool_env(KONTAKT_ODB=Path(odb).resolve(), KONTAKT_SDC=spec_path(spec["flow"]["sdc"], repo),
                    KONTAKT_CORNERS=" ".join(names), KONTAKT_RCX_RULES=rcx_rules, KONTAKT_RCX_INDEX=index,
-                   KONTAKT_SPEF=spef, KONTAKT_OUT=run, KONTAKT_DCALC=" ".join(DCALC_ARCS),
+                   KONTAKT_SPEF=spef, KONTAKT_OUT=run, KONTAKT_DCALC=" ".join(" ".join(a) for a in DCALC_ARCS),
                    **{f"KONTAKT_LIBS_{c['name']}": " ".join(c["liberty"]) for c in corners})
     t0 = time.monotonic()
     outputs = [run / "done", spef, run / "routed.sdc"]
@@ -571,6 +740,8 @@ def compare_flow(spec: dict, repo: Path, config: dict[str, str]) -> list[str]:
         bad.append(f"flow SDC_FILE {config['SDC_FILE']}, spec {spec_path(f['sdc'], repo)}")
     if not _paths_equal(config["RCX_RULES"], spec_path(f["rcx_rules"], repo)):
         bad.append(f"flow RCX_RULES {config['RCX_RULES']}, spec {spec_path(f['rcx_rules'], repo)}")
+    if "GDS_FILES" in config and not _paths_equal(config["GDS_FILES"].split()[0], tech.pdk_paths()["kit_gds"]):
+        bad.append(f"flow GDS_FILES {config['GDS_FILES'].split()[:1]}, not the process kit's {tech.pdk_paths()['kit_gds']}")
     if config.get("DESIGN_NAME") != TOP or config.get("PLATFORM") != PLATFORM:
         bad.append(f"flow design {config.get('DESIGN_NAME')} on {config.get('PLATFORM')}")
     if f["corner"] not in f["liberty"][-1]:

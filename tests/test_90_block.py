@@ -13,6 +13,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+import cells
 from kontaktlint import tech
 from signoff import block
 from tests.cases.block_flow import shared_block
@@ -42,7 +43,7 @@ def test_flow_finished_with_routed_gds(blk):
     assert layout.has_cell(block.TOP)
     # routed: every signal net has a wire in the final ODB and the detailed router left no violation
     _step_ok(summary, "odb")
-    assert summary["signal_nets"] >= 2 * block.MIN_INVS
+    assert summary["signal_nets"] >= block.MIN_SIGNAL_NETS
     assert summary["unrouted_nets"] == [], f"unrouted nets: {summary['unrouted_nets'][:20]}"
     assert paths["route_drc"].exists()
     assert paths["route_drc"].read_text().strip() == "", f"detailed-route violations: {paths['route_drc']}"
@@ -56,14 +57,31 @@ def _gds_instances(paths, cell: str) -> int:
     return sum(inst.size() for inst in layout.cell(block.TOP).each_inst() if inst.cell_index == index)
 
 
-def test_at_least_20_inv_2(blk):
+def test_every_cell_of_ours_is_in_the_block(blk):
+    """Each cell of the library stands in the routed block at least once, as often in the final ODB as
+    in the merged GDS (and, for the cells with a function, in the power-aware netlist)."""
     paths, summary = blk
     _step_ok(summary, "odb")
-    n_odb = summary["masters"].get(block.INV, {}).get("count", 0)
-    n_verilog = len(re.findall(rf"^\s*{block.INV}\s", paths["pwr_v"].read_text(), re.M))
-    n_gds = _gds_instances(paths, block.INV)
-    assert n_odb >= block.MIN_INVS, f"{n_odb} {block.INV} in the final ODB"
-    assert n_odb == n_verilog == n_gds, (n_odb, n_verilog, n_gds)
+    pwr_v = paths["pwr_v"].read_text()
+    counts = {}
+    for cell in cells.CELLS:
+        n_odb = summary["masters"].get(cell, {}).get("count", 0)
+        assert n_odb > 0, f"{cell} is not in the routed block"
+        assert _gds_instances(paths, cell) == n_odb, cell
+        if cells.function(cell):
+            assert len(re.findall(rf"^\s*{cell}\s", pwr_v, re.M)) == n_odb, cell
+        counts[cell] = n_odb
+    (paths["summary"].parent / "our_cells.json").write_text(json.dumps(counts, indent=1))
+
+
+def test_every_inverter_and_tie_is_ours(blk):
+    """The kit's inverters and tie cells are dont_use: none is left in the block."""
+    paths, summary = blk
+    _step_ok(summary, "odb")
+    kit_banned = set(block.kit_dont_use(block.platform_liberty()))
+    assert "sky130_fd_sc_hd__inv_2" in kit_banned and "sky130_fd_sc_hd__conb_1" in kit_banned
+    assert not kit_banned & set(summary["masters"]), sorted(kit_banned & set(summary["masters"]))
+    assert summary["masters"][block.INV]["count"] >= 1
 
 
 def test_only_our_tap_cell(blk):
@@ -86,7 +104,7 @@ def test_block_carries_our_cell_layouts(blk, built):
     routed, ours = db.Layout(), db.Layout()
     routed.read(str(paths["gds"]))
     ours.read(str(built / "kontakt_sc.gds"))
-    for cell in (block.INV, block.TAP):
+    for cell in cells.CELLS:
         a, b = routed.cell(cell), ours.cell(cell)
         assert a is not None and b is not None, cell
         layers = {(i.layer, i.datatype) for ly in (routed, ours) for i in ly.layer_infos()}
@@ -120,3 +138,39 @@ def test_lvs_match(blk):
     text = paths["lvs"].read_text(errors="replace")
     assert block.MATCH.search(text), f"netgen: no unique match, see {paths['lvs']}"
     assert summary["lvs_match"] is True
+
+
+def test_kit_cells_are_the_process_kits_layouts(blk, kit):
+    """The merged GDS carries the kit's cells as the process kit under PDK_ROOT draws them (not the
+    flow platform's copy, which differs in six cells)."""
+    paths, summary = blk
+    _step_ok(summary, "odb")
+    routed, ref = db.Layout(), db.Layout()
+    routed.read(str(paths["gds"]))
+    ref.read(str(kit["kit_gds"]))
+    used = sorted(m for m in summary["masters"] if m.startswith(block.KIT_PREFIX))
+    assert used
+    layers = {(i.layer, i.datatype) for ly in (routed, ref) for i in ly.layer_infos()}
+    for name in used:
+        a, b = routed.cell(name), ref.cell(name)
+        assert a is not None and b is not None, name
+        for layer, datatype in sorted(layers):
+            la, lb = routed.find_layer(layer, datatype), ref.find_layer(layer, datatype)
+            ra = db.Region(a.begin_shapes_rec(la)) if la is not None else db.Region()
+            rb = db.Region(b.begin_shapes_rec(lb)) if lb is not None else db.Region()
+            assert (ra ^ rb).is_empty(), f"{name}: layer {layer}/{datatype} differs from {kit['kit_gds']}"
+
+
+def test_tie_topology_of_the_routed_block(blk):
+    """The QA kit's tie topology over the whole routed block, through its routing stack: no gate on a
+    rail, every tie output off the rails; our ties are in it."""
+    from kontaktlint import layout_nets
+    from kontaktlint.checks import tie_topology
+    paths, summary = blk
+    _step_ok(summary, "odb")
+    result = tie_topology.check_block(layout_nets.read(paths["gds"]), block.TOP)
+    assert result.findings == [], "\n".join(f.line() for f in result.findings[:20])
+    assert result.power_nets == result.ground_nets == 1, result        # one VPWR and one VGND net
+    # every placed cell is extracted (the GDS's via cells count as instances too)
+    assert result.fets > 1000 and result.instances >= sum(m["count"] for m in summary["masters"].values())
+    assert all(summary["masters"].get(t, {}).get("count", 0) >= 1 for t in cells.of_kind("tie"))

@@ -21,7 +21,7 @@ from tests.cases import block_damage as damage
 from tests.cases.block_flow import shared_block
 
 REPO = Path(__file__).resolve().parent.parent
-SWAP = ("inv_5", ("A", "Y"))     # one of our inverters in ring.v: input and output
+SWAP_PINS = ("A", "Y")            # input and output of one of our inverters in the routed netlist
 
 
 @pytest.fixture(scope="module")
@@ -61,7 +61,7 @@ def test_cut_wire_fails_lvs(intact, run_dir):
 
 def test_swapped_pins_fail_lvs(intact, run_dir):
     run = run_dir("block_damage_swap")
-    instance, pins = SWAP
+    instance, pins = damage.first_instance_of(intact["pwr_v"], block.INV), SWAP_PINS
     bad = run / "pwr_swapped.v"
     info = damage.swap_instance_pins(intact["pwr_v"], instance, pins, bad)
     assert bad.read_text() != intact["pwr_v"].read_text()

@@ -1,13 +1,15 @@
 # openroad -exit -no_init block_timing.tcl (cwd: its own run folder; signoff/block.py timing)
-# Multi-corner sign-off timing of the routed kontakt_ring with extracted parasitics.
+# Multi-corner sign-off timing of the routed block with extracted parasitics.
 # env: KONTAKT_ODB        routed 6_final.odb
 #      KONTAKT_SDC        the block's constraints (signoff/orfs/constraint.sdc)
 #      KONTAKT_CORNERS    corner names, space-separated
 #      KONTAKT_LIBS_<c>   Liberty files of corner <c>, space-separated
 #      KONTAKT_RCX_RULES  OpenRCX rules file, KONTAKT_RCX_INDEX its model index
 #      KONTAKT_SPEF       SPEF written here (then read for every corner)
-#      KONTAKT_DCALC      from/to pin pairs whose delay calculation is reported per corner (it names the
-#                         PVT of the Liberty the scene used)
+#      KONTAKT_DCALC      triples "master-pattern from-pin to-pin": the delay calculation of that arc of
+#                         the first instance (by name) of a matching master is reported per corner (it
+#                         names the PVT of the Liberty the scene used); the instances chosen are
+#                         written to $KONTAKT_OUT/dcalc_insts.txt
 #      KONTAKT_OUT        folder for the reports
 set out $::env(KONTAKT_OUT)
 set corners $::env(KONTAKT_CORNERS)
@@ -30,6 +32,20 @@ write_spef $::env(KONTAKT_SPEF)
 foreach c $corners {
   read_spef -corner $c $::env(KONTAKT_SPEF)
 }
+
+set dcalc_pairs {}
+set fh [open $out/dcalc_insts.txt w]
+foreach {pattern from to} $::env(KONTAKT_DCALC) {
+  set chosen ""
+  foreach inst [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} \
+                  [[ord::get_db_block] getInsts]] {
+    if {[string match $pattern [[$inst getMaster] getName]]} { set chosen [$inst getName]; break }
+  }
+  if {$chosen eq ""} { error "no instance of a master matching $pattern in the routed block" }
+  puts $fh "$pattern $chosen [[[[ord::get_db_block] findInst $chosen] getMaster] getName]"
+  lappend dcalc_pairs $chosen/$from $chosen/$to
+}
+close $fh
 
 write_sdc -digits 6 $out/routed.sdc
 report_clock_properties > $out/clocks.rpt
@@ -58,7 +74,7 @@ foreach c $corners {
   report_checks -scenes $c -path_delay min -to [all_outputs] -format full_clock_expanded \
     -digits 6 >> $out/$c.io_hold.rpt
   file delete $out/$c.dcalc.rpt
-  foreach {from to} $::env(KONTAKT_DCALC) {
+  foreach {from to} $dcalc_pairs {
     report_dcalc -from $from -to $to -scene $c -max -digits 6 >> $out/$c.dcalc.rpt
   }
 }

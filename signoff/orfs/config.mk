@@ -1,51 +1,67 @@
-# kontakt_ring: an OpenROAD-flow-scripts block (platform sky130hd) built with the kontakt_sc cells.
+# kontakt_gcd: OpenROAD-flow-scripts' gcd (platform sky130hd) synthesized and built with the
+# kontakt_sc cells: every inverter, the well tap, the fill cells and the tie cells are ours.
+# Reference settings: $(FLOW_HOME)/designs/sky130hd/gcd/config.mk.
 #
-# No fixed paths: signoff/block.py sets, for every run,
-#   KONTAKT_REPO          the repository root (cells/*/kontakt_sc__*.lef, lib/*.lib, signoff/orfs/*)
+# No fixed paths and no cell names typed here: signoff/block.py reads the library's roles from the
+# cell registry (cells.CELLS) and sets, for every run,
+#   KONTAKT_REPO          the repository root (lib/*.lib, signoff/orfs/*)
 #   KONTAKT_GDS           the folder with the built kontakt_sc.gds (build/gds)
+#   KONTAKT_LEFS          the LEF of every cell of the registry
+#   KONTAKT_TAP_CELL      the tap (cells.of_kind("tap"))
+#   KONTAKT_FILL_CELLS    the fill and decap cells (cells.of_kind("fill", "decap"))
+#   KONTAKT_TIEHI         tie-high cell and pin ("<cell> <pin>", the tie whose output FUNCTION is "1")
+#   KONTAKT_TIELO         tie-low cell and pin (output FUNCTION "0")
+#   KONTAKT_DONT_USE      the kit's inverters and tie cells (read from the platform's Liberty)
 #   KONTAKT_TAP_DISTANCE  kontaktlint.tech.tap_distance_um
-# and calls `make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=<this file> WORK_HOME=<run> NUM_CORES=<nproc>`.
+#   KONTAKT_FLOW_LIBS     the Liberty files of the spec's flow corner (block_spec.toml [flow], ours last)
+#   KONTAKT_KIT_GDS       the kit's GDS in the process kit (tech.pdk_paths()["kit_gds"])
+# and calls `make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=<this file> WORK_HOME=<run> NUM_CORES=<n>`.
 
-ifeq ($(strip $(KONTAKT_REPO)),)
-$(error KONTAKT_REPO is not set: run the block through signoff/block.py)
-endif
-ifeq ($(strip $(KONTAKT_GDS)),)
-$(error KONTAKT_GDS is not set: run the block through signoff/block.py)
-endif
-ifeq ($(strip $(KONTAKT_TAP_DISTANCE)),)
-$(error KONTAKT_TAP_DISTANCE is not set: run the block through signoff/block.py)
-endif
+KONTAKT_NEEDS = KONTAKT_REPO KONTAKT_GDS KONTAKT_LEFS KONTAKT_TAP_CELL KONTAKT_FILL_CELLS \
+                KONTAKT_TIEHI KONTAKT_TIELO KONTAKT_DONT_USE KONTAKT_TAP_DISTANCE KONTAKT_FLOW_LIBS \
+                KONTAKT_KIT_GDS
+$(foreach v,$(KONTAKT_NEEDS),$(if $(strip $($(v))),,$(error $(v) is not set: run the block through signoff/block.py)))
 
 KONTAKT_ORFS = $(KONTAKT_REPO)/signoff/orfs
 
-export DESIGN_NAME     = kontakt_ring
-export DESIGN_NICKNAME = kontakt_ring
+export DESIGN_NAME     = kontakt_gcd
+export DESIGN_NICKNAME = kontakt_gcd
 export PLATFORM        = sky130hd
 
-# Structural netlist: yosys is skipped, so every kontakt_sc__inv_2 written there reaches the floorplan
-# (pre_floorplan.tcl marks them dont_touch so that no later step removes or swaps them).
-export SYNTH_NETLIST_FILES = $(KONTAKT_ORFS)/ring.v
-export SDC_FILE            = $(KONTAKT_ORFS)/constraint.sdc
-export PRE_FLOORPLAN_TCL   = $(KONTAKT_ORFS)/pre_floorplan.tcl
+# gcd from the flow's own sources, under our wrapper (constant block_id: one tie of each kind)
+export VERILOG_FILES = $(FLOW_HOME)/designs/src/gcd/gcd.v $(KONTAKT_ORFS)/kontakt_gcd.v
+export SDC_FILE      = $(KONTAKT_ORFS)/constraint.sdc
+
+# As the reference gcd config: adders degrade gcd; utilization; repair every TNS endpoint.
+export ADDER_MAP_FILE :=
+export CORE_UTILIZATION = 40
+export TNS_END_PERCENT = 100
+# The reference's OPENROAD_HIERARCHICAL = 1 and SWAP_ARITH_OPERATORS = 1 (which needs it) are left out:
+# the sign-off (pwr.v, LVS, timing) reads a flat netlist.
 
 # Our views of the cells
-export ADDITIONAL_LEFS = $(KONTAKT_REPO)/cells/inv/kontakt_sc__inv_2.lef \
-                         $(KONTAKT_REPO)/cells/tap/kontakt_sc__tap_1.lef
-export ADDITIONAL_LIBS = $(KONTAKT_REPO)/lib/kontakt_sc__tt_025C_1v80.lib
+export ADDITIONAL_LEFS = $(KONTAKT_LEFS)
+# The flow corner's Liberty files (block_spec.toml [flow]): the kit's and ours, in place of the
+# platform's tt list; ours is also ADDITIONAL_LIBS (synthesis black-boxes its cells by that list).
+override export LIB_FILES = $(KONTAKT_FLOW_LIBS)
+export ADDITIONAL_LIBS = $(lastword $(KONTAKT_FLOW_LIBS))
 export ADDITIONAL_GDS  = $(KONTAKT_GDS)/kontakt_sc.gds
+# The kit's layouts from the process kit under PDK_ROOT (KONTAKT_KIT_GDS, tech.pdk_paths()), not the
+# platform's copy: that copy differs from the kit in six cells, and its clkdlybuf4s15_1 fails Magic's
+# licon.8a, which the flow's hold repair at ss places.
+override export GDS_FILES = $(KONTAKT_KIT_GDS) $(ADDITIONAL_GDS)
 
-# Well taps: kontakt_sc__tap_1 is the only tap cell. The platform config is read after this file and
-# sets TAP_CELL_NAME with `=`, hence `override`.
-# Distance: the kit latch-up rule Magic LU.2/LU.3 (diffusion within 15 um of a well tap) allows taps
-# up to 2 x 15 um apart in a row; kontaktlint.tech.tap_distance_um (14 um, as the kit's own flow) is
-# passed in as KONTAKT_TAP_DISTANCE and used by tapcell.tcl.
-override export TAP_CELL_NAME = kontakt_sc__tap_1
+# Every inverter is ours: the kit's inverters (inv_*, clkinv_*, clkinvlp_*, bufinv_*) and its tie
+# cell conb_1 are dont_use in synthesis (abc, hilomap), repair and CTS. CTS builds the clock tree of
+# clock buffers (clkbuf_*), which stay usable. The platform appends its own list (+=).
+export DONT_USE_CELLS = $(KONTAKT_DONT_USE)
+
+# The platform config is read after this file and sets these with `=`, hence `override`.
+override export TAP_CELL_NAME       = $(KONTAKT_TAP_CELL)
+override export TIEHI_CELL_AND_PORT = $(KONTAKT_TIEHI)
+override export TIELO_CELL_AND_PORT = $(KONTAKT_TIELO)
 export TAPCELL_TCL = $(KONTAKT_ORFS)/tapcell.tcl
-
-# Floorplan: a fixed die, big enough for one met4/met5 strap pair of the platform PDN.
-export DIE_AREA  = 0 0 70 70
-export CORE_AREA = 7.36 8.16 62.56 62.56
-export PLACE_DENSITY = 0.45
+export FILL_CELLS  = $(KONTAKT_FILL_CELLS)
 
 # Fixed seed for the detailed router (placement is deterministic).
 export OR_SEED = 1

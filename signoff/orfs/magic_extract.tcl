@@ -6,7 +6,7 @@ gds readonly true
 gds read $::env(KONTAKT_GDS_IN)
 set top $::env(KONTAKT_TOP)
 if {[lsearch -exact [cellname list allcells] $top] < 0} {
-  error "kontakt_ring: top cell $top is not in $::env(KONTAKT_GDS_IN)"
+  error "top cell $top is not in $::env(KONTAKT_GDS_IN)"
 }
 load $top
 select top cell

@@ -1,4 +1,4 @@
-"""Damaged copies of the routed block kontakt_ring for tests/test_92_block_damage.py.
+"""Damaged copies of the routed block for tests/test_92_block_damage.py.
 
 Each function reads an intact product of the shared flow run (never changes it) and writes a damaged
 copy to the path given; what was done is returned so the test can say where to look.
@@ -83,6 +83,14 @@ def cut_routed_wire(gds: Path, top: str, out: Path) -> dict:
         layout.write(str(out))
         return {"wire_um": _um(layout, wire), "gap_um": _um(layout, gap)}
     raise ValueError(f"no top-level met2 wire of {top} long enough to cut")
+
+
+def first_instance_of(pwr_v: Path, master: str) -> str:
+    """The first instance (by name) of master in a structural Verilog netlist."""
+    names = sorted(re.findall(rf"^\s*{re.escape(master)}\s+(\S+)\s*\(", Path(pwr_v).read_text(), re.M))
+    if not names:
+        raise ValueError(f"no instance of {master} in {pwr_v}")
+    return names[0]
 
 
 def swap_instance_pins(pwr_v: Path, instance: str, pins: tuple[str, str], out: Path) -> dict:

@@ -1,4 +1,4 @@
-"""One ORFS run of kontakt_ring, with its sign-off, per test session, shared by the block modules
+"""One ORFS run of the block (signoff.block.TOP), with its sign-off, per test session, shared by the block modules
 (tests/test_90_block.py, test_91_block_spec.py, test_92_block_damage.py).
 
 Under pytest-xdist (--dist loadfile) those modules run on different workers. The first to ask runs the
