@@ -6,7 +6,17 @@ spacings one 0.005 um grid step above the rule where the site allows. `kontaktli
 checks on klayout.db that run on our cells, on a routed block, and (as a report) on the whole
 `sky130_fd_sc_hd` library.
 
-Cells so far: `kontakt_sc__inv_2` (inverter, 4 sites) and `kontakt_sc__tap_1` (well tap, 1 site).
+Cells so far, each with its layout, schematic, LEF, Verilog model, datasheet and pictures in its
+family folder under `cells/`:
+
+| cell | kind | sites | what |
+| --- | --- | --- | --- |
+| `kontakt_sc__inv_2` | logic | 3 | inverter (the spare inverter); A's two poly licons joined by a met1 bridge over Y |
+| `kontakt_sc__tap_1` | tap | 1 | well tap, LEF CLASS CORE WELLTAP |
+| `kontakt_sc__fill_1` | fill | 1 | filler, no devices, CORE SPACER |
+| `kontakt_sc__decap_4` | decap | 4 | cross-coupled MOS capacitors, no gate on a rail, CORE SPACER |
+| `kontakt_sc__tiehi_1` | tie | 5 | tie-high: output pfet driven by an inverter whose input a keeper and a diode hold, CORE TIEHIGH |
+| `kontakt_sc__tielo_1` | tie | 5 | tie-low, the mirror, CORE TIELOW |
 
 ## Set-up and use (a fresh machine of the `chip` kind)
 
@@ -25,13 +35,16 @@ installs the Debian packages the project uses if missing, then runs `make test`.
 | --- | --- |
 | `kontaktlint/tech.py` | layers, rules, row geometry, corners: read by the PCells, the builders, the sign-off and the QA kit |
 | `pcells/` | our klayout.db PCells: `fet`, `licon_array`, `mcon_array`, `well_tap`, `rail` (`library.py` declares, `draw.py` draws, `geometry.py` computes) |
-| `cells/<family>/` | each cell: layout source `<cell>.py`, hand-written schematic `<cell>.spice`, LEF `<cell>.lef`, Verilog model `<cell>.v`, datasheet `<cell>.md` (beside the kit cell of the same function) |
+| `cells/<family>/` | each cell: layout source `<cell>.py` (it declares its pins, function, footprint, LEF class and kind), hand-written schematic `<cell>.spice`, LEF `<cell>.lef`, Verilog model `<cell>.v`, datasheet `<cell>.md` (beside the kit cell of the same function), pictures `<cell>.layout.png` and, where swept, `<cell>.transfer.png` |
 | `cells/build.py` | writes `build/gds/<cell>.gds` and `build/gds/kontakt_sc.gds` (GDS is built, never committed) |
 | `lib/` | Liberty per corner (`kontaktlint.tech.CORNERS`): `kontakt_sc__tt_025C_1v80.lib`, `kontakt_sc__ss_100C_1v60.lib`, `kontakt_sc__ff_n40C_1v95.lib` |
 | `signoff/` | drivers and scripts: Magic Tcl (DRC, extraction, LEF), netgen, KLayout deck, ngspice benches and characterization, Liberty and Verilog writers, OpenSTA, the OpenROAD-flow-scripts block |
-| `signoff/verify.py` | the independent bench: re-simulates every published Liberty figure (own stimulus, `.meas` in the deck, Liberty read with liberty-parser) and the leakage of the kit's cell of the same function |
-| `signoff/orfs/block_spec.toml` | the block's spec (clock, I/O delays, uncertainty, derates, limits, corner-RC pairs), tested against the SDC, the flow config and OpenSTA |
-| `kontaktlint/checks/` | QA checks: redundant-contact count, LEF against GDS, XOR against the kit |
+| `signoff/verify.py` | the independent bench: re-simulates every published Liberty figure (own stimulus, `.meas` in the deck, Liberty read with liberty-parser), the kit's cell of the same function on the same bench (`reports/same_bench.md`), and the DC figures below |
+| `signoff/dc_bench.py` | DC figures of the cells without inputs: decap capacitance and leakage beside the kit's decap, tie output levels with the spec's load (`tech.TIE_LOAD_UA`) |
+| `signoff/noise_margin.py` | DC transfer curves of every inverter and every tie's internal stage, VIL/VIH/VOL/VOH and both margins at every corner, beside the reference notes' closed forms |
+| `signoff/pictures.py` | the datasheets' small PNG pictures: each cell's layout, and the transfer curves |
+| `signoff/orfs/` | the block: OpenROAD-flow-scripts' gcd (read from `$FLOW_HOME`) under `kontakt_gcd.v`, built with our inverters, tap, fill, decap and tie cells (taken from the registry by role); `block_spec.toml` states its spec (clock, I/O delays, uncertainty, derates, limits, flow corner, corner-RC pairs), tested against the SDC, the flow config and OpenSTA |
+| `kontaktlint/checks/` | QA checks: redundant-contact count, LEF against GDS, XOR against the kit, tie topology (tie outputs through a device, no gate on a rail; cells and a whole routed block: `python3 -m kontaktlint block --gds B.gds`) |
 | `tests/` | one pytest module a sign-off step, numbered by level; `tests/cases/` holds inputs the project writes |
-| `reports/` | short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's, the independent verification, the block's timing per corner |
+| `reports/` | short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's, the independent verification, decap and tie DC figures, noise margins, the block's timing per corner |
 | `GAPS.md` | the one list of figures not yet met (CI prints it) |
