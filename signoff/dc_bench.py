@@ -22,7 +22,6 @@ compared in tests/test_43_dc_figures.py.
 from __future__ import annotations
 
 import argparse
-import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -31,7 +30,7 @@ from pathlib import Path
 import cells
 from kontaktlint import tech
 from kontaktlint.tech import Corner
-from signoff.characterize import CharError, _run_ngspice
+from signoff.characterize import CharError, _run_ngspice, subckt_ports
 from signoff.liberty import cell_area
 
 REPO = Path(__file__).resolve().parent.parent
@@ -59,17 +58,12 @@ class Bench:
     ours: bool
 
 
-def _subckt_ports(netlist: Path, cell: str) -> list[str]:
-    from signoff.characterize import subckt_ports
-    return subckt_ports(netlist, cell)
-
-
 def our_bench(cell: str, gds_dir: Path, run: Path) -> Bench:
     from signoff.magic import extract_rc
     gds = Path(gds_dir) / f"{cell}.gds"
     netlist = extract_rc(gds, cell, cells.view(cell, "spice"), Path(run))
     pins = cells.pins(cell)
-    ports = _subckt_ports(netlist, cell)
+    ports = subckt_ports(netlist, cell)
     supplies = {p: pins[p][1] for p in ports if pins[p][1] in ("power", "ground")}
     outputs = {p: f.strip() for p, f in cells.function(cell).items()}
     return Bench(cell, netlist, ports, supplies, outputs, cell_area(gds, cell), True)

@@ -44,8 +44,6 @@ writes each swept cell's transfer curve, cells/<family>/<cell>.transfer.png (sig
 from __future__ import annotations
 
 import argparse
-import math
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -53,7 +51,7 @@ from pathlib import Path
 import cells
 from kontaktlint import tech
 from kontaktlint.tech import Corner
-from signoff.characterize import BENCHES, CharError, _run_ngspice, subckt_ports
+from signoff.characterize import CharError, _run_ngspice, subckt_ports
 
 REPO = Path(__file__).resolve().parent.parent
 NOTES = "000_676c364cd3845b0e.txt"    # the reference notes, ../shared/seeds/ (cited by name and line)
