@@ -3,10 +3,15 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from kontaktlint.tech import ROW, RULES
+from kontaktlint.tech import ROW, RULES, yield_space
 from pcells.draw import paint
 from pcells.geometry import Box, snap
 from pcells.library import place
+
+
+# The band a signal net's li1 may use: the li1 spacing, plus one grid step, from the li1 under each rail.
+SIGNAL_LI_Y0 = snap(ROW.li_rail_width / 2 + yield_space(RULES.li_space))                # 0.26
+SIGNAL_LI_Y1 = snap(ROW.height - ROW.li_rail_width / 2 - yield_space(RULES.li_space))   # 2.46
 
 
 def cell_width(sites: int) -> float:

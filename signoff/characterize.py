@@ -98,18 +98,13 @@ def corner_by_name(name: str) -> Corner:
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
-    """Port names of `.subckt cell ...` in netlist (continuation lines `+` joined)."""
-    lines: list[str] = []
-    for raw in Path(netlist).read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [w for w in words[2:] if "=" not in w]
-    raise CharError(f"{netlist}: no .subckt {cell}")
+    """Port names of `.subckt cell ...` in netlist (signoff.netgen.subckt reads it)."""
+    from signoff.netgen import subckt
+    from signoff.magic import ToolError
+    try:
+        return subckt(netlist, cell)[0]
+    except ToolError as exc:
+        raise CharError(str(exc)) from None
 
 
 def _fill(template: str, values: dict[str, object]) -> str:

@@ -26,13 +26,14 @@ def lvs(layout_spice: Path, top: str, schematic_spice: Path, run: Path) -> tuple
 
 
 def subckt(spice: Path, top: str) -> tuple[list[str], list[str]]:
-    """(ports, element lines) of `.subckt top` in a SPICE file (continuation lines joined)."""
+    """(ports, element lines) of `.subckt top` in a SPICE file (continuation lines joined; parameters
+    on the .subckt line are not ports)."""
     text = re.sub(r"\n\+", " ", Path(spice).read_text())
     body = re.search(rf"^\.subckt\s+{re.escape(top)}\b(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise ToolError(f"no .subckt {top} in {spice}")
     elements = [l.strip() for l in body.group(2).splitlines() if l.strip() and l.strip()[0] not in "*."]
-    return body.group(1).split(), elements
+    return [w for w in body.group(1).split() if "=" not in w], elements
 
 
 def device_free_match(layout_spice: Path, top: str, schematic_spice: Path) -> bool:

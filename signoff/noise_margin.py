@@ -94,37 +94,21 @@ class Fet:
         raise NoiseMarginError(f"{self.name}: unknown device model {self.model}")
 
 
-def _joined_lines(path: Path) -> list[str]:
-    lines: list[str] = []
-    for raw in Path(path).read_text().splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    return lines
-
-
 def read_subckt(path: Path, cell: str) -> tuple[list[str], list[Fet], list[str]]:
-    """(ports, FETs, every element line) of `.subckt cell` in path."""
-    ports: list[str] | None = None
-    fets: list[Fet] = []
-    body: list[str] = []
-    for line in _joined_lines(path):
+    """(ports, FETs, every element line) of `.subckt cell` in path (signoff.netgen.subckt reads it)."""
+    from signoff.magic import ToolError
+    from signoff.netgen import subckt
+    try:
+        ports, body = subckt(path, cell)
+    except ToolError as exc:
+        raise NoiseMarginError(f"{path}: no complete .subckt {cell}") from exc
+    fets = []
+    for line in body:
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
-            ports = [w for w in words[2:] if "=" not in w]
-            continue
-        if ports is None:
-            continue
-        if words[0].lower().startswith(".ends"):
-            return ports, fets, body
-        body.append(line)
         if words[0][0].upper() == "X" and len(words) >= 6 and "fet" in words[5]:
             params = dict(w.split("=", 1) for w in words[6:] if "=" in w)
             fets.append(Fet(words[0], words[1], words[2], words[3], words[4], words[5], params))
-    raise NoiseMarginError(f"{path}: no complete .subckt {cell}")
+    return ports, fets, body
 
 
 @dataclass(frozen=True)

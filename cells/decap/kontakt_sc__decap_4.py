@@ -24,7 +24,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from kontaktlint.tech import ROW, RULES, yield_space
-from cells.row import cell_width, draw_frame, flatten, power_pins
+from cells.row import SIGNAL_LI_Y0, SIGNAL_LI_Y1, cell_width, draw_frame, flatten, power_pins
 from pcells.draw import paint
 from pcells.geometry import Box, moscap_geometry, snap
 from pcells.library import place
@@ -101,14 +101,13 @@ def build(layout: db.Layout) -> db.Cell:
     paint(cell, "li1", Box(nr.x0, -half_li, nr.x1, nr.y1))
     # na and nb keep the li1 spacing from the rail li1, so there their li1 encloses the licons by
     # 0.08 um sideways (li.5), as the inverter's drain strip does.
-    li_space = yield_space(RULES.li_space)
-    paint(cell, "li1", Box(snap(nl.x0 - enc), snap(half_li + li_space), snap(nl.x1 + enc), na_pad.y1))
+    paint(cell, "li1", Box(snap(nl.x0 - enc), SIGNAL_LI_Y0, snap(nl.x1 + enc), na_pad.y1))
     paint(cell, "li1", na_pad)
     # VPWR: the pfet's left column to the rail. nb: the pfet's right column down to the nfet's pad.
     pl, pr = column(p_sd[0]), column(p_sd[1])
     nb_pad = pad_li(n_cuts)
     paint(cell, "li1", Box(pl.x0, pl.y0, pl.x1, top_li))
-    paint(cell, "li1", Box(snap(pr.x0 - enc), nb_pad.y0, snap(pr.x1 + enc), snap(ROW.height - half_li - li_space)))
+    paint(cell, "li1", Box(snap(pr.x0 - enc), nb_pad.y0, snap(pr.x1 + enc), SIGNAL_LI_Y1))
     paint(cell, "li1", nb_pad)
 
     power_pins(cell, SITES, wells=True)

@@ -27,7 +27,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from kontaktlint.tech import ROW, RULES, track_x, track_y, yield_space
-from cells.row import cell_width, draw_frame, draw_logic_implants, flatten, pin, power_pins
+from cells.row import SIGNAL_LI_Y0, SIGNAL_LI_Y1, cell_width, draw_frame, draw_logic_implants, flatten, pin, power_pins
 from pcells.draw import licon_array, mcon_array, paint
 from pcells.geometry import Box, fet_geometry, snap
 from pcells.library import place
@@ -82,8 +82,7 @@ def build(layout: db.Layout) -> db.Cell:
     # Y: the drain column's li1 from the NMOS to the PMOS drain.  It keeps the li1 spacing from both
     # rails, so over the licons it encloses them by 0.08 um sideways (li.5); across the gap it is one
     # li1 width, the drain column's, to leave room for A's islands on both sides.
-    y_bottom = snap(half_li + li_space)
-    y_top = snap(ROW.height - half_li - li_space)
+    y_bottom, y_top = SIGNAL_LI_Y0, SIGNAL_LI_Y1
     paint(cell, "li1", Box(snap(drain_n.x0 - enc_li), y_bottom, snap(drain_n.x1 + enc_li), drain_n.y1))
     waist = Box(drain_n.x0, drain_n.y1, drain_n.x1, drain_p.y0)
     paint(cell, "li1", waist)

@@ -66,7 +66,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from kontaktlint.tech import ROW, RULES, track_x, track_y, yield_space
-from cells.row import draw_frame, draw_logic_implants, flatten, pin, power_pins
+from cells.row import SIGNAL_LI_Y0, SIGNAL_LI_Y1, draw_frame, draw_logic_implants, flatten, pin, power_pins
 from pcells.draw import licon_array, paint
 from pcells.geometry import Box, box_gap, fet_geometry, rotated_r90, snap, span
 from pcells.library import place
@@ -102,8 +102,7 @@ def build(layout: db.Layout) -> db.Cell:
     enc = RULES.li_licon_enc_dir
     half_li = ROW.li_rail_width / 2
     li_space = yield_space(RULES.li_space)
-    li_high = snap(ROW.height - half_li - li_space)        # highest li1 of a signal net (2.46)
-    li_low = snap(half_li + li_space)                      # lowest li1 of a signal net (0.26)
+    li_low, li_high = SIGNAL_LI_Y0, SIGNAL_LI_Y1             # a signal net's li1 band
     poly_space = yield_space(RULES.poly_space)
     enc_dir = yield_space(RULES.poly_licon_enc_dir)         # poly pad past its licons, along the pair
     enc_side = yield_space(RULES.poly_licon_enc)            # and across it
