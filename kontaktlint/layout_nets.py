@@ -40,6 +40,20 @@ class Node:
         return set(self.name.split(",")) if self.labelled else set()
 
 
+@dataclass(frozen=True)
+class Label:
+    """A text on a label purpose (tech.LAYERS key "li1_label", "met1_label", ...), position in dbu."""
+
+    text: str
+    layer: str
+    x: int
+    y: int
+
+
+PIN_PURPOSE = {"li1_label": "li1_pin", "met1_label": "met1_pin", "nwell_label": "nwell_pin",
+               "pwell_label": "pwell_pin"}
+
+
 @dataclass
 class CellNets:
     cell: str
@@ -47,12 +61,21 @@ class CellNets:
     dbu: float
     layers: dict[str, db.Region]     # every derived layer, flat and merged (CONDUCTORS + gate, diff, psdm)
     nodes: list[Node]
+    drawn: dict[str, db.Region] = field(default_factory=dict)   # every polygon layer of tech.LAYERS,
+                                                                # flat, as drawn (not merged)
+    labels: list[Label] = field(default_factory=list)            # every text of the label purposes
 
     def node_named(self, name: str) -> Node | None:
         for node in self.nodes:
             if name in node.names():
                 return node
         return None
+
+    def pin_shapes(self, label: Label) -> db.Region:
+        """The pin-purpose shapes under a label (the LEF port Magic writes), merged; empty if none."""
+        pins = self.drawn.get(PIN_PURPOSE.get(label.layer, ""), db.Region())
+        at = db.Point(label.x, label.y)
+        return db.Region([p for p in pins.merged().each() if p.inside(at) or p.sized(1).inside(at)])
 
 
 def _input(layout: db.Layout, cell: db.Cell, l2n: db.LayoutToNetlist, key: str, kind: str = "polygon"):
@@ -135,8 +158,29 @@ def extract(layout: db.Layout, cell: db.Cell | str) -> CellNets:
     flat = {k: _own(v) for k, v in layers.items()}
     flat["gate"] = _own(gate)
     flat["diff"] = _own(diff)
-    flat["psdm"] = db.Region(db.RecursiveShapeIterator(layout, cell, layout.layer(*tech.LAYERS["psdm"]))).merged()
-    return CellNets(cell.name, cell_bbox(layout, cell), layout.dbu, flat, nodes)
+    drawn, labels = drawn_layers(layout, cell)
+    flat["psdm"] = drawn["psdm"].merged()
+    return CellNets(cell.name, cell_bbox(layout, cell), layout.dbu, flat, nodes, drawn, labels)
+
+
+def drawn_layers(layout: db.Layout, cell: db.Cell) -> tuple[dict[str, db.Region], list[Label]]:
+    """Every polygon layer of tech.LAYERS of `cell`, flat and as drawn, and every label-purpose text."""
+    drawn: dict[str, db.Region] = {}
+    labels: list[Label] = []
+    for key, spec in tech.LAYERS.items():
+        index = layout.find_layer(*spec)
+        if key.endswith("_label"):
+            if index is None:
+                continue
+            it = db.RecursiveShapeIterator(layout, cell, index)
+            it.shape_flags = db.Shapes.STexts
+            while not it.at_end():
+                t = it.shape().text.transformed(it.trans())
+                labels.append(Label(t.string, key, t.x, t.y))
+                it.next()
+            continue
+        drawn[key] = db.Region() if index is None else db.Region(db.RecursiveShapeIterator(layout, cell, index))
+    return drawn, labels
 
 
 def standard_cells(layout: db.Layout) -> list[str]:

@@ -100,6 +100,10 @@ class Rules:
     met1_space: float = 0.14             # met1.2
     met1_mcon_enc: float = 0.03          # met1.4
     met1_mcon_enc_dir: float = 0.06      # met1.5 (one direction)
+    via_size: float = 0.15               # via.1a (met1-met2 cut)
+    via_space: float = 0.17              # via.2
+    met1_via_enc: float = 0.055          # via.4a: met1 enclosure of via
+    met1_via_enc_dir: float = 0.085      # via.5a (one of two adjacent sides)
     nwell_width: float = 0.84            # nwell.1
     nwell_space: float = 1.27            # nwell.2a
     nwell_pdiff_enc: float = 0.18        # diff.8 (nwell overlap of p+ diff)
@@ -141,6 +145,10 @@ class Row:
     psdm_bottom: float = 1.355           # p implant band of the PMOS half
     psdm_top: float = 2.91
     rail_implant_band: float = 0.19      # taps: opposite implant over the rails, +-0.19 um
+    tap_psdm_bottom: float = 0.19        # taps: psdm over the p tap, from the rail band ...
+    tap_psdm_top: float = 0.975          # ... to below the logic cells' npc band
+    tap_nsdm_bottom: float = 1.395       # taps: nsdm over the n tap, up to the VPWR rail band
+    tap_nsdm_top: float = 2.53           #   (height - rail_implant_band)
     npc_bottom: float = 0.975            # npc band for poly contacts between the halves, full width
     npc_top: float = 1.345
 
@@ -154,6 +162,26 @@ def track_x(i: int) -> float:
 
 def track_y(j: int) -> float:
     return round(ROW.track_y0 + ROW.track_pitch_y * j, 3)
+
+
+# --------------------------------------------------------------------------------------------
+# Rail contacts: the mcon row joining the li1 under each rail to its met1
+# --------------------------------------------------------------------------------------------
+# A rail is shared: with the cells on either side and, flipped, with the row above or below. Their
+# mcons meet in one row, so each must stand where every cell's may: on the site's track
+# x = track_x0 + i * track_pitch_x, the same in every site. Two per site do not fit (pitch 0.23 um
+# against ct.1 + ct.2 = 0.36 um), so a rail holds at most one mcon a site, 0.29 um apart (ct.2 0.19,
+# the yield spacing 0.195), 0.145 um from each edge.
+def rail_mcon_tracks(width_um: float) -> list[float]:
+    """The x of every rail mcon that fits in a cell `width_um` wide: one a site, on its track."""
+    half = RULES.mcon_size / 2
+    n = int(round(width_um / ROW.site_width, 6) + 1e-9)
+    return [x for x in (track_x(i) for i in range(n + 1)) if x - half >= -1e-9 and x + half <= width_um + 1e-9]
+
+
+def rail_mcons_fit(width_um: float) -> int:
+    """How many mcons fit in the rail of a cell `width_um` wide (its li1 running edge to edge)."""
+    return len(rail_mcon_tracks(width_um))
 
 
 # --------------------------------------------------------------------------------------------

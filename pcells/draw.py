@@ -7,7 +7,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from kontaktlint.tech import LAYERS, ROW, RULES, track_x, yield_space
+from kontaktlint.tech import LAYERS, ROW, RULES, rail_mcon_tracks, yield_space
 from pcells.geometry import Box, cut_array, fet_geometry, snap, tap_geometry
 
 
@@ -67,7 +67,8 @@ def draw_well_tap(cell: db.Cell, width: float, length: float) -> None:
 
 def draw_rail(cell: db.Cell, sites: int, li_under: bool = True) -> None:
     """Power rail centred on y=0: met1 (0.48 um) and, with li_under, li1 under it joined by one mcon
-    on each site's track (a cell whose devices strap to the rail in li1). Without: met1 alone."""
+    on each site's track, as many as fit (kontaktlint.tech.rail_mcon_tracks), for a cell whose devices
+    strap to the rail in li1. Without: met1 alone."""
     width = round(sites * ROW.site_width, 3)
     half_m1, half_li = ROW.rail_width / 2, ROW.li_rail_width / 2
     paint(cell, "met1", Box(0.0, -half_m1, width, half_m1))
@@ -75,8 +76,7 @@ def draw_rail(cell: db.Cell, sites: int, li_under: bool = True) -> None:
         return
     paint(cell, "li1", Box(0.0, -half_li, width, half_li))
     half_ct = RULES.mcon_size / 2
-    for i in range(sites):
-        x = track_x(i)
+    for x in rail_mcon_tracks(width):      # one a site, on its track: the rail is shared (tech.py)
         paint(cell, "mcon", Box(snap(x - half_ct), -half_ct, snap(x + half_ct), half_ct))
 
 

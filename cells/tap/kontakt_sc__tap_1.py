@@ -21,8 +21,8 @@ SITES = 1
 TAP_X0, TAP_X1 = 0.14, 0.32                 # 0.14 from the side edges: difftap.3 across abutment
 PTAP_Y = (0.32, 0.845)
 NTAP_Y = (1.525, 2.40)
-PSDM_PTAP = (ROW.rail_implant_band, 0.975)
-NSDM_NTAP = (1.395, snap(ROW.height - ROW.rail_implant_band))
+PSDM_PTAP = (ROW.tap_psdm_bottom, ROW.tap_psdm_top)
+NSDM_NTAP = (ROW.tap_nsdm_bottom, ROW.tap_nsdm_top)
 
 KIND = "tap"
 LEF_CLASS = "CORE WELLTAP"
