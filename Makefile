@@ -48,11 +48,15 @@ verify: liberty
 datasheet: liberty lef verify dc noise pictures
 	$(PYTHON) -m signoff.datasheet
 
-# Short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's; the routed block's
-# timing at every corner against its spec (runs the ORFS flow into build/run/block_report).
+# Short reports: the routed block's timing at every corner against its spec (runs the ORFS flow into
+# build/run/block_report) and the QA kit over it; the QA kit over sky130_fd_sc_hd, one report per
+# check, its bench (every check over the kit on 2 workers against one read of its GDS); our cells.
 reports: gds
 	$(PYTHON) -m signoff.block timing-report $(BUILD)/run/block_report reports/block_timing.md
-	$(PYTHON) -m kontaktlint kit --out reports --ours $(GDS)/kontakt_sc.gds
+	$(PYTHON) -m kontaktlint block --report reports/block_qa.md \
+	  --gds "$$($(PYTHON) -c 'import sys; from pathlib import Path; from signoff import block; print(block.results_dir(Path(sys.argv[1])) / "6_final.gds")' $(BUILD)/run/block_report/flow)"
+	$(PYTHON) -m kontaktlint kit --out reports --ours $(GDS)/kontakt_sc.gds --jobs $(JOBS)
+	$(PYTHON) -m kontaktlint kit --bench --jobs 2
 	$(PYTHON) -m kontaktlint --gds $(GDS)/kontakt_sc.gds $(foreach lef,$(wildcard cells/*/kontakt_sc__*.lef),--lef $(lef))
 
 test: gds

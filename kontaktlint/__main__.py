@@ -1,33 +1,47 @@
 """kontaktlint command line.
 
     python3 -m kontaktlint --gds X.gds [--lef X.lef ...] [--cells a,b] [--no-xor]
-        Contact count, tie topology, LEF against GDS (with --lef) and kit XOR on our cells; prints the
-        findings per cell, grouped by check and kind. Exit code 1 when there is any finding, 2 on a
-        usage error.
+        Every QA check on our cells (kontaktlint.kit.CELL_CHECKS: grid and site, wells and implants,
+        pin access, contact count with the rails, LEF against GDS (with --lef), tie topology), every
+        ordered pair of the cells in abutment (and, with the kit, each beside the kit's
+        tech.KIT_NEIGHBOURS both ways), and the kit XOR; prints the findings per cell, grouped by
+        check and kind. Exit code 1 when there is any finding, 2 on a usage error.
 
-    python3 -m kontaktlint kit --out reports/ [--ours build/gds/kontakt_sc.gds]
-        Contact count and LEF against GDS over every cell of the kit library (GDS and LEF from
-        tech.pdk_paths()); writes kit_contact_count.md and kit_lef_vs_gds.md into --out. With --ours,
-        also kit_xor.md: our cells against the kit (EQUAL, NEAR: only one-grid-step slivers, or differs). Findings on the kit are reported; exit code 0.
-        Also kit_tie_topology.md: tie topology over every kit cell (ties from the kit's Liberty).
+    python3 -m kontaktlint kit --out reports/ [--ours build/gds/kontakt_sc.gds] [--jobs N]
+        Every check over every cell of the kit library (GDS and LEF from tech.pdk_paths()), one
+        extraction a cell, N worker processes (default: the cores this process may use); writes one
+        report per check, reports/kit_<check>.md. With --ours, also kit_xor.md: our cells against
+        the kit (EQUAL, NEAR: only one-grid-step slivers, or differs). Findings on the kit are
+        reported; exit code 0.
+
+    python3 -m kontaktlint kit --bench [--jobs 2]
+        Times one read of the kit GDS and, in the same run, every check over the kit's cells on
+        --jobs workers; prints the ratio (the target is at most BENCH_TARGET) and the CPU seconds per
+        check. A benchmark, not a test: it never fails on time.
 
     python3 -m kontaktlint block --gds BLOCK.gds [--top TOP] [--power VPWR] [--ground VGND]
-        Tie topology over a whole (routed) block, extracted hierarchically from TOP (default: the
-        only top cell): FET gates on a power/ground net, tie outputs on a rail. Prints the findings;
-        exit code 1 when there is any finding, 2 on a usage error.
+        A placed and routed block: tie topology through its whole routing stack, the placement on
+        the site grid and its rows' flips (grid_site), each row's nwell and implants (wells), every
+        pair of cells side by side (abutment), and every cell check on each of our masters in it.
+        The kit's masters are counted, not judged (their findings are the kit reports'). Exit code 1
+        when there is any finding, 2 on a usage error.
 """
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 import time
 from collections import Counter, defaultdict
 from pathlib import Path
 
+import cells as registry
+from kontaktlint import kit as qa
 from kontaktlint import layout_nets, tech
-from kontaktlint.checks import Finding, contact_count, kit_xor, lef_vs_gds, tie_topology
+from kontaktlint.checks import Finding, abutment, grid_site, kit_xor, lef_vs_gds, tie_topology, wells
 
-TOP_LINES = 20
+TOP_LINES = 20          # findings printed per check of a block
+BENCH_TARGET = 20.0      # kit --bench: all checks over the kit within 20 reads of its GDS
 
 
 def _macros(paths: list[Path]) -> dict[str, lef_vs_gds.Macro]:
@@ -69,95 +83,67 @@ def run_cells(argv: list[str]) -> int:
     if missing:
         print(f"error: no cell {', '.join(missing)} in {args.gds}", file=sys.stderr)
         return 2
-    macros = _macros(args.lef)
+    ctx = qa.Context(macros=_macros(args.lef) if args.lef else None,
+                     kinds={c: registry.kind(c) for c in cells if c in registry.CELLS}, self_abutment=False)
     findings: list[Finding] = []
     nearest = []
-    kit = None
+    kit = kit_layout = None
     if not args.no_xor:
         try:
             paths = tech.pdk_paths()
         except tech.NoKit as exc:
             print(str(exc), file=sys.stderr)
             return 2
-        kit = kit_xor.KitIndex(layout_nets.read(paths["kit_gds"]))
-    kit_ties = tie_topology.kit_ties_if_any()
+        kit_layout = layout_nets.read(paths["kit_gds"])
+        kit = kit_xor.KitIndex(kit_layout)
+        ctx.kit_ties = tie_topology.kit_ties_if_any()
+    nets = {c: layout_nets.extract(layout, c) for c in cells}
     for cell in cells:
-        nets = layout_nets.extract(layout, cell)
-        findings += contact_count.check(nets)
-        findings += tie_topology.check(layout, cell, kit=kit_ties)
-        if args.lef:
-            if cell in macros:
-                findings += lef_vs_gds.check(nets, macros[cell])[0]
-            else:
-                findings.append(Finding("lef_vs_gds", "no_macro", cell, "", "", 0.0, 0.0, None,
-                                        "cell has no LEF macro"))
+        got, _, _ = qa.check_nets(layout, nets[cell], ctx)
+        findings += [f for items in got.values() for f in items]
         if kit is not None:
-            got, near = kit_xor.compare(layout, cell, kit)
-            findings += got
+            got_xor, near = kit_xor.compare(layout, cell, kit)
+            findings += got_xor
             if near is not None:
                 nearest.append(near)
+    # abutment: every ordered pair of the cells, and each beside the kit's neighbours both ways
+    pairs = 0
+    neighbours = {} if kit_layout is None else {
+        n: layout_nets.extract(kit_layout, n) for n in tech.KIT_NEIGHBOURS if kit_layout.cell(n) is not None}
+    for left in cells:
+        for right in cells:
+            n, got = abutment.check_both_ways(nets[left], nets[right])
+            pairs += n
+            findings += [_as_cell(f, left) for f in got]
+        for other in neighbours.values():
+            for a, b in ((nets[left], other), (other, nets[left])):
+                n, got = abutment.check_both_ways(a, b)
+                pairs += n
+                findings += [_as_cell(f, left) for f in got]
     _print(findings, cells)
     for near in nearest:
         print(f"nearest kit cell of {near.cell}: {near.kit_cell} ({near.orientation}), "
               f"XOR area {near.xor_area_um2:.4f} um2")
-    print(f"{len(cells)} cells, {len(findings)} findings, {time.monotonic() - start:.1f} s")
+    print(f"{len(cells)} cells, {pairs} abutment configurations ({len(neighbours)} kit neighbours), "
+          f"{len(findings)} findings, {time.monotonic() - start:.1f} s")
     return 1 if findings else 0
 
 
-def _report(title: str, lines_head: list[str], findings: list[Finding]) -> str:
-    out = [f"# {title}", ""] + lines_head + ["", "| kind | findings |", "|---|---|"]
-    for kind, n in sorted(Counter(f.kind for f in findings).items()):
-        out.append(f"| {kind} | {n} |")
-    if findings:
-        out += ["", f"Top offenders (cells with most findings, at most {TOP_LINES}):", ""]
-        for cell, n in Counter(f.cell for f in findings).most_common(TOP_LINES):
-            kinds = Counter(f.kind for f in findings if f.cell == cell)
-            first = next(f for f in findings if f.cell == cell)
-            out.append(f"- {cell}: {n} ({', '.join(f'{k} {v}' for k, v in sorted(kinds.items()))});"
-                       f" e.g. {first.line()}")
-    return "\n".join(out) + "\n"
+def _as_cell(f: Finding, cell: str) -> Finding:
+    """An abutment finding filed under one of the pair's cells (its detail names the pair)."""
+    return Finding(f.check, f.kind, cell, f.node, f.layer, f.x, f.y, f.count, f"{f.cell}: {f.detail}")
 
 
-def kit_reports(out_dir: Path, ours: Path | None = None) -> dict[str, object]:
-    """Run the kit reports; returns the numbers (for tests) and writes the report files."""
-    paths = tech.pdk_paths()
-    out_dir.mkdir(parents=True, exist_ok=True)
-    layout = layout_nets.read(paths["kit_gds"])
-    cells = layout_nets.standard_cells(layout)
-    lefs = sorted(paths["kit_lef"].parent.glob("*.lef"))    # the library's LEF and its ef_ companion
-    macros = _macros(lefs)
-    cc: list[Finding] = []
-    lv: list[Finding] = []
-    compared = unchecked = 0
-    for cell in cells:
-        nets = layout_nets.extract(layout, cell)
-        cc += contact_count.check(nets)
-        if cell in macros:
-            got, skipped = lef_vs_gds.check(nets, macros[cell])
-            lv += got
-            unchecked += skipped
-            compared += 1
-        else:
-            lv.append(Finding("lef_vs_gds", "no_macro", cell, "", "", 0.0, 0.0, None, "cell has no LEF macro"))
-    lib = tech.KIT_LIBRARY
-    (out_dir / "kit_contact_count.md").write_text(_report(
-        f"Contact count over the kit ({lib})",
-        [f"- cells checked (carrying areaid.sc): {len(cells)}",
-         f"- cells with findings: {len({f.cell for f in cc})}",
-         f"- findings: {len(cc)} (one contact on a landing shape where two fit; see kontaktlint/checks/contact_count.py)"],
-        cc))
-    (out_dir / "kit_lef_vs_gds.md").write_text(_report(
-        f"LEF against GDS over the kit ({lib})",
-        [f"- cells in the GDS: {len(cells)}; compared with a LEF macro: {compared}",
-         f"- LEF files: {', '.join(p.name for p in lefs)}",
-         f"- LEF shapes on layers without a GDS layer in tech.LAYERS (pwell, met2..): {unchecked}, not checked",
-         f"- cells with findings: {len({f.cell for f in lv})}; findings: {len(lv)}"],
-        lv))
-    tie_text, tie = tie_topology.kit_report(layout, cells)
-    (out_dir / "kit_tie_topology.md").write_text(tie_text)
-    result: dict[str, object] = {"cells": len(cells), "compared": compared, "contact_count": cc,
-                                 "lef_vs_gds": lv, "tie_topology": tie["findings"]}
+def kit_reports(out_dir: Path, ours: Path | None = None, jobs: int = 1) -> dict[str, object]:
+    """Every check over the kit, one report per check in `out_dir` (and kit_xor.md with `ours`);
+    returns the numbers (for tests)."""
+    result = qa.run_kit(jobs)
+    qa.write_reports(result, out_dir)
+    numbers: dict[str, object] = {"cells": len(result.cells), "result": result,
+                                  "compared": result.counts.get("lef_compared", 0)}
+    numbers.update(result.findings)
     if ours is not None:
+        layout = layout_nets.read(tech.pdk_paths()["kit_gds"])
         our_layout = layout_nets.read(ours)
         index = kit_xor.KitIndex(layout)
         rows, xf = [], []
@@ -172,24 +158,41 @@ def kit_reports(out_dir: Path, ours: Path | None = None) -> dict[str, object]:
         text = ["# Our cells against the kit (XOR of " + ", ".join(tech.XOR_LAYERS) + ")", "",
                 "| cell | result | nearest kit cell | XOR area um2 |", "|---|---|---|---|"] + rows
         (out_dir / "kit_xor.md").write_text("\n".join(text) + "\n")
-        result["kit_xor"] = xf
-    return result
+        numbers["kit_xor"] = xf
+    return numbers
+
+
+def _cores() -> int:
+    return len(os.sched_getaffinity(0))
 
 
 def run_kit(argv: list[str]) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m kontaktlint kit")
-    ap.add_argument("--out", required=True, type=Path)
+    ap.add_argument("--out", type=Path, help="write the reports here (required unless --bench)")
     ap.add_argument("--ours", type=Path, help="our library GDS: also write kit_xor.md")
+    ap.add_argument("--jobs", type=int, default=None, help="worker processes (default: the cores; --bench: 2)")
+    ap.add_argument("--bench", action="store_true", help="time every check over the kit against one read of its GDS")
     args = ap.parse_args(argv)
+    if not args.bench and args.out is None:
+        ap.error("--out is required (or --bench)")
     start = time.monotonic()
     try:
-        result = kit_reports(args.out, args.ours)
+        if args.bench:
+            jobs = args.jobs or 2
+            got = qa.bench(jobs)
+            print(f"kit bench: {got['cells']} cells on {jobs} workers")
+            print(f"  one read of the kit GDS: {got['read_s'] * 1000:.1f} ms (fastest of {qa.READS})")
+            print(f"  every check over the kit, the read, LEF and Liberty included: {got['checks_s']:.2f} s")
+            for key in sorted(k for k in got if k.startswith("cpu_")):
+                print(f"    CPU {key[4:-2]}: {got[key]:.2f} s")
+            print(f"  ratio: {got['ratio']:.0f}x one read (target: at most {BENCH_TARGET:.0f}x)")
+            return 0
+        result = kit_reports(args.out, args.ours, args.jobs or _cores())
     except tech.NoKit as exc:
         print(str(exc), file=sys.stderr)
         return 2
-    print(f"kit: {result['cells']} cells; contact_count {len(result['contact_count'])} findings; "
-          f"lef_vs_gds {len(result['lef_vs_gds'])} findings ({result['compared']} cells with a macro); "
-          f"tie_topology {len(result['tie_topology'])} findings")
+    print(f"kit: {result['cells']} cells; " + "; ".join(
+        f"{check} {len(result[check])} findings" for check in qa.CELL_CHECKS if check in result))
     if "kit_xor" in result:
         xf = result["kit_xor"]
         print(f"kit_xor: {sum(f.kind == 'equals_kit_cell' for f in xf)} of our cells equal a kit cell, "
@@ -204,6 +207,7 @@ def run_block(argv: list[str]) -> int:
     ap.add_argument("--top", help="top cell (default: the GDS's only top cell)")
     ap.add_argument("--power", default=",".join(tie_topology.POWER), help="power net names, comma separated")
     ap.add_argument("--ground", default=",".join(tie_topology.GROUND), help="ground net names, comma separated")
+    ap.add_argument("--report", type=Path, help="also write the findings per check, as Markdown, here")
     args = ap.parse_args(argv)
     start = time.monotonic()
     if not args.gds.exists():
@@ -228,8 +232,36 @@ def run_block(argv: list[str]) -> int:
         print(f"  tie_topology {kind} ({len(items)}):")
         for f in items:
             print(f"    {f.line()}")
-    print(f"{len(result.findings)} findings, {time.monotonic() - start:.1f} s")
-    return 1 if result.findings else 0
+    structure = qa.block_structure(layout, result.top)
+    total = len(result.findings)
+    print(f"  {structure.counts['masters']} masters ({structure.counts['our_masters']} ours), "
+          f"{structure.counts['pairs']} pairs of cells side by side")
+    for check, items in structure.findings.items():
+        total += len(items)
+        kinds = Counter(f.kind for f in items)
+        print(f"  {check}: {len(items)} findings" + (f" ({', '.join(f'{k} {n}' for k, n in sorted(kinds.items()))})"
+                                                   if items else ""))
+        for f in items[:TOP_LINES]:
+            print(f"    {f.line()}")
+    print("  on the kit's masters (reported, not judged here): "
+          + ", ".join(f"{c} {n}" for c, n in sorted(structure.kit_masters.items())))
+    print(f"{total} findings, {time.monotonic() - start:.1f} s")
+    if args.report:
+        lines = [f"# QA kit over the routed block {result.top}", "",
+                 f"- {args.gds.name}: {result.instances} instances, {result.fets} FETs; "
+                 f"{structure.counts['masters']} masters, {structure.counts['our_masters']} of them ours; "
+                 f"{structure.counts['pairs']} pairs of cells side by side",
+                 "- judged: the placement (site grid, rows' flips), each row's wells, every pair side by side, "
+                 "the tie topology through the routing stack, and every cell check on our masters",
+                 "", "| check | findings | on the kit's masters (reported, not judged) |", "|---|---|---|",
+                 f"| tie_topology (block) | {len(result.findings)} | - |"]
+        for check, items in structure.findings.items():
+            lines.append(f"| {check} | {len(items)} | {structure.kit_masters.get(check, 0)} |")
+        shown = [f for items in structure.findings.values() for f in items] + list(result.findings)
+        if shown:
+            lines += ["", "Findings (at most 20):", ""] + [f"- {f.line()}" for f in shown[:TOP_LINES]]
+        args.report.write_text("\n".join(lines) + "\n")
+    return 1 if total else 0
 
 
 def main(argv: list[str] | None = None) -> int:

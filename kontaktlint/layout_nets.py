@@ -12,9 +12,18 @@ The cell is flattened (LayoutToNetlist in flat mode) and cut into these conducto
     mcon    li1-met1 contact (67/44)
     met1    metal 1 (68/20, pin shapes 68/16)
 
+    pwell   the substrate under the cell: areaid.sc NOT nwell, plus the pwell pin shapes (122/16)
+
 Connections: poly-licon-li1, sd-licon-li1, tap-licon-li1, li1-mcon-met1, tap-nwell (n tap).
-Labels on the pin purposes name the nets: 67/5 on li1, 68/5 on met1, 64/5 on nwell. A net with no
-label gets a generated name "$<id>". Every layer number comes from kontaktlint.tech.LAYERS.
+Labels on the pin purposes name the nets: 67/5 on li1, 68/5 on met1, 64/5 on nwell, 64/59 on pwell.
+A net with no label gets a generated name "$<id>". Every layer number comes from kontaktlint.tech.LAYERS
+(a routed block's via..met5 from tech.ROUTING_LAYERS, where the layout has them).
+
+The same extraction finds the FETs (DeviceExtractorMOS4Transistor): a gate (diff AND poly) in nsdm
+is an "nfet" (bulk: pwell), one in psdm or nwell and not nsdm a "pfet" (bulk: nwell). One
+extraction a cell serves every check: extract() returns the nodes with their shapes (CellNets), and
+keeps the LayoutToNetlist whose netlist the tie topology reads (CellNets.l2n); extract_l2n() is
+the extraction itself, hierarchical for a block.
 """
 from __future__ import annotations
 
@@ -64,12 +73,33 @@ class CellNets:
     drawn: dict[str, db.Region] = field(default_factory=dict)   # every polygon layer of tech.LAYERS,
                                                                 # flat, as drawn (not merged)
     labels: list[Label] = field(default_factory=list)            # every text of the label purposes
+    l2n: db.LayoutToNetlist | None = None                        # the extraction, devices included
+                                                                 # (the tie topology reads its netlist)
 
     def node_named(self, name: str) -> Node | None:
         for node in self.nodes:
             if name in node.names():
                 return node
         return None
+
+    def is_rail(self, node: Node) -> bool:
+        """A rail: the node's met1 touches both side edges of the cell box (VPWR, VGND, KAPWR ...)."""
+        met1 = node.shapes.get("met1")
+        if met1 is None or met1.is_empty():
+            return False
+        box = met1.bbox()
+        return box.left <= self.bbox.left and box.right >= self.bbox.right
+
+    def signal_pins(self) -> list[tuple[str, Node]]:
+        """(pin name, node) for every label on li1 or met1 whose node is not a rail, one per name."""
+        out: dict[str, Node] = {}
+        for label in self.labels:
+            if label.layer not in ("li1_label", "met1_label") or label.text in out:
+                continue
+            node = self.node_named(label.text)
+            if node is not None and not self.is_rail(node):
+                out[label.text] = node
+        return sorted(out.items())
 
     def pin_shapes(self, label: Label) -> db.Region:
         """The pin-purpose shapes under a label (the LEF port Magic writes), merged; empty if none."""
@@ -78,14 +108,93 @@ class CellNets:
         return db.Region([p for p in pins.merged().each() if p.inside(at) or p.sized(1).inside(at)])
 
 
-def _input(layout: db.Layout, cell: db.Cell, l2n: db.LayoutToNetlist, key: str, kind: str = "polygon"):
-    layer, datatype = tech.LAYERS[key]
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        index = layout.layer(layer, datatype)   # empty layer: keeps the connect() calls uniform
-    if kind == "text":
-        return l2n.make_text_layer(index)
-    return l2n.make_polygon_layer(index)
+# conductor -> the label purpose naming its nets
+LABELS = (("li1", "li1_label"), ("met1", "met1_label"), ("nwell", "nwell_label"), ("pwell", "pwell_label"))
+
+
+def _spec(key: str) -> tuple[int, int]:
+    return tech.LAYERS[key] if key in tech.LAYERS else tech.ROUTING_LAYERS[key]
+
+
+def _index(layout: db.Layout, key: str) -> int:
+    index = layout.find_layer(*_spec(key))
+    return layout.layer(*_spec(key)) if index is None else index   # empty: keeps connect() uniform
+
+
+def extract_l2n(layout: db.Layout, cell: db.Cell, poly_contacts: bool = True,
+                flat: bool = False) -> tuple[db.LayoutToNetlist, dict[str, db.Region]]:
+    """Devices and nets of `cell`, and the conductor layers by name (module docstring): hierarchical
+    (deep) extraction, or flat (flat=True: one circuit, faster for a single small cell).
+    poly_contacts=False leaves poly out of the connections (to tell a join through poly alone)."""
+    if flat:
+        l2n = db.LayoutToNetlist(cell.name, layout.dbu)
+
+        def mk(key: str) -> db.Region:
+            return db.Region(cell.begin_shapes_rec(_index(layout, key)))
+
+        def mk_text(key: str) -> db.Texts:
+            texts = db.Texts(cell.begin_shapes_rec(_index(layout, key)))
+            l2n.register(texts, key)
+            return texts
+    else:
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+        def mk(key: str) -> db.Region:
+            return l2n.make_polygon_layer(_index(layout, key))
+
+        def mk_text(key: str) -> db.Texts:
+            return l2n.make_text_layer(_index(layout, key))
+    nwell = mk("nwell") + mk("nwell_pin")
+    diff = mk("diff")
+    tap = mk("tap")
+    poly = mk("poly")
+    licon = mk("licon")
+    li1 = mk("li1") + mk("li1_pin")
+    mcon = mk("mcon")
+    met1 = mk("met1") + mk("met1_pin")
+    nsdm = mk("nsdm")
+    psdm = mk("psdm")
+    pwell = (mk("areaid_sc") - nwell) + mk("pwell_pin")
+    gate = diff & poly
+    ngate = gate & nsdm
+    pgate = (gate & (psdm + nwell)) - nsdm
+    sd = diff - poly
+    conductors = {"nwell": nwell, "pwell": pwell, "sd": sd, "tap": tap, "poly": poly, "licon": licon,
+                  "li1": li1, "mcon": mcon, "met1": met1}
+    for name, region in conductors.items():
+        if not l2n.is_persisted(region):
+            l2n.register(region, name)
+    if flat:
+        l2n.register(ngate, "ngate")
+        l2n.register(pgate, "pgate")
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("nfet"), {"SD": sd, "G": ngate, "P": poly, "W": pwell})
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("pfet"), {"SD": sd, "G": pgate, "P": poly, "W": nwell})
+    for region in conductors.values():
+        l2n.connect(region)
+    lowers = (sd, tap, poly) if poly_contacts else (sd, tap)
+    for lower in lowers:
+        l2n.connect(lower, licon)
+    l2n.connect(licon, li1)
+    l2n.connect(li1, mcon)
+    l2n.connect(mcon, met1)
+    l2n.connect(tap, nwell)
+    for conductor, label in LABELS:
+        l2n.connect(conductors[conductor], mk_text(label))
+    # the routing stack above met1 (tech.ROUTING_LAYERS), where the layout has it (a routed block)
+    if any(layout.find_layer(*tech.ROUTING_LAYERS[k]) is not None for k in tech.ROUTING_STACK[1:]):
+        lower = met1
+        for cut_key, metal_key in zip(tech.ROUTING_STACK[1::2], tech.ROUTING_STACK[2::2]):
+            cut, metal = mk(cut_key), mk(metal_key) + mk(f"{metal_key}_pin")
+            for region, name in ((cut, cut_key), (metal, metal_key)):
+                if not l2n.is_persisted(region):
+                    l2n.register(region, name)
+                l2n.connect(region)
+            l2n.connect(lower, cut)
+            l2n.connect(cut, metal)
+            l2n.connect(metal, mk_text(f"{metal_key}_label"))
+            lower = metal
+    l2n.extract_netlist()
+    return l2n, conductors
 
 
 def cell_bbox(layout: db.Layout, cell: db.Cell) -> db.Box:
@@ -107,42 +216,14 @@ def _own(region: db.Region) -> db.Region:
 
 
 def extract(layout: db.Layout, cell: db.Cell | str) -> CellNets:
-    """Extract the nodes of `cell` (a db.Cell or its name) of `layout`."""
+    """Extract the nodes (and devices) of `cell` (a db.Cell or its name) of `layout`, flat."""
     if isinstance(cell, str):
         found = layout.cell(cell)
         if found is None:
             raise KeyError(f"no cell {cell!r} in the layout")
         cell = found
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))   # flat mode
-
-    nwell = _input(layout, cell, l2n, "nwell") + _input(layout, cell, l2n, "nwell_pin")
-    diff = _input(layout, cell, l2n, "diff")
-    tap = _input(layout, cell, l2n, "tap")
-    poly = _input(layout, cell, l2n, "poly")
-    licon = _input(layout, cell, l2n, "licon")
-    li1 = _input(layout, cell, l2n, "li1") + _input(layout, cell, l2n, "li1_pin")
-    mcon = _input(layout, cell, l2n, "mcon")
-    met1 = _input(layout, cell, l2n, "met1") + _input(layout, cell, l2n, "met1_pin")
-    sd = diff - poly
-    gate = diff & poly
-
-    layers = {"nwell": nwell, "sd": sd, "tap": tap, "poly": poly, "licon": licon,
-              "li1": li1, "mcon": mcon, "met1": met1}
-    for name, region in layers.items():
-        if not l2n.is_persisted(region):
-            l2n.register(region, name)
-    for region in layers.values():
-        l2n.connect(region)
-    for lower in (poly, sd, tap):
-        l2n.connect(lower, licon)
-    l2n.connect(licon, li1)
-    l2n.connect(li1, mcon)
-    l2n.connect(mcon, met1)
-    l2n.connect(tap, nwell)
-    for conductor, label in ((li1, "li1_label"), (met1, "met1_label"), (nwell, "nwell_label")):
-        l2n.connect(conductor, _input(layout, cell, l2n, label, "text"))
-    l2n.extract_netlist()
-
+    l2n, conductors = extract_l2n(layout, cell, flat=True)
+    layers = {k: conductors[k] for k in CONDUCTORS}
     circuit = next(l2n.netlist().each_circuit_top_down())
     nodes = []
     for net in circuit.each_net():
@@ -156,11 +237,13 @@ def extract(layout: db.Layout, cell: db.Cell | str) -> CellNets:
         if shapes:
             nodes.append(Node(name, labelled, shapes))
     flat = {k: _own(v) for k, v in layers.items()}
-    flat["gate"] = _own(gate)
-    flat["diff"] = _own(diff)
     drawn, labels = drawn_layers(layout, cell)
+    flat["diff"] = drawn["diff"].merged()
+    flat["gate"] = flat["diff"] & drawn["poly"].merged()
     flat["psdm"] = drawn["psdm"].merged()
-    return CellNets(cell.name, cell_bbox(layout, cell), layout.dbu, flat, nodes, drawn, labels)
+    nets = CellNets(cell.name, cell_bbox(layout, cell), layout.dbu, flat, nodes, drawn, labels)
+    nets.l2n = l2n
+    return nets
 
 
 def drawn_layers(layout: db.Layout, cell: db.Cell) -> tuple[dict[str, db.Region], list[Label]]:
@@ -179,7 +262,10 @@ def drawn_layers(layout: db.Layout, cell: db.Cell) -> tuple[dict[str, db.Region]
                 labels.append(Label(t.string, key, t.x, t.y))
                 it.next()
             continue
-        drawn[key] = db.Region() if index is None else db.Region(db.RecursiveShapeIterator(layout, cell, index))
+        region = db.Region()            # a copy: it outlives the layout it was read from
+        if index is not None:
+            region.insert(db.RecursiveShapeIterator(layout, cell, index))
+        drawn[key] = region
     return drawn, labels
 
 

@@ -45,6 +45,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "met1_label": (68, 5),
     "areaid_sc": (81, 4),      # areaid.standardc
     "prboundary": (235, 4),    # Magic takes the LEF FIXED_BBOX from it
+    "outline": (236, 0),       # the kit's cell outline (Magic OUTLINE; the PDK layer map's "boundary")
 }
 
 # The routing stack above met1, for checks of a routed block (drawing, pin and label purposes; the
@@ -206,6 +207,9 @@ TIE_SWING_FRACTION = 0.99   # tie-high >= 0.99 Vdd, tie-low <= 0.01 Vdd with tha
 # --------------------------------------------------------------------------------------------
 SUPPORTED_PDKS = ("sky130A",)
 KIT_LIBRARY = "sky130_fd_sc_hd"
+# the kit's cells every cell of ours must abut cleanly (abutment check, DRC arrays)
+KIT_NEIGHBOURS = tuple(f"{KIT_LIBRARY}__{c}" for c in ("inv_2", "fill_1", "decap_4", "conb_1", "tapvpwrvgnd_1",
+                                                        "dfxtp_1"))
 
 
 class NoKit(RuntimeError):

@@ -174,3 +174,22 @@ def test_tie_topology_of_the_routed_block(blk):
     # every placed cell is extracted (the GDS's via cells count as instances too)
     assert result.fets > 1000 and result.instances >= sum(m["count"] for m in summary["masters"].values())
     assert all(summary["masters"].get(t, {}).get("count", 0) >= 1 for t in cells.of_kind("tie"))
+
+
+def test_structure_of_the_routed_block(blk):
+    """The QA kit's structural checks over the routed block: every instance on the site grid and its
+    row's flip, every row's wells, every pair of cells side by side, and every cell check on each of
+    our masters: zero findings. The kit's masters are counted, not judged (their findings are the kit
+    reports'); a wells finding names the master at fault, never one of ours."""
+    from kontaktlint import kit as qa
+    from kontaktlint import layout_nets
+    paths, summary = blk
+    _step_ok(summary, "odb")
+    got = qa.block_structure(layout_nets.read(paths["gds"]), block.TOP, set(cells.CELLS))
+    found = [f for items in got.findings.values() for f in items]
+    assert found == [], "\n".join(f.line() for f in found[:20])
+    assert set(got.findings) == set(qa.CELL_CHECKS)
+    assert got.counts["our_masters"] == len(cells.CELLS)
+    assert got.counts["masters"] > got.counts["our_masters"]
+    placed = sum(m["count"] for m in summary["masters"].values())
+    assert got.counts["pairs"] > placed // 2, (got.counts, placed)     # most cells abut a neighbour

@@ -30,6 +30,21 @@ quarter-nanometre margin turns the closed centre sets (which may be a line or a 
 contact fits exactly) into regions of positive area without changing any yes/no answer. The
 keep-out around gates and diff is grown with square corners (a little stricter than a Euclidean
 distance at gate corners). Landing shapes with no contact are not this check's business.
+
+Rails (check_rails, run by check): the mcon row joining the li1 under a rail to its met1. A rail is
+a node whose met1 touches both side edges of the cell (layout_nets.CellNets.is_rail); its row runs
+along the cell's bottom (y = 0) or top (y = height) edge, where the row centres the rails. The rail
+is shared with the cells either side and, flipped, with the next row, so its mcons must stand where
+every cell's may: one a site, on the site's track (tech.rail_mcon_tracks: a cell n sites wide fits
+n, 0.29 um apart, 0.145 um from each edge; two a site would need 0.36 um pitch in 0.46 um):
+  rail_mcon_missing    a track point of the row where an mcon fits (its square inside li1 under the
+                       rail, ct.4, whatever node that li1 is, and inside the rail's met1 with
+                       met1.4/met1.5) but none stands;
+                       one finding per rail, count = mcons standing, the detail says how many fit;
+  rail_mcon_off_track  an mcon of the rail's row (its square crossing the row's line) that is not
+                       centred on a track point: an abutting or flipped neighbour's track mcon may
+                       come within ct.2 of it.
+A rail with no li1 under it (a filler's met1-only rail) has no row: nothing fits, nothing is judged.
 """
 from __future__ import annotations
 
@@ -37,6 +52,23 @@ import klayout.db as db
 
 from kontaktlint import layout_nets, tech
 from kontaktlint.checks import Finding
+
+CHECK = "contact_count"
+KINDS = {
+    "single_licon_diff": "a source/drain held by one licon where two fit",
+    "single_licon_tap": "a tap held by one licon where two fit",
+    "single_licon_poly": "a poly gate contact of one licon where two fit",
+    "single_mcon_li1": "an li1 island joined to met1 by one mcon where two fit",
+    "rail_mcon_missing": "a rail's mcon row lacks an mcon on a site track where one fits",
+    "rail_mcon_off_track": "a rail mcon off the site track, where a neighbour's may come within ct.2",
+}
+KIT_VERDICT = {
+    "single_licon_diff": "Not a fault by the DRC: the kit draws one licon on narrow source/drains where "
+                         "a second fits; the yield style this check holds to asks for two.",
+    "single_licon_tap": "Not a fault by the DRC; the yield style asks for a second tap contact.",
+    "single_licon_poly": "Not a fault by the DRC; the yield style asks for a second gate contact.",
+    "single_mcon_li1": "Not a fault by the DRC; the yield style asks for a second mcon.",
+}
 
 R = tech.RULES
 SCALE = 4                 # sub-nm margin, see the docstring
@@ -125,6 +157,45 @@ def check(nets: layout_nets.CellNets) -> list[Finding]:
                         "contact_count", kind, nets.cell, node.name, landing,
                         c.x * nets.dbu / SCALE, c.y * nets.dbu / SCALE, 1,
                         f"one {cut} where two fit along {direction}"))
+    return findings + check_rails(nets)
+
+
+def check_rails(nets: layout_nets.CellNets) -> list[Finding]:
+    """The rail mcon rows (module docstring): rail_mcon_missing, rail_mcon_off_track."""
+    findings: list[Finding] = []
+    box = nets.bbox
+    half = tech.um(R.mcon_size / 2)
+    tracks = [box.left + tech.um(x) for x in tech.rail_mcon_tracks((box.right - box.left) * nets.dbu)]
+    li1 = nets.layers["li1"]        # any li1 under the rail: li1 left without an mcon is a node of its own
+    for node in nets.nodes:
+        if not nets.is_rail(node):
+            continue
+        met1 = node.shapes["met1"]
+        mcons = node.shapes.get("mcon", db.Region())
+        met1_ok = _centres(met1.transformed(db.ICplxTrans(float(SCALE))), R.mcon_size / 2,
+                           R.met1_mcon_enc, R.met1_mcon_enc_dir)
+        for y in (box.bottom, box.top):
+            row = db.Region(db.Box(box.left, y - half, box.right, y + half))
+            if not met1.interacting(row).bbox().contains(db.Point(box.left, y)):
+                continue            # this node's met1 does not run along this edge
+            on_row = mcons.interacting(row)
+            centres = {(p.bbox().center().x, p.bbox().center().y) for p in on_row.each()}
+            fit = standing = 0
+            for x in tracks:
+                square = db.Region(db.Box(x - half, y - half, x + half, y + half))
+                if (square - li1).is_empty() and met1_ok.interacting(
+                        db.Region(db.Box(x * SCALE, y * SCALE, x * SCALE, y * SCALE).enlarged(1))).count():
+                    fit += 1
+                    standing += (x, y) in centres
+            where = (box.left * nets.dbu, y * nets.dbu)
+            if standing < fit:
+                findings.append(Finding("contact_count", "rail_mcon_missing", nets.cell, node.name, "mcon",
+                                        *where, standing, f"{standing} of the {fit} rail mcons that fit"))
+            for cx, cy in sorted(centres):
+                if cy != y or cx not in tracks:
+                    findings.append(Finding("contact_count", "rail_mcon_off_track", nets.cell, node.name,
+                                            "mcon", cx * nets.dbu, cy * nets.dbu, None,
+                                            "rail mcon off the site track: a neighbour's may come too close"))
     return findings
 
 

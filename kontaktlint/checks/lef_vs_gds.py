@@ -8,6 +8,9 @@ is a key of tech.LAYERS (li1, met1, nwell); others (pwell, met2..met5) are count
 Findings (kinds):
   pin_net_missing   a LEF pin whose name labels no node of the GDS
   pin_off_metal     a LEF pin rectangle not covered by GDS shapes of the pin's own node on that layer
+                    (of every node the pin's label names: one label on two disjoint shapes is a
+                    must-join pin, joined outside the cell, as the kit's double-height level shifters
+                    draw their two VGND rails; the kit report found those: mended)
   metal_not_in_lef  GDS li1/met1 of a node that neither a pin of that node nor an OBS rectangle of the
                     layer covers (hidden metal a router would short to). This is the OBS check: every
                     shape not belonging to a pin of its own net must lie inside the OBS of its layer.
@@ -25,6 +28,20 @@ import klayout.db as db
 from kontaktlint import layout_nets, tech
 from kontaktlint.checks import Finding
 
+CHECK = "lef_vs_gds"
+KIT_VERDICT = {
+    "no_macro": "a fault of the kit's data: sky130_ef_sc_hd__fill_2 is in the GDS but in neither LEF file",
+    "label_without_pin": "the check lacks a rule, not mended here: macro_sparecell is a cell of sub-cells whose "
+                         "inner labels (A, Y of its gates) the flat extraction joins with its own; its LEF names "
+                         "only the macro's pins",
+}
+KINDS = {
+    "pin_net_missing": "a LEF pin whose name labels no node of the GDS",
+    "pin_off_metal": "a LEF pin rectangle not covered by its own node's GDS metal",
+    "metal_not_in_lef": "GDS li1/met1 that neither its node's pin nor the OBS covers",
+    "label_without_pin": "a labelled GDS node with metal whose name is no LEF pin",
+    "no_macro": "the cell has no macro in the LEF",
+}
 METALS = ("li1", "met1")      # layers whose every GDS shape must be visible in the LEF
 
 
@@ -147,7 +164,10 @@ def check(nets: layout_nets.CellNets, macro: Macro) -> tuple[list[Finding], int]
                 continue
             if node is None:
                 continue
-            gds = node.shapes.get(layer, db.Region())
+            gds = db.Region()               # every node the pin's label names: must-join ports
+            for named in nets.nodes:
+                if pin.name in named.names():
+                    gds += named.shapes.get(layer, db.Region())
             for poly in rects.each():
                 off = db.Region(poly) - gds
                 if not off.is_empty():

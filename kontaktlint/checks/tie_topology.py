@@ -55,9 +55,14 @@ from kontaktlint.checks import Finding
 CHECK = "tie_topology"
 POWER = ("VPWR",)
 GROUND = ("VGND",)
-KINDS = ("tie_output_on_rail", "tie_output_on_gate", "tie_output_not_driven", "tie_output_unlabelled",
-         "gate_on_rail")
-LABELS = (("li1", "li1_label"), ("met1", "met1_label"), ("nwell", "nwell_label"), ("pwell", "pwell_label"))
+KINDS = {
+    "tie_output_on_rail": "a tie's constant output is one net with its rail (no device between)",
+    "tie_output_on_gate": "a tie's constant output drives a gate inside its own cell",
+    "tie_output_not_driven": "no FET joins the tie output to its rail (pfet to VPWR for 1, nfet to VGND for 0)",
+    "tie_output_unlabelled": "no label of the cell names the tie's output",
+    "gate_on_rail": "a FET gate on a VPWR or VGND net, with no tie between",
+}
+LABELS = layout_nets.LABELS
 TERMINAL_S = db.DeviceClassMOS4Transistor.TERMINAL_S
 TERMINAL_G = db.DeviceClassMOS4Transistor.TERMINAL_G
 TERMINAL_D = db.DeviceClassMOS4Transistor.TERMINAL_D
@@ -135,15 +140,6 @@ class _UnionFind:
         return min(a, b)
 
 
-def _spec(key: str) -> tuple[int, int]:
-    return tech.LAYERS[key] if key in tech.LAYERS else tech.ROUTING_LAYERS[key]
-
-
-def _index(layout: db.Layout, key: str) -> int:
-    index = layout.find_layer(*_spec(key))
-    return layout.layer(*_spec(key)) if index is None else index   # empty: keeps connect() uniform
-
-
 def _top_labels(layout: db.Layout, cell: db.Cell) -> dict[str, tuple[float, float]]:
     out: dict[str, tuple[float, float]] = {}
     for _, key in LABELS:
@@ -157,77 +153,8 @@ def _top_labels(layout: db.Layout, cell: db.Cell) -> dict[str, tuple[float, floa
 
 
 def _l2n(layout: db.Layout, cell: db.Cell, poly_contacts: bool = True, flat: bool = False) -> db.LayoutToNetlist:
-    """Devices and nets of `cell`: hierarchical (deep) extraction, or flat (flat=True: one circuit,
-    faster for a single small cell)."""
-    if flat:
-        l2n = db.LayoutToNetlist(cell.name, layout.dbu)
-
-        def mk(key: str) -> db.Region:
-            return db.Region(cell.begin_shapes_rec(_index(layout, key)))
-
-        def mk_text(key: str) -> db.Texts:
-            texts = db.Texts(cell.begin_shapes_rec(_index(layout, key)))
-            l2n.register(texts, key)
-            return texts
-    else:
-        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-
-        def mk(key: str) -> db.Region:
-            return l2n.make_polygon_layer(_index(layout, key))
-
-        def mk_text(key: str) -> db.Texts:
-            return l2n.make_text_layer(_index(layout, key))
-    nwell = mk("nwell") + mk("nwell_pin")
-    diff = mk("diff")
-    tap = mk("tap")
-    poly = mk("poly")
-    licon = mk("licon")
-    li1 = mk("li1") + mk("li1_pin")
-    mcon = mk("mcon")
-    met1 = mk("met1") + mk("met1_pin")
-    nsdm = mk("nsdm")
-    psdm = mk("psdm")
-    pwell = (mk("areaid_sc") - nwell) + mk("pwell_pin")
-    gate = diff & poly
-    ngate = gate & nsdm
-    pgate = (gate & (psdm + nwell)) - nsdm
-    sd = diff - poly
-    conductors = {"nwell": nwell, "pwell": pwell, "sd": sd, "tap": tap, "poly": poly, "licon": licon,
-                  "li1": li1, "mcon": mcon, "met1": met1}
-    for name, region in conductors.items():
-        if not l2n.is_persisted(region):
-            l2n.register(region, name)
-    if flat:
-        l2n.register(ngate, "ngate")
-        l2n.register(pgate, "pgate")
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("nfet"), {"SD": sd, "G": ngate, "P": poly, "W": pwell})
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("pfet"), {"SD": sd, "G": pgate, "P": poly, "W": nwell})
-    for region in conductors.values():
-        l2n.connect(region)
-    lowers = (sd, tap, poly) if poly_contacts else (sd, tap)
-    for lower in lowers:
-        l2n.connect(lower, licon)
-    l2n.connect(licon, li1)
-    l2n.connect(li1, mcon)
-    l2n.connect(mcon, met1)
-    l2n.connect(tap, nwell)
-    for conductor, label in LABELS:
-        l2n.connect(conductors[conductor], mk_text(label))
-    # the routing stack above met1 (tech.ROUTING_LAYERS), where the layout has it (a routed block)
-    if any(layout.find_layer(*tech.ROUTING_LAYERS[k]) is not None for k in tech.ROUTING_STACK[1:]):
-        lower = met1
-        for cut_key, metal_key in zip(tech.ROUTING_STACK[1::2], tech.ROUTING_STACK[2::2]):
-            cut, metal = mk(cut_key), mk(metal_key) + mk(f"{metal_key}_pin")
-            for region, name in ((cut, cut_key), (metal, metal_key)):
-                if not l2n.is_persisted(region):
-                    l2n.register(region, name)
-                l2n.connect(region)
-            l2n.connect(lower, cut)
-            l2n.connect(cut, metal)
-            l2n.connect(metal, mk_text(f"{metal_key}_label"))
-            lower = metal
-    l2n.extract_netlist()
-    return l2n
+    """Devices and nets of `cell` (layout_nets.extract_l2n: the one extraction every check shares)."""
+    return layout_nets.extract_l2n(layout, cell, poly_contacts, flat)[0]
 
 
 def _names(net: db.Net) -> set[str]:
@@ -267,6 +194,22 @@ def extract(layout: db.Layout, cell: db.Cell | str, poly_contacts: bool = True,
     circuit = netlist.circuit_by_name(cell.name) or next(netlist.each_circuit_top_down(), None)
     errors = [m for ms in _errors(l2n).values() for m in ms]
     return _flatten(circuit, cell.name, _top_labels(layout, cell), errors)
+
+
+def device_netlist(nets: layout_nets.CellNets) -> DeviceNetlist:
+    """The DeviceNetlist of a cell from the shared extraction (layout_nets.extract keeps its l2n):
+    no second extraction. Flat: a cell with sub-cells gets no instance paths this way."""
+    l2n = nets.l2n
+    if l2n is None:
+        raise ValueError(f"{nets.cell}: CellNets without its extraction (layout_nets.extract keeps it)")
+    circuit = next(l2n.netlist().each_circuit_top_down(), None)
+    labels: dict[str, tuple[float, float]] = {}
+    for _, key in LABELS:
+        for label in nets.labels:
+            if label.layer == key:
+                labels.setdefault(label.text, (label.x * nets.dbu, label.y * nets.dbu))
+    errors = [m for ms in _errors(l2n).values() for m in ms]
+    return _flatten(circuit, nets.cell, labels, errors)
 
 
 def _flatten(top: db.Circuit | None, name: str, labels: dict[str, tuple[float, float]],
@@ -523,6 +466,25 @@ def check(layout: db.Layout, cell: str, outputs: dict[str, str] | None = None,
     return _annotate(layout, nl, check_netlist(nl, outputs, power, ground), power + ground)
 
 
+def check_nets(layout: db.Layout, nets: layout_nets.CellNets, outputs: dict[str, str] | None = None,
+               kit: dict[str, dict[str, str]] | None = None,
+               supplies: dict[str, str] | None = None) -> tuple[list[Finding], int, list[tuple[str, int]]]:
+    """check() on the shared extraction of one cell; returns (findings, FETs, gates on other supply
+    pins). `layout` is only read again for a tie output on its rail (is the join through poly alone?).
+    supplies: the cell's supply pins from a Liberty {pin: "primary_power" ...}; gates on a supply pin
+    that is not a rail by the rules (KAPWR ...) are counted, not judged."""
+    if outputs is None:
+        outputs = tie_outputs(nets.cell, kit)
+    nl = device_netlist(nets)
+    other = []
+    extra = {p for p, t in (supplies or {}).items() if t.endswith(("power", "ground"))} - set(POWER + GROUND)
+    for pin in sorted(extra):
+        n = sum(1 for f in nl.fets if f.g in nl.nets_named((pin,)))
+        if n:
+            other.append((pin, n))
+    return _annotate(layout, nl, check_netlist(nl, outputs), POWER + GROUND), len(nl.fets), other
+
+
 def check_layout(layout: db.Layout, cells: list[str] | None = None,
                  kit: dict[str, dict[str, str]] | None = None,
                  outputs: dict[str, dict[str, str]] | None = None) -> tuple[int, list[Finding]]:
@@ -606,59 +568,3 @@ KIT_VERDICT = {
     "tie_output_not_driven": "A tie output with no FET between it and its rail.",
     "tie_output_unlabelled": "A constant output the layout does not label.",
 }
-
-
-def kit_report(layout: db.Layout, cells: list[str] | None = None) -> tuple[str, dict[str, object]]:
-    """Run the check over the kit's cells (layout already read); returns (Markdown, numbers)."""
-    import time
-    start = time.monotonic()
-    names = cells if cells is not None else layout_nets.standard_cells(layout)
-    lib = str(tech.pdk_paths()["kit_lib_tt"])
-    ties = liberty_ties(lib)
-    supplies = liberty_supplies(lib)
-    findings: list[Finding] = []
-    fets = 0
-    other: list[tuple[str, str, int]] = []     # (cell, supply pin, gates on it): not judged
-    for name in names:
-        nl = extract(layout, name)
-        fets += len(nl.fets)
-        findings += _annotate(layout, nl, check_netlist(nl, dict(ties.get(name, {}))), POWER + GROUND)
-        extra = {p for p, t in supplies.get(name, {}).items()
-                 if t.endswith(("power", "ground"))} - set(POWER + GROUND)
-        for pin in sorted(extra):
-            n = sum(1 for f in nl.fets if f.g in nl.nets_named((pin,)))
-            if n:
-                other.append((name, pin, n))
-    seconds = time.monotonic() - start
-    tie_cells = sorted(c for c in ties if c in names)
-    short = lambda c: c.removeprefix(tech.KIT_LIBRARY + "__")   # noqa: E731
-    lines = [f"# Tie topology over the kit ({tech.KIT_LIBRARY})", "",
-             f"- cells checked (carrying areaid.sc): {len(names)}; FETs extracted: {fets}",
-             "- tie cells (an output with a constant function in the kit's Liberty): "
-             + (", ".join(f"{short(c)} ({', '.join(f'{p}={v}' for p, v in sorted(ties[c].items()))})"
-                          for c in tie_cells) or "none"),
-             f"- cells with findings: {len({f.cell for f in findings})}; findings: {len(findings)}",
-             "- rules and extraction: kontaktlint/checks/tie_topology.py; rails are the nets named "
-             f"{', '.join(POWER + GROUND)}",
-             "- gates on other supply pins of the Liberty (not rails by the rule, not judged): "
-             + (", ".join(f"{short(c)} {n} on {p}" for c, p, n in other) or "none"),
-             f"- run time: {seconds:.1f} s",
-             "", "| kind | findings | cells | kit at fault or check lacks a rule |", "|---|---|---|---|"]
-    for kind in KINDS:
-        got = [f for f in findings if f.kind == kind]
-        if got:
-            lines.append(f"| {kind} | {len(got)} | {len({f.cell for f in got})} | {KIT_VERDICT[kind]} |")
-    for kind in KINDS:
-        got = [f for f in findings if f.kind == kind]
-        if not got:
-            continue
-        per_cell = Counter(f.cell for f in got)
-        lines += ["", f"## {kind}", "",
-                  "Cells: " + ", ".join(f"{short(c)} ({n})" for c, n in sorted(per_cell.items())), "",
-                  "Worst examples (cells with most findings of this kind, first finding each):", ""]
-        for cell, _ in per_cell.most_common(5):
-            first = next(f for f in got if f.cell == cell)
-            lines.append(f"- {first.line()}")
-    text = "\n".join(lines) + "\n"
-    return text, {"cells": len(names), "fets": fets, "ties": tie_cells, "findings": findings,
-                  "other_supply_gates": other, "seconds": seconds}

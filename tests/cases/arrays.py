@@ -18,12 +18,10 @@ from pathlib import Path
 import klayout.db as db
 
 import cells
-from kontaktlint.tech import DBU_UM, LAYERS, ROW, pdk_paths
+from kontaktlint.tech import DBU_UM, KIT_NEIGHBOURS, LAYERS, ROW, pdk_paths
 
 TAP = cells.of_kind("tap")[0] if cells.of_kind("tap") else None
 INV = "kontakt_sc__inv_2"
-KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__fill_1", "sky130_fd_sc_hd__decap_4",
-                  "sky130_fd_sc_hd__conb_1", "sky130_fd_sc_hd__tapvpwrvgnd_1")
 SEGMENTS_PER_ROW = 12
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kontaktlint.tech import LAYERS, RULES
+from kontaktlint.tech import LAYERS, ROW, RULES
 
 
 def _load(gds: Path) -> tuple[db.Layout, db.Cell]:
@@ -105,3 +105,29 @@ def liberty_delay_halved(lib: Path, out: Path, cell: str = "kontakt_sc__inv_2", 
     path = out / lib.name
     path.write_text(text[:v0] + values + text[v1:])
     return path
+
+
+def nwell_bottom_moved(gds: Path, out: Path, dy_um: float = 0.005, name: str | None = None) -> Path:
+    """Abutment: a copy of a built cell whose nwell bottom edge is moved by dy_um (one grid step up by
+    default), renamed (`name`) so that it can stand beside the intact cell: their nwell bands miss."""
+    layout, cell = _load(gds)
+    index = layout.layer(*LAYERS["nwell"])
+    nwell = db.Region(cell.shapes(index)).merged()
+    box = nwell.bbox()
+    assert nwell.count() == 1 and next(nwell.each()).is_box(), "expected one nwell rectangle"
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(db.Box(box.left, box.bottom + round(dy_um / layout.dbu), box.right, box.top))
+    if name:
+        cell.name = name
+    return _save(layout, out / f"{cell.name}.gds")
+
+
+def one_rail_mcon_removed(gds: Path, out: Path, rail: str = "VPWR") -> Path:
+    """Contact count (rails): drop the leftmost mcon of one rail's row (VPWR on top, VGND at the bottom)."""
+    layout, cell = _load(gds)
+    height = round(ROW.height / layout.dbu)
+    y = height if rail == "VPWR" else 0
+    row = [s for s in _shapes(cell, "mcon") if s.bbox().center().y == y]
+    assert len(row) >= 2, f"{rail} rail should hold two or more mcons, holds {len(row)}"
+    min(row, key=lambda s: s.bbox().left).delete()
+    return _save(layout, out / gds.name)

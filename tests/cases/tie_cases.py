@@ -1,4 +1,4 @@
-"""Hand-written layouts for the tie topology check (tests/test_98_tie_topology.py).
+"""Hand-written layouts for the tie topology check (tests/test_87_tie_topology.py).
 
 `write_fets(path, name, fets, joins)` draws a one-cell GDS from a device list, with the layers of
 kontaktlint.tech.LAYERS only, so that each case states its circuit and nothing else:

@@ -125,3 +125,29 @@ def test_pin_moved_one_grid_step_is_found(our_inv, pin, direction):
     hidden = [f for f in findings if f.kind == "metal_not_in_lef"]
     assert hidden and len(hidden) <= len(list((shape - shape.moved(dx, dy)).each())), hidden
     assert sum(float(f.detail.split()[0]) for f in hidden) == pytest.approx(uncovered, abs=1e-4 * len(hidden)), hidden
+
+
+def test_must_join_pin_on_two_rails(run_dir):
+    """One label on two disjoint met1 rails (a must-join pin, as the kit's double-height level
+    shifters draw VGND): a LEF pin with both rails is clean; one rail one grid step off its metal
+    is pin_off_metal."""
+    import klayout.db as db
+    from kontaktlint import tech
+    out = run_dir("lef_must_join")
+    layout = db.Layout()
+    layout.dbu = tech.DBU_UM
+    cell = layout.create_cell("mj")
+    met1, label = layout.layer(*tech.LAYERS["met1"]), layout.layer(*tech.LAYERS["met1_label"])
+    for y in (0, 5440):
+        cell.shapes(met1).insert(db.Box(0, y - 240, 920, y + 240))
+        cell.shapes(label).insert(db.Text("VGND", 230, y))
+    layout.write(str(out / "mj.gds"))
+    nets = layout_nets.extract(layout_nets.read(out / "mj.gds"), "mj")
+
+    def lef(top_y0):
+        return (f"MACRO mj\n  PIN VGND\n    PORT\n      LAYER met1 ;\n        RECT 0.000 -0.240 0.920 0.240 ;\n"
+                f"        RECT 0.000 {top_y0:.3f} 0.920 {top_y0 + 0.48:.3f} ;\n    END\n  END VGND\nEND mj\n")
+
+    assert lef_vs_gds.check(nets, lef_vs_gds.parse_lef(lef(5.2))["mj"])[0] == []
+    got = lef_vs_gds.check(nets, lef_vs_gds.parse_lef(lef(5.2 + tech.GRID_UM))["mj"])[0]
+    assert kinds(got) == [("metal_not_in_lef", "VGND"), ("pin_off_metal", "VGND")], got

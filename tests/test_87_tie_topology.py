@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import subprocess
 import sys
-import time
 
 import klayout.db as db
 import pytest
@@ -181,31 +180,30 @@ def test_kit_conb_resistors_do_not_crash(kit):
     assert all("through poly only" in f.detail for f in got)
 
 
-def test_kit_report_finds_the_decap_gates(kit):
+def test_kit_run_finds_the_decap_gates(kit):
     """Every kit cell is checked (a report, not zero); each of the kit's decap cells ties its MOS
-    capacitors' gates to the rails and is found; the run is well under a minute."""
+    capacitors' gates to the rails and is found; the logic cells have none."""
     layout = layout_nets.read(kit["kit_gds"])
     index = layout.find_layer(*tech.LAYERS["areaid_sc"])
     expected = sum(1 for c in layout.each_cell() if not db.Region(c.begin_shapes_rec(index)).is_empty())
-    start = time.monotonic()
-    text, result = tie_topology.kit_report(layout)
-    assert time.monotonic() - start < 30
-    assert result["cells"] == expected > 400 and result["fets"] > 5000
-    findings = result["findings"]
+    checked, findings = tie_topology.check_layout(layout, kit=tie_topology.kit_ties())
+    assert checked == expected > 400
     decaps = [c for c in layout_nets.standard_cells(layout) if c.startswith("sky130_fd_sc_hd__decap_")]
     assert len(decaps) >= 5
     for cell in decaps:
         got = [f for f in findings if f.cell == cell]
         assert {(f.kind, f.node) for f in got} == {("gate_on_rail", "VPWR"), ("gate_on_rail", "VGND")}, cell
-    assert "gate_on_rail" in text and "decap_4 (2)" in text
     # the logic cells are clean: every gate_on_rail is in a decap or the spare-cell macro
     assert all("decap" in f.cell or "sparecell" in f.cell for f in findings if f.kind == "gate_on_rail")
 
 
-def test_kit_cli_writes_the_report(kit, run_dir):
-    out = run_dir("tie_kit_cli")
-    res = subprocess.run([sys.executable, "-m", "kontaktlint", "kit", "--out", str(out)],
-                         capture_output=True, text=True)
-    assert res.returncode == 0, res.stdout + res.stderr
-    text = (out / "kit_tie_topology.md").read_text()
-    assert "cells checked" in text and "gate_on_rail" in text and "tie_output_on_rail" in text
+def test_shared_extraction_gives_the_same_findings(kit):
+    """The kit runner's tie topology (on layout_nets.extract, the extraction every check shares)
+    finds what the check's own extraction finds, cell for cell."""
+    layout = layout_nets.read(kit["kit_gds"])
+    ties = tie_topology.kit_ties()
+    names = layout_nets.standard_cells(layout)
+    own = tie_topology.check_layout(layout, names, kit=ties)[1]
+    shared = [f for n in names for f in tie_topology.check_nets(layout, layout_nets.extract(layout, n), kit=ties)[0]]
+    key = lambda f: (f.cell, f.kind, f.node)    # noqa: E731
+    assert sorted(map(key, own)) == sorted(map(key, shared)) and len(own) > 20

@@ -160,3 +160,67 @@ def test_poly_and_tap_landings(run_dir):
     assert [f.kind for f in got] == ["single_licon_tap"], got
     tap[0] = ("tap", (0, 0, tw - tech.GRID_UM, th))
     assert findings_of(write_case(out / "tap_short.gds", "tap", tap), "tap") == []
+
+
+def rail_case(width_sites, mcon_tracks, li1=True, off_track=()):
+    """A cell `width_sites` wide: met1 rails (VGND, VPWR) with li1 under them edge to edge and mcons on
+    the VGND rail's site tracks listed in `mcon_tracks` (and at x = off_track), VPWR's full."""
+    w = round(width_sites * tech.ROW.site_width, 3)
+    half_m, half_l, half_c = tech.ROW.rail_width / 2, tech.ROW.li_rail_width / 2, R.mcon_size / 2
+    h = tech.ROW.height
+    shapes = [("areaid_sc", (0, 0, w, h)), ("met1", (0, -half_m, w, half_m)), ("met1", (0, h - half_m, w, h + half_m))]
+    if li1:
+        shapes += [("li1", (0, -half_l, w, half_l)), ("li1", (0, h - half_l, w, h + half_l))]
+    for i in range(width_sites):
+        x = tech.track_x(i)
+        shapes.append(("mcon", (x - half_c, h - half_c, x + half_c, h + half_c)))
+        if i in mcon_tracks:
+            shapes.append(("mcon", (x - half_c, -half_c, x + half_c, half_c)))
+    for x in off_track:
+        shapes.append(("mcon", (x - half_c, -half_c, x + half_c, half_c)))
+    return shapes, [("met1_label", "VGND", 0.23, 0.0), ("met1_label", "VPWR", 0.23, h)]
+
+
+def test_rail_mcons_one_a_site_on_its_track():
+    """How many fit: one a site (tech.rail_mcon_tracks), for every width a cell may have."""
+    for sites in range(1, 17):
+        w = round(sites * tech.ROW.site_width, 3)
+        assert tech.rail_mcons_fit(w) == sites
+        assert tech.rail_mcon_tracks(w) == [tech.track_x(i) for i in range(sites)]
+
+
+@pytest.mark.parametrize("sites", [1, 3, 4])
+def test_rail_row_full_passes_one_short_fails(run_dir, sites):
+    out = run_dir(f"cc_rail_{sites}")
+    shapes, labels = rail_case(sites, range(sites))
+    assert findings_of(write_case(out / "full.gds", "full", shapes, labels), "full") == []
+    shapes, labels = rail_case(sites, range(1, sites))
+    got = findings_of(write_case(out / "short.gds", "short", shapes, labels), "short")
+    assert [(f.kind, f.node, f.count) for f in got] == [("rail_mcon_missing", "VGND", sites - 1)], got
+    assert got[0].detail == f"{sites - 1} of the {sites} rail mcons that fit"
+
+
+def test_rail_without_li1_has_no_row(run_dir):
+    """A met1-only rail (a filler's) holds no mcon and is not judged."""
+    out = run_dir("cc_rail_no_li1")
+    shapes, labels = rail_case(2, [], li1=False)
+    shapes = [s for s in shapes if s[0] != "mcon"]
+    assert findings_of(write_case(out / "bare.gds", "bare", shapes, labels), "bare") == []
+
+
+def test_rail_mcon_one_grid_step_off_its_track(run_dir):
+    """An mcon one grid step off the site track: rail_mcon_off_track (and its track counts as empty)."""
+    out = run_dir("cc_rail_off")
+    shapes, labels = rail_case(2, [1], off_track=[tech.track_x(0) + tech.GRID_UM])
+    got = findings_of(write_case(out / "off.gds", "off", shapes, labels), "off")
+    assert sorted(f.kind for f in got) == ["rail_mcon_missing", "rail_mcon_off_track"], got
+
+
+@pytest.mark.parametrize("rail", ["VPWR", "VGND"])
+def test_damaged_copy_one_rail_mcon_removed(built, run_dir, rail):
+    from tests.cases import damage
+    out = run_dir(f"cc_rail_damage_{rail}")
+    for cell in ("kontakt_sc__inv_2", "kontakt_sc__decap_4"):
+        bad = damage.one_rail_mcon_removed(built / f"{cell}.gds", out, rail)
+        got = contact_count.check(layout_nets.extract(layout_nets.read(bad), cell))
+        assert [(f.kind, f.node) for f in got] == [("rail_mcon_missing", rail)], got

@@ -25,6 +25,13 @@ PDK_ROOT and PDK (sky130A) come from the environment; FLOW_HOME for the routed b
     make          # builds the library: cell GDS, LEF (Magic), Liberty (ngspice), Verilog, reports
     make test     # runs every sign-off test (what .ci/run runs)
 
+The QA kit on its own:
+
+    python3 -m kontaktlint --gds build/gds/kontakt_sc.gds --lef cells/inv/kontakt_sc__inv_2.lef ...
+    python3 -m kontaktlint kit --out reports --ours build/gds/kontakt_sc.gds   # the kit, a report per check
+    python3 -m kontaktlint kit --bench --jobs 2                               # its speed against one GDS read
+    python3 -m kontaktlint block --gds BLOCK.gds --report reports/block_qa.md  # a routed block
+
 Both install the Python packages of `requirements.txt` first. A missing or unknown kit fails every
 test with `nokit`. `.ci/run` checks every tool it calls (`.ci/check-tools` prints their versions),
 installs the Debian packages the project uses if missing, then runs `make test`.
@@ -44,7 +51,8 @@ installs the Debian packages the project uses if missing, then runs `make test`.
 | `signoff/noise_margin.py` | DC transfer curves of every inverter and every tie's internal stage, VIL/VIH/VOL/VOH and both margins at every corner, beside the reference notes' closed forms |
 | `signoff/pictures.py` | the datasheets' small PNG pictures: each cell's layout, and the transfer curves |
 | `signoff/orfs/` | the block: OpenROAD-flow-scripts' gcd (read from `$FLOW_HOME`) under `kontakt_gcd.v`, built with our inverters, tap, fill, decap and tie cells (taken from the registry by role); `block_spec.toml` states its spec (clock, I/O delays, uncertainty, derates, limits, flow corner, corner-RC pairs), tested against the SDC, the flow config and OpenSTA |
-| `kontaktlint/checks/` | QA checks: redundant-contact count, LEF against GDS, XOR against the kit, tie topology (tie outputs through a device, no gate on a rail; cells and a whole routed block: `python3 -m kontaktlint block --gds B.gds`) |
+| `kontaktlint/checks/` | QA checks, one module each: `grid_site` (site, grid, boundary, pins on tracks; a block's placement), `wells` (nwell and implant bands; a block's rows), `pin_access` (two track points per signal pin), `contact_count` (redundant contacts, and the rails' mcon rows), `lef_vs_gds`, `abutment` (two cells edge to edge: rails, wells, rules across the edge; every pair side by side in a block), `tie_topology`, `kit_xor` |
+| `kontaktlint/layout_nets.py`, `kontaktlint/kit.py` | the one extraction a cell every check shares; the runner: every check over a library on worker processes, one report per check, the bench |
 | `tests/` | one pytest module a sign-off step, numbered by level; `tests/cases/` holds inputs the project writes |
-| `reports/` | short reports: the QA kit over sky130_fd_sc_hd, our cells beside the kit's, the independent verification, decap and tie DC figures, noise margins, the block's timing per corner |
+| `reports/` | short reports: the QA kit over sky130_fd_sc_hd (`kit_<check>.md`), over the routed block (`block_qa.md`), our cells beside the kit's, the independent verification, decap and tie DC figures, noise margins, the block's timing per corner |
 | `GAPS.md` | the one list of figures not yet met (CI prints it) |
