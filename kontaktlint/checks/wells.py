@@ -644,43 +644,18 @@ def check_rows(layout: db.Layout, top: str | None = None) -> list[Finding]:
 # --------------------------------------------------------------------------------------------
 KIT_VERDICT: dict[str, str] = {
     "implant_edge_off":
-        "24 findings on 6 cells, all two-row isolated-well level shifters with taps "
-        "(lpflow_lsbuf_lh_hl_isowell_tap_1/2/4, lpflow_lsbuf_lh_isowell_tap_1/2/4), 4 each: nsdm "
-        "[2.910, 4.045] where the logic profile draws psdm, psdm [0.190, 0.975] and [4.465, 5.250] where "
-        "it draws nsdm (the _2/_4 right edges: psdm [4.465, 5.250] only). Not a fault of the kit's layout; "
-        "a rule the check does not know yet: each side column of these cells is a tap column (p taps "
-        "0.145 from the edge at y 0.32..0.845 and 4.595..5.12, an n tap at y 3.04..3.915; the _2/_4 right "
-        "columns lack the lower p tap and draw logic nsdm there) drawing exactly the tap profile "
-        "(tapvpwrvgnd_1) in the lower row's p-well half and in the whole upper row (flipped), while the "
-        "cell, having gates, is inferred logic as a whole. Placed between inv_1 (logic) and tapvpwrvgnd_1 "
-        "(tap) neighbours, two rows stacked, no nsd/psd.1/.2 (0.38) width or space, nsdm-psdm overlap, "
-        "nsd/psd.5a (0.125) enclosure, nwell.1/.2a finding lies within 0.6 um of a joint: the join a tap "
-        "makes beside a logic cell (the same joint test finds inv_1's nsdm top +0.005 or psdm bottom "
-        "-0.005 beside the tap). The missing rule: a profile per side column and row half, not per cell. "
-        "The other 115 findings of the old exact-edge rule (114 on 87 single-row cells, 1 on "
-        "lpflow_lsbuf_lh_isowell_4: a psdm bottom pulled up at a side edge, dfxtp_1 1.685, decap_4 1.485, "
-        "conb_1 2.53, o21ai_0 1.575/1.715) recede and are not judged; no diffusion or tap of any of the "
-        "446 cells lies within 0.125 of a side edge (nearest 0.135, decap_12), so "
-        "diff_near_receded_implant does not fire, and every one of the 446 cells between those neighbours "
-        "shows none of the joint findings above.",
+        "All 24 on the 6 two-row isolated-well level shifters with taps (lpflow_lsbuf_*isowell_tap_*): each "
+        "side column is a tap column drawing the tap profile, while the cell, having gates, is judged by "
+        "the logic profile. Not a fault of the kit: placed between inv_1 and tapvpwrvgnd_1 they break no "
+        "implant width, space or enclosure rule. A rule the check lacks (a profile per side column and row "
+        "half), not mended: it needs a kind per column, which no cell of ours has yet. (Mended already: "
+        "114 edges of 87 cells whose psdm recedes at a side edge, e.g. dfxtp_1 1.685, decap_4 1.485, are "
+        "no longer findings; a receding edge is judged by diff_near_receded_implant, which none trips.)",
     "nwell_band_open":
-        "10 findings on 7 cells, all two-row isolated-well level shifters. (a) Run, 7 (every "
-        "lpflow_lsbuf_*isowell*): the band's nwell is three pieces, x -0.19..0.65, an island 1.92..2.98 "
-        "(1.27 = nwell.2a from either) and 4.25..W + 0.19 (W + 0.045 in the _4 cells), so the row's well "
-        "does not run through. Not a fault of the layout: isolating a well is the cells' purpose; the "
-        "finding is still true of a row (its nwell is split there into two wells, each tapped on its own "
-        "side: the _tap variants carry an n tap in each outer piece, x 0.145..0.315 and W - 0.515 (_1) or "
-        "W - 0.315 (_2, _4) wide 0.17, y 3.04..3.915; lpflow_lsbuf_lh_isowell_4 none, leaving both to the "
-        "row's tap cells), so it stays a finding for a placer to honour. (b) Side zone, 3 "
-        "(lpflow_lsbuf_lh_hl_isowell_tap_4, lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_isowell_tap_4): the "
-        "nwell passes the right edge by 0.045 (W + 0.045..W + 0.19 open) over the whole band "
-        "1.305..4.135. Not a fault at any abutment: a neighbour drawn to the row covers W..W + 0.19 with "
-        "its own overhang (no nwell.1/.2a finding at the joint with inv_1 or tapvpwrvgnd_1), and two of "
-        "these cells face to face overlap by 0.09; the side-zone rule asks for the row's exact band there. "
-        "The flip-flops' inner notches (dlclkp_*, sdfrbp_*, sdfrtn_1, sdfrtp_*, sedfx*: nwell bottom "
-        "raised to 1.355..1.435 at least 0.99 from either edge; 13 of the old rule's 30 findings, the other "
-        "17 being these 7 cells counted per uncovered piece) keep both side zones and the run: no finding.",
-    "diff_near_receded_implant":
-        "Does not fire on the kit: no diffusion or tap of its 446 cells lies within 0.125 of a side edge "
-        "(nearest 0.135, sky130_ef_sc_hd__decap_12), receding or not.",
+        "All 10 on the 7 two-row isolated-well level shifters. 7: the band's nwell is split into three "
+        "pieces (an island 1.27 um from either, nwell.2a): the cells' purpose, but a true statement about "
+        "the row (two wells, each to be tapped), kept for the placer. 3 (the _4 cells): the nwell passes "
+        "the right edge by 0.045 um, not 0.19; a neighbour drawn to the row closes it, so not a fault at "
+        "any abutment. (Mended already: the flip-flops' inner notches, 13 findings, keep both side zones "
+        "and the run and are no longer findings.)",
 }

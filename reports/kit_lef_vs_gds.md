@@ -1,22 +1,23 @@
-# LEF against GDS over the kit (sky130_fd_sc_hd)
+# lef_vs_gds over sky130_fd_sc_hd
 
-- cells in the GDS: 446; compared with a LEF macro: 445
-- LEF files: sky130_ef_sc_hd.lef, sky130_fd_sc_hd.lef
-- LEF shapes on layers without a GDS layer in tech.LAYERS (pwell, met2..): 1397, not checked
-- cells with findings: 8; findings: 8
+- cells checked (carrying areaid.sc): 446
+- cells with findings: 2; findings: 7
+- rules: kontaktlint/checks/lef_vs_gds.py; CPU time 0.86 s (the shared extraction apart: 4.39 s for all checks)
+- cells with a LEF macro: 445; LEF shapes on layers without a GDS layer in tech.LAYERS (pwell, met2..), not checked: 1397
 
-| kind | findings |
-|---|---|
-| no_macro | 1 |
-| pin_off_metal | 7 |
+| kind | findings | cells | what it means | kit at fault, or a rule the check lacks |
+|---|---|---|---|---|
+| label_without_pin | 6 | 1 | a labelled GDS node with metal whose name is no LEF pin | the check lacks a rule, not mended here: macro_sparecell is a cell of sub-cells whose inner labels (A, Y of its gates) the flat extraction joins with its own; its LEF names only the macro's pins |
+| no_macro | 1 | 1 | the cell has no macro in the LEF | a fault of the kit's data: sky130_ef_sc_hd__fill_2 is in the GDS but in neither LEF file |
 
-Top offenders (cells with most findings, at most 20):
+## label_without_pin
 
-- sky130_ef_sc_hd__fill_2: 1 (no_macro 1); e.g. no_macro: sky130_ef_sc_hd__fill_2 layer= at (0.000, 0.000)  cell has no LEF macro
-- sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1: 1 (pin_off_metal 1); e.g. pin_off_metal: sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 node=VGND layer=met1 at (3.220, 5.440)  LEF pin shape (0,5200;6440,5680) not on met1 of VGND
-- sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2: 1 (pin_off_metal 1); e.g. pin_off_metal: sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 node=VGND layer=met1 at (3.220, 5.440)  LEF pin shape (0,5200;6440,5680) not on met1 of VGND
-- sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4: 1 (pin_off_metal 1); e.g. pin_off_metal: sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 node=VGND layer=met1 at (3.680, 5.440)  LEF pin shape (0,5200;7360,5680) not on met1 of VGND
-- sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4: 1 (pin_off_metal 1); e.g. pin_off_metal: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 node=VGND layer=met1 at (3.680, 5.440)  LEF pin shape (0,5200;7360,5680) not on met1 of VGND
-- sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1: 1 (pin_off_metal 1); e.g. pin_off_metal: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 node=VGND layer=met1 at (3.220, 5.440)  LEF pin shape (0,5200;6440,5680) not on met1 of VGND
-- sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2: 1 (pin_off_metal 1); e.g. pin_off_metal: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 node=VGND layer=met1 at (3.220, 5.440)  LEF pin shape (0,5200;6440,5680) not on met1 of VGND
-- sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4: 1 (pin_off_metal 1); e.g. pin_off_metal: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 node=VGND layer=met1 at (3.680, 5.440)  LEF pin shape (0,5200;7360,5680) not on met1 of VGND
+Worst examples (the 5 cells with most findings of this kind):
+
+- macro_sparecell (6): label_without_pin: sky130_fd_sc_hd__macro_sparecell node=A,Y layer=li1 at (2.045, 1.190)  labelled GDS node is no LEF pin
+
+## no_macro
+
+Worst examples (the 5 cells with most findings of this kind):
+
+- sky130_ef_sc_hd__fill_2 (1): no_macro: sky130_ef_sc_hd__fill_2 layer= at (0.000, 0.000)  cell has no LEF macro
