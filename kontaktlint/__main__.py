@@ -38,7 +38,7 @@ from pathlib import Path
 import cells as registry
 from kontaktlint import kit as qa
 from kontaktlint import layout_nets, tech
-from kontaktlint.checks import Finding, abutment, grid_site, kit_xor, lef_vs_gds, tie_topology, wells
+from kontaktlint.checks import Finding, abutment, kit_xor, lef_vs_gds, tie_topology
 
 TOP_LINES = 20          # findings printed per check of a block
 BENCH_TARGET = 20.0      # kit --bench: all checks over the kit within 20 reads of its GDS

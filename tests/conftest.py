@@ -24,6 +24,17 @@ def kit() -> dict[str, Path]:
         pytest.fail(str(exc))
 
 
+@pytest.fixture(scope="session")
+def kit_cells(kit) -> int:
+    """How many cells of the kit GDS carry areaid.sc (their own or below), counted here, apart from
+    the code the tests judge (layout_nets.standard_cells)."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(kit["kit_gds"]))
+    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
+    return sum(1 for c in layout.each_cell() if not db.Region(c.begin_shapes_rec(index)).is_empty())
+
+
 @pytest.fixture(autouse=True)
 def _require_kit(kit) -> None:
     """Every test needs the kit: with PDK_ROOT/PDK unset, missing or not sky130A, every test fails

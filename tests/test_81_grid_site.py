@@ -163,17 +163,16 @@ def test_damaged_inv_2_is_caught(built, run_dir, damage, kind):
         assert got["off_grid_vertex"] == 0, got
 
 
-def test_kit_is_covered_and_every_firing_kind_has_a_verdict(kit):
+def test_kit_is_covered_and_every_firing_kind_has_a_verdict(kit, kit_cells):
     layout = layout_nets.read(kit["kit_gds"])
-    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
-    expected = sum(1 for c in layout.each_cell() if not c.bbox_per_layer(index).empty())   # own or below
     checked, findings = grid_site.check_layout(layout)
-    assert checked == expected > 400
+    assert checked == kit_cells > 400
     fired = {f.kind for f in findings}
     assert all(layout.cell(f.cell) is not None for f in findings)
     assert fired <= set(grid_site.KIT_VERDICT), f"no verdict for {fired - set(grid_site.KIT_VERDICT)}"
     assert set(grid_site.KIT_VERDICT) <= set(grid_site.KINDS)
     # no_prboundary names exactly the cells with neither prBoundary nor the kit's outline, counted here
+    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
     boxes = [layout.find_layer(*tech.LAYERS[k]) for k in ("prboundary", "outline")]
     without = {c.name for c in layout.each_cell() if not c.bbox_per_layer(index).empty()
                and all(b is None or c.bbox_per_layer(b).empty() for b in boxes)}

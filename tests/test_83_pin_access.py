@@ -244,12 +244,10 @@ def test_damaged_inv_2_caught(built, run_dir):
     assert pin_access.check(intact, cells.kind(INV)) == []
 
 
-def test_kit_run_covers_every_cell(kit):
+def test_kit_run_covers_every_cell(kit, kit_cells):
     layout = layout_nets.read(kit["kit_gds"])
-    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
-    expected = sum(1 for c in layout.each_cell() if not db.Region(c.begin_shapes_rec(index)).is_empty())
     checked, findings = pin_access.check_layout(layout)
-    assert checked == expected > 400
+    assert checked == kit_cells > 400
     # the kit is reported, not required clean; every finding is a known kind with a verdict, names a
     # real cell and lists exactly the points it counts
     assert {f.kind for f in findings} <= set(pin_access.KINDS)

@@ -128,12 +128,10 @@ def test_cli_exit_code(built, run_dir):
     assert res.returncode != 0 and "single_licon_diff" in res.stdout, res.stdout + res.stderr
 
 
-def test_kit_run_covers_every_cell(kit):
+def test_kit_run_covers_every_cell(kit, kit_cells):
     layout = layout_nets.read(kit["kit_gds"])
-    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
-    expected = sum(1 for c in layout.each_cell() if not db.Region(c.begin_shapes_rec(index)).is_empty())
     checked, findings = contact_count.check_layout(layout)
-    assert checked == expected > 400
+    assert checked == kit_cells > 400
     # the kit is reported, not required clean; every finding names a real cell and a single contact
     assert all(f.count == 1 and layout.cell(f.cell) is not None for f in findings)
 

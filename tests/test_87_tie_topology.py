@@ -8,11 +8,10 @@ from __future__ import annotations
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
 
 import cells
-from kontaktlint import layout_nets, tech
+from kontaktlint import layout_nets
 from kontaktlint.checks import tie_topology
 from tests.cases import tie_cases
 
@@ -180,14 +179,12 @@ def test_kit_conb_resistors_do_not_crash(kit):
     assert all("through poly only" in f.detail for f in got)
 
 
-def test_kit_run_finds_the_decap_gates(kit):
+def test_kit_run_finds_the_decap_gates(kit, kit_cells):
     """Every kit cell is checked (a report, not zero); each of the kit's decap cells ties its MOS
     capacitors' gates to the rails and is found; the logic cells have none."""
     layout = layout_nets.read(kit["kit_gds"])
-    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
-    expected = sum(1 for c in layout.each_cell() if not db.Region(c.begin_shapes_rec(index)).is_empty())
     checked, findings = tie_topology.check_layout(layout, kit=tie_topology.kit_ties())
-    assert checked == expected > 400
+    assert checked == kit_cells > 400
     decaps = [c for c in layout_nets.standard_cells(layout) if c.startswith("sky130_fd_sc_hd__decap_")]
     assert len(decaps) >= 5
     for cell in decaps:

@@ -9,11 +9,10 @@ import re
 import subprocess
 import sys
 
-import klayout.db as db
 import pytest
 
 from kontaktlint import kit as qa
-from kontaktlint import layout_nets, tech
+from kontaktlint import layout_nets
 from kontaktlint.checks import abutment, contact_count, grid_site, pin_access, tie_topology, wells
 
 
@@ -26,15 +25,9 @@ def reports(kit, built, run_dir):
     return out, res.stdout
 
 
-def _kit_cells(kit) -> int:
-    layout = layout_nets.read(kit["kit_gds"])
-    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
-    return sum(1 for c in layout.each_cell() if not db.Region(c.begin_shapes_rec(index)).is_empty())
-
-
-def test_one_report_per_check_over_every_cell(reports, kit):
+def test_one_report_per_check_over_every_cell(reports, kit_cells):
     out, stdout = reports
-    cells = _kit_cells(kit)
+    cells = kit_cells
     assert cells > 400
     for check in qa.CELL_CHECKS:
         text = (out / f"kit_{check}.md").read_text()

@@ -25,3 +25,17 @@ class Finding:
         node = f" node={self.node}" if self.node else ""
         detail = f"  {self.detail}" if self.detail else ""
         return f"{self.kind}: {self.cell}{node} layer={self.layer} at {where}{count}{detail}"
+
+
+def over_cells(check, layout, cells: list[str] | None = None, kinds: dict[str, str] | None = None,
+               ) -> tuple[int, list[Finding]]:
+    """Run a cell check `check(nets)` (or `check(nets, kind)` with `kinds`) over `cells` of `layout`
+    (default: every cell with areaid.sc, else every top cell): (cells checked, findings). The kit
+    runner (kontaktlint.kit) shares one extraction between the checks; this is one check alone."""
+    from kontaktlint import layout_nets
+    names = cells if cells is not None else layout_nets.standard_cells(layout)
+    findings: list[Finding] = []
+    for name in names:
+        nets = layout_nets.extract(layout, name)
+        findings += check(nets) if kinds is None else check(nets, kinds.get(name))
+    return len(names), findings

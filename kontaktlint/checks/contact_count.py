@@ -51,7 +51,7 @@ from __future__ import annotations
 import klayout.db as db
 
 from kontaktlint import layout_nets, tech
-from kontaktlint.checks import Finding
+from kontaktlint.checks import Finding, over_cells
 
 CHECK = "contact_count"
 KINDS = {
@@ -200,11 +200,6 @@ def check_rails(nets: layout_nets.CellNets) -> list[Finding]:
 
 
 def check_layout(layout: db.Layout, cells: list[str] | None = None) -> tuple[int, list[Finding]]:
-    """Run over `cells` (default: every cell with areaid.sc, else every top cell).
+    """check() over `cells` (default: every cell with areaid.sc): (cells checked, findings)."""
+    return over_cells(check, layout, cells)
 
-    Returns (number of cells checked, findings)."""
-    names = cells if cells is not None else layout_nets.standard_cells(layout)
-    findings: list[Finding] = []
-    for name in names:
-        findings += check(layout_nets.extract(layout, name))
-    return len(names), findings

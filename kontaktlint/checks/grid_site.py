@@ -71,7 +71,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from kontaktlint import layout_nets, tech
-from kontaktlint.checks import Finding
+from kontaktlint.checks import Finding, over_cells
 
 CHECK = "grid_site"
 KINDS: dict[str, str] = {
@@ -241,13 +241,8 @@ def check(nets: layout_nets.CellNets, kind: str | None = None) -> list[Finding]:
 
 
 def check_layout(layout: db.Layout, cells: list[str] | None = None) -> tuple[int, list[Finding]]:
-    """Run over `cells` (default: every cell with areaid.sc). Returns (cells checked, findings)."""
-    names = cells if cells is not None else layout_nets.standard_cells(layout)
-    findings: list[Finding] = []
-    for name in names:
-        findings += check(layout_nets.extract(layout, name))
-    return len(names), findings
-
+    """check() over `cells` (default: every cell with areaid.sc): (cells checked, findings)."""
+    return over_cells(check, layout, cells)
 
 # --------------------------------------------------------------------------------------------
 # Block: placement on the site grid

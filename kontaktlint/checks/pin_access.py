@@ -64,7 +64,7 @@ import math
 import klayout.db as db
 
 from kontaktlint import layout_nets, tech
-from kontaktlint.checks import Finding
+from kontaktlint.checks import Finding, over_cells
 
 CHECK = "pin_access"
 MIN_ACCESS_POINTS = 2
@@ -253,9 +253,6 @@ def check(nets: layout_nets.CellNets, kind: str | None = None) -> list[Finding]:
 
 
 def check_layout(layout: db.Layout, cells: list[str] | None = None) -> tuple[int, list[Finding]]:
-    """Run over `cells` (default: every standard cell of the layout). Returns (cells checked, findings)."""
-    names = cells if cells is not None else layout_nets.standard_cells(layout)
-    findings: list[Finding] = []
-    for name in names:
-        findings += check(layout_nets.extract(layout, name))
-    return len(names), findings
+    """check() over `cells` (default: every cell with areaid.sc): (cells checked, findings)."""
+    return over_cells(check, layout, cells)
+

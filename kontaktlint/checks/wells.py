@@ -127,7 +127,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from kontaktlint import layout_nets, tech
-from kontaktlint.checks import Finding
+from kontaktlint.checks import Finding, over_cells
 
 CHECK = "wells"
 ROW = tech.ROW
@@ -444,14 +444,8 @@ def check(nets: layout_nets.CellNets, kind: str | None = None) -> list[Finding]:
 
 def check_layout(layout: db.Layout, cells: list[str] | None = None,
                  kinds: dict[str, str] | None = None) -> tuple[int, list[Finding]]:
-    """Run over `cells` (default: every cell with areaid.sc); kinds: {cell: KIND}, else inferred.
-    Returns (number of cells checked, findings)."""
-    names = cells if cells is not None else layout_nets.standard_cells(layout)
-    findings: list[Finding] = []
-    for name in names:
-        findings += check(layout_nets.extract(layout, name), (kinds or {}).get(name))
-    return len(names), findings
-
+    """check() over `cells` (default: every cell with areaid.sc); kinds: {cell: KIND}, else inferred."""
+    return over_cells(check, layout, cells, kinds or {})
 
 # --------------------------------------------------------------------------------------------
 # Block rules

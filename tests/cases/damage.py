@@ -12,13 +12,13 @@ import klayout.db as db
 from kontaktlint.tech import LAYERS, ROW, RULES
 
 
-def _load(gds: Path) -> tuple[db.Layout, db.Cell]:
+def load(gds: Path) -> tuple[db.Layout, db.Cell]:
     layout = db.Layout()
     layout.read(str(gds))
     return layout, layout.top_cell()
 
 
-def _save(layout: db.Layout, path: Path) -> Path:
+def save(layout: db.Layout, path: Path) -> Path:
     opts = db.SaveLayoutOptions()
     opts.gds2_write_timestamps = False
     layout.write(str(path), opts)
@@ -32,7 +32,7 @@ def _shapes(cell: db.Cell, name: str) -> list[db.Shape]:
 def li1_spacing_below_rule(inv_gds: Path, out: Path) -> Path:
     """DRC: widen inv_2's Y strip over its n drain towards the li1 on its right until the li1 spacing
     is 0.16 um (li.3: 0.17)."""
-    layout, cell = _load(inv_gds)
+    layout, cell = load(inv_gds)
     li = db.Region(cell.shapes(layout.layer(*LAYERS["li1"]))).merged()
     labels = [t.text for t in cell.shapes(layout.layer(*LAYERS["li1_label"])).each(db.Shapes.STexts)
               if t.text.string == "Y"]
@@ -48,28 +48,28 @@ def li1_spacing_below_rule(inv_gds: Path, out: Path) -> Path:
     gap_to = others.bbox().left
     cut = round((RULES.li_space - 0.01) / layout.dbu)
     cell.shapes(layout.layer(*LAYERS["li1"])).insert(db.Box(right - 5, band.bottom, gap_to - cut, band.top))
-    return _save(layout, out / inv_gds.name)
+    return save(layout, out / inv_gds.name)
 
 
 def only_ptap_licon_removed(tap_gds: Path, out: Path) -> Path:
     """LVS: tap_1's p tap has one licon (one fits); without it VGND no longer ties the substrate."""
-    layout, cell = _load(tap_gds)
+    layout, cell = load(tap_gds)
     tap = db.Region(cell.shapes(layout.layer(*LAYERS["tap"])))
     lowest = min(tap.each(), key=lambda p: p.bbox().bottom)
     licons = [s for s in _shapes(cell, "licon") if lowest.bbox().contains(s.bbox().center())]
     assert len(licons) == 1, f"p tap should hold exactly one licon, holds {len(licons)}"
     licons[0].delete()
-    return _save(layout, out / tap_gds.name)
+    return save(layout, out / tap_gds.name)
 
 
 def one_of_two_poly_licons_removed(inv_gds: Path, out: Path) -> Path:
     """Contact count: drop one of A's two poly licons; DRC stays clean, the node keeps one contact."""
-    layout, cell = _load(inv_gds)
+    layout, cell = load(inv_gds)
     npc = db.Region(cell.shapes(layout.layer(*LAYERS["npc"])))
     poly_licons = [s for s in _shapes(cell, "licon") if npc.interacting(db.Region(s.bbox())).count()]
     assert len(poly_licons) == 2, f"A should have two poly licons, has {len(poly_licons)}"
     max(poly_licons, key=lambda s: s.bbox().left).delete()
-    return _save(layout, out / inv_gds.name)
+    return save(layout, out / inv_gds.name)
 
 
 def lef_pin_moved_off_li1(lef: Path, out: Path, pin: str = "A", dx_um: float = 1.0, dy_um: float = 0.0) -> Path:
@@ -110,7 +110,7 @@ def liberty_delay_halved(lib: Path, out: Path, cell: str = "kontakt_sc__inv_2", 
 def nwell_bottom_moved(gds: Path, out: Path, dy_um: float = 0.005, name: str | None = None) -> Path:
     """Abutment: a copy of a built cell whose nwell bottom edge is moved by dy_um (one grid step up by
     default), renamed (`name`) so that it can stand beside the intact cell: their nwell bands miss."""
-    layout, cell = _load(gds)
+    layout, cell = load(gds)
     index = layout.layer(*LAYERS["nwell"])
     nwell = db.Region(cell.shapes(index)).merged()
     box = nwell.bbox()
@@ -119,15 +119,15 @@ def nwell_bottom_moved(gds: Path, out: Path, dy_um: float = 0.005, name: str | N
     cell.shapes(index).insert(db.Box(box.left, box.bottom + round(dy_um / layout.dbu), box.right, box.top))
     if name:
         cell.name = name
-    return _save(layout, out / f"{cell.name}.gds")
+    return save(layout, out / f"{cell.name}.gds")
 
 
 def one_rail_mcon_removed(gds: Path, out: Path, rail: str = "VPWR") -> Path:
     """Contact count (rails): drop the leftmost mcon of one rail's row (VPWR on top, VGND at the bottom)."""
-    layout, cell = _load(gds)
+    layout, cell = load(gds)
     height = round(ROW.height / layout.dbu)
     y = height if rail == "VPWR" else 0
     row = [s for s in _shapes(cell, "mcon") if s.bbox().center().y == y]
     assert len(row) >= 2, f"{rail} rail should hold two or more mcons, holds {len(row)}"
     min(row, key=lambda s: s.bbox().left).delete()
-    return _save(layout, out / gds.name)
+    return save(layout, out / gds.name)

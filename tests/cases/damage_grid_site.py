@@ -11,19 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from kontaktlint.tech import GRID_UM, LAYERS, ROW
-
-
-def _load(gds: Path) -> tuple[db.Layout, db.Cell]:
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.top_cell()
-
-
-def _save(layout: db.Layout, path: Path) -> Path:
-    opts = db.SaveLayoutOptions()
-    opts.gds2_write_timestamps = False
-    layout.write(str(path), opts)
-    return path
+from tests.cases.damage import load, save
 
 
 def _d(layout: db.Layout, um_value: float) -> int:
@@ -39,16 +27,16 @@ def _boundary_shapes(cell: db.Cell, key: str) -> db.Shapes:
 def shifted_off_site(cell_gds: Path, out: Path, dx_um: float = GRID_UM, dy_um: float = 0.0) -> Path:
     """The whole cell (every shape and label, the boundary too) moved by (dx_um, dy_um): one grid
     step in x by default, so the box leaves the origin and the pins leave their tracks."""
-    layout, cell = _load(cell_gds)
+    layout, cell = load(cell_gds)
     cell.transform(db.Trans(_d(layout, dx_um), _d(layout, dy_um)))
-    return _save(layout, out / cell_gds.name)
+    return save(layout, out / cell_gds.name)
 
 
 def layer_removed(cell_gds: Path, out: Path, key: str) -> Path:
     """Every shape of one layer (tech.LAYERS key, e.g. "areaid_sc" or "prboundary") removed."""
-    layout, cell = _load(cell_gds)
+    layout, cell = load(cell_gds)
     _boundary_shapes(cell, key).clear()
-    return _save(layout, out / cell_gds.name)
+    return save(layout, out / cell_gds.name)
 
 
 def areaid_removed(cell_gds: Path, out: Path) -> Path:
@@ -61,7 +49,7 @@ def prboundary_removed(cell_gds: Path, out: Path) -> Path:
 
 def boundary_right_moved(cell_gds: Path, out: Path, dx_um: float) -> Path:
     """prBoundary and areaid.sc both grown (dx_um > 0) or shrunk (dx_um < 0) on the right."""
-    layout, cell = _load(cell_gds)
+    layout, cell = load(cell_gds)
     dx = _d(layout, dx_um)
     for key in ("prboundary", "areaid_sc"):
         shapes = _boundary_shapes(cell, key)
@@ -70,7 +58,7 @@ def boundary_right_moved(cell_gds: Path, out: Path, dx_um: float) -> Path:
         shapes.clear()
         b = boxes[0]
         shapes.insert(db.Box(b.left, b.bottom, b.right + dx, b.top))
-    return _save(layout, out / cell_gds.name)
+    return save(layout, out / cell_gds.name)
 
 
 def one_step_wider(cell_gds: Path, out: Path) -> Path:
@@ -152,4 +140,4 @@ def write_block(library_gds: Path, out: Path, damage: str | None = None) -> tupl
                            "x": round(px * layout.dbu, 6), "y": round(py * layout.dbu, 6)})
             x += w
     top.insert(db.CellInstArray(group.cell_index(), db.Trans(group_dx, 0)))
-    return _save(layout, out / f"{BLOCK_TOP}{'_' + damage if damage else ''}.gds"), placed
+    return save(layout, out / f"{BLOCK_TOP}{'_' + damage if damage else ''}.gds"), placed

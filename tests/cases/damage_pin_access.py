@@ -9,19 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from kontaktlint.tech import LAYERS, RULES, ROW
-
-
-def _load(gds: Path) -> tuple[db.Layout, db.Cell]:
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.top_cell()
-
-
-def _save(layout: db.Layout, path: Path) -> Path:
-    opts = db.SaveLayoutOptions()
-    opts.gds2_write_timestamps = False
-    layout.write(str(path), opts)
-    return path
+from tests.cases.damage import load, save
 
 
 def y_pin_one_access_point(inv_gds: Path, out: Path, pin: str = "Y") -> Path:
@@ -36,7 +24,7 @@ def y_pin_one_access_point(inv_gds: Path, out: Path, pin: str = "Y") -> Path:
     and every licon stays covered (0.08 past it left and right, li.5); the pieces stay one node Y
     through the p drain. The Y label at y = 1.87 falls in the cut and names nothing; the labels at
     y = 0.51 and 1.19 still name Y."""
-    layout, cell = _load(inv_gds)
+    layout, cell = load(inv_gds)
     li_index = layout.layer(*LAYERS["li1"])
     li = db.Region(cell.shapes(li_index)).merged()
     labels = [t for t in cell.shapes(layout.layer(*LAYERS["li1_label"])).each(db.Shapes.STexts)
@@ -61,4 +49,4 @@ def y_pin_one_access_point(inv_gds: Path, out: Path, pin: str = "Y") -> Path:
         damaged = db.Region(cell.shapes(index)) - cuts
         cell.shapes(index).clear()
         cell.shapes(index).insert(damaged)
-    return _save(layout, out / inv_gds.name)
+    return save(layout, out / inv_gds.name)

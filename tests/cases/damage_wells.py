@@ -16,24 +16,12 @@ from pathlib import Path
 import klayout.db as db
 
 from kontaktlint.tech import GRID_UM, LAYERS, ROW, um
-
-
-def _load(gds: Path) -> tuple[db.Layout, db.Cell]:
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.top_cell()
-
-
-def _save(layout: db.Layout, path: Path) -> Path:
-    opts = db.SaveLayoutOptions()
-    opts.gds2_write_timestamps = False
-    layout.write(str(path), opts)
-    return path
+from tests.cases.damage import load, save
 
 
 def move_edge(gds: Path, out: Path, layer: str, edge_um: float, which: str, dy_um: float) -> Path:
     """Move the `which` ("bottom"/"top") edge of `layer` lying at y = edge_um by dy_um (+ up)."""
-    layout, cell = _load(gds)
+    layout, cell = load(gds)
     shapes = cell.shapes(layout.layer(*LAYERS[layer]))
     region = db.Region(shapes).merged()
     y, d = um(edge_um), um(dy_um)
@@ -51,7 +39,7 @@ def move_edge(gds: Path, out: Path, layer: str, edge_um: float, which: str, dy_u
     region = region + strips if grow else region - strips
     shapes.clear()
     shapes.insert(region.merged())
-    return _save(layout, out / gds.name)
+    return save(layout, out / gds.name)
 
 
 def nwell_bottom_raised(gds: Path, out: Path) -> Path:
