@@ -91,6 +91,9 @@ class Rules:
     polycont_pdiff_space: float = 0.235  # licon.9 + psdm.5a
     npc_polycont_enc: float = 0.1        # npc enclosure of a poly licon
     npc_width: float = 0.27              # npc.1
+    npc_space: float = 0.27              # npc.2
+    hvtp_width: float = 0.38             # hvtp.1
+    hvtp_space: float = 0.38             # hvtp.2
     li_width: float = 0.17               # li.1
     li_space: float = 0.17               # li.3
     li_licon_enc_dir: float = 0.08       # li.5 (one direction)

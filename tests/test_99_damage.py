@@ -1,7 +1,16 @@
 """Damaged copies of the built cells (tests/cases/damage.py), each caught by the check named for it.
 
 The Liberty damage (a delay halved) is caught by the regeneration check in test_60_liberty.py, where
-the regenerated Liberty already is.
+the regenerated Liberty already is. The structural damages sit beside the check named for them,
+each one grid step past its limit on each side with the intact cell clean:
+  grid_site (test_81): the cell shifted off the site grid, areaid.sc or prBoundary removed, one
+      grid step wider or narrower than whole sites (tests/cases/damage_grid_site.py);
+  wells (test_82): the nwell bottom raised and lowered, an nsdm/psdm edge moved toward the other
+      implant (tests/cases/damage_wells.py);
+  pin_access (test_83): a pin reduced to one reachable track (tests/cases/damage_pin_access.py);
+  contact_count (test_84): one rail mcon removed, on either rail (damage.one_rail_mcon_removed);
+  abutment (test_86): two abutting cells whose nwell bands miss by one grid step
+      (damage.nwell_bottom_moved).
 """
 from __future__ import annotations
 

@@ -28,13 +28,18 @@ Layers and their (width, space) rules, in um:
     mcon (ct.1 0.17, ct.2 0.19), met1 (met1.1 0.14, met1.2 0.14).
 "Near the shared edge": within the layer's spacing rule of it (a marker must touch that strip), the
 merged layer clipped to a window wider by the spacing and the width rule, so that no marker of a
-clip edge reaches the strip; a layer that only one of the two cells draws in the window is skipped. A marker
-already present in one cell alone is that cell's own DRC business, not the abutment's, and is left
-out (markers are compared as edge pairs, each cell's own checked in the same window).
+clip edge reaches the strip; a layer that only one of the two cells draws in the window is
+skipped. A marker already present in one cell alone is that cell's own DRC business, not the
+abutment's, and is left out (markers are compared as edge pairs, each cell's own checked in the
+same window). Shapes of the two cells that overlap across the edge merge, as the mask merges them;
+a short made that way between two nets is LVS's to find.
 
-Each cell's whole box is also checked against the other's: shapes of different cells in different
-nets that overlap show up in LVS, not here. The Magic and KLayout decks run on the arrays of
-abutting cells as well (tests/cases/arrays.py); this check says which edge and which rule.
+Configurations (configurations(), check_both_ways()): `right` beside `left` in each orientation
+pair of SIDE_BY_SIDE (R0/MY on either side), in an R0 row and in a flipped (MX) row, and on the
+flipped row above (sharing VPWR) and below (sharing VGND). A library's report pairs each cell with
+itself (check_self); a placed block pairs every two cells side by side in its rows (check_block),
+each pair of masters in the same relative placement judged once. The Magic and KLayout decks run
+on arrays of abutting cells as well (tests/cases/arrays.py); this check says which edge and rule.
 """
 from __future__ import annotations
 
@@ -47,7 +52,6 @@ from kontaktlint.checks import Finding
 
 CHECK = "abutment"
 R = tech.RULES
-HVTP_RULE = 0.38          # hvtp.1 / hvtp.2 (width, space): not drawn by our PCells, so not in RULES
 
 KINDS = {
     "rail_mismatch": "the rails cross the shared edge over different y-intervals on its two sides",
@@ -60,13 +64,13 @@ BANDS = ("nwell", "hvtp")       # the row's bands: every cell draws them alike
 # layer -> (drawn layer keys merged into it, width rule, space rule), um
 LAYER_RULES: dict[str, tuple[tuple[str, ...], float, float]] = {
     "nwell": (("nwell",), R.nwell_width, R.nwell_space),
-    "hvtp": (("hvtp",), HVTP_RULE, HVTP_RULE),
+    "hvtp": (("hvtp",), R.hvtp_width, R.hvtp_space),
     "nsdm": (("nsdm",), R.implant_width, R.implant_space),
     "psdm": (("psdm",), R.implant_width, R.implant_space),
     "difftap": (("diff", "tap"), R.difftap_width, R.difftap_space),
     "poly": (("poly",), R.poly_width, R.poly_space),
     "licon": (("licon",), R.licon_size, R.licon_space),
-    "npc": (("npc",), R.npc_width, R.npc_width),
+    "npc": (("npc",), R.npc_width, R.npc_space),
     "li1": (("li1", "li1_pin"), R.li_width, R.li_space),
     "mcon": (("mcon",), R.mcon_size, R.mcon_space),
     "met1": (("met1", "met1_pin"), R.met1_width, R.met1_space),
