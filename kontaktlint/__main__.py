@@ -2,7 +2,8 @@
 
     python3 -m kontaktlint --gds X.gds [--lef X.lef ...] [--cells a,b] [--no-xor]
         Every QA check on our cells (kontaktlint.kit.CELL_CHECKS: grid and site, wells and implants,
-        pin access, contact count with the rails, LEF against GDS (with --lef), tie topology), every
+        pin access, contact count with the rails, LEF against GDS (with --lef), tie topology; the
+        sizing lint on the schematic of each logic cell of the registry), every
         ordered pair of the cells in abutment (and, with the kit, each beside the kit's
         tech.KIT_NEIGHBOURS both ways), and the kit XOR; prints the findings per cell, grouped by
         check and kind. Exit code 1 when there is any finding, 2 on a usage error.
@@ -10,7 +11,8 @@
     python3 -m kontaktlint kit --out reports/ [--ours build/gds/kontakt_sc.gds] [--jobs N]
         Every check over every cell of the kit library (GDS and LEF from tech.pdk_paths()), one
         extraction a cell, N worker processes (default: the cores this process may use); writes one
-        report per check, reports/kit_<check>.md. With --ours, also kit_xor.md: our cells against
+        report per check, reports/kit_<check>.md (the sizing lint over the kit's SPICE too, with its own
+        report kit_sizing_lint.md). With --ours, also kit_xor.md: our cells against
         the kit (EQUAL, NEAR: only one-grid-step slivers, or differs). Findings on the kit are
         reported; exit code 0.
 
@@ -38,7 +40,7 @@ from pathlib import Path
 import cells as registry
 from kontaktlint import kit as qa
 from kontaktlint import layout_nets, tech
-from kontaktlint.checks import Finding, abutment, kit_xor, lef_vs_gds, tie_topology
+from kontaktlint.checks import Finding, abutment, kit_xor, lef_vs_gds, sizing_lint, tie_topology
 
 TOP_LINES = 20          # findings printed per check of a block
 BENCH_TARGET = 20.0      # kit --bench: all checks over the kit within 20 reads of its GDS
@@ -106,6 +108,10 @@ def run_cells(argv: list[str]) -> int:
             findings += got_xor
             if near is not None:
                 nearest.append(near)
+    # the netlist checks on our cells' schematics (the registry's): sizing lint
+    for cell in cells:
+        if cell in registry.CELLS and registry.kind(cell) == "logic":
+            findings += sizing_lint.check_ours(cell)[0]
     # abutment: every ordered pair of the cells, and each beside the kit's neighbours both ways
     pairs = 0
     neighbours = {} if kit_layout is None else {
@@ -139,9 +145,12 @@ def kit_reports(out_dir: Path, ours: Path | None = None, jobs: int = 1) -> dict[
     returns the numbers (for tests)."""
     result = qa.run_kit(jobs)
     qa.write_reports(result, out_dir)
+    # the netlist checks over the kit's SPICE: their own reports
+    sizing = sizing_lint.kit_report(out_dir / "kit_sizing_lint.md")
     numbers: dict[str, object] = {"cells": len(result.cells), "result": result,
                                   "compared": result.counts.get("lef_compared", 0)}
     numbers.update(result.findings)
+    numbers["sizing_lint"] = sizing
     if ours is not None:
         layout = layout_nets.read(tech.pdk_paths()["kit_gds"])
         our_layout = layout_nets.read(ours)
@@ -193,6 +202,8 @@ def run_kit(argv: list[str]) -> int:
         return 2
     print(f"kit: {result['cells']} cells; " + "; ".join(
         f"{check} {len(result[check])} findings" for check in qa.CELL_CHECKS if check in result))
+    print(f"kit netlists: sizing_lint {result['sizing_lint']['cells']} cells, "
+          f"{len(result['sizing_lint']['findings_list'])} findings")
     if "kit_xor" in result:
         xf = result["kit_xor"]
         print(f"kit_xor: {sum(f.kind == 'equals_kit_cell' for f in xf)} of our cells equal a kit cell, "

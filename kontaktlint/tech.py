@@ -169,6 +169,15 @@ def track_y(j: int) -> float:
 
 
 # --------------------------------------------------------------------------------------------
+# Sizing: the unit widths of the scaling rule (../shared/seeds/000_676c364cd3845b0e.txt line 426)
+# --------------------------------------------------------------------------------------------
+# A drive-1 inverter's nfet and pfet widths (um): our inverters are drawn in fingers of these, a
+# series device is scaled by its stack (kontaktlint/checks/sizing_lint.py judges it).
+UNIT_W_N = 0.64
+UNIT_W_P = 0.985
+
+
+# --------------------------------------------------------------------------------------------
 # Rail contacts: the mcon row joining the li1 under each rail to its met1
 # --------------------------------------------------------------------------------------------
 # A rail is shared: with the cells on either side and, flipped, with the row above or below. Their

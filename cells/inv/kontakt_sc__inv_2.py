@@ -26,7 +26,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from kontaktlint.tech import ROW, RULES, track_x, track_y, yield_space
+from kontaktlint.tech import ROW, RULES, UNIT_W_N, UNIT_W_P, track_x, track_y, yield_space
 from cells.row import SIGNAL_LI_Y0, SIGNAL_LI_Y1, cell_width, draw_frame, draw_logic_implants, flatten, pin, power_pins
 from pcells.draw import licon_array, mcon_array, paint
 from pcells.geometry import Box, fet_geometry, snap
@@ -36,8 +36,8 @@ NAME = "kontakt_sc__inv_2"
 SITES = 3
 FINGERS = 2
 L = 0.15
-W_N = 0.64
-W_P = 0.985
+W_N = UNIT_W_N          # one finger each: the drive-1 widths of the sizing rule (tech.py)
+W_P = UNIT_W_P
 GATE_SPACE = RULES.licon_gate_space            # 0.055: no room for the yield step in 3 sites
 END_ENC = RULES.diff_licon_enc                 # 0.04, likewise
 STACK_X = round(RULES.difftap_space / 2, 3)    # 0.135: left edge of both diffusions
