@@ -3,7 +3,8 @@
     python3 -m kontaktlint --gds X.gds [--lef X.lef ...] [--cells a,b] [--no-xor]
         Every QA check on our cells (kontaktlint.kit.CELL_CHECKS: grid and site, wells and implants,
         pin access, contact count with the rails, LEF against GDS (with --lef), tie topology; the
-        sizing lint on the schematic of each logic cell of the registry), every
+        sizing lint on the schematic of each logic cell of the registry, the static current of each
+        registry cell at every corner), every
         ordered pair of the cells in abutment (and, with the kit, each beside the kit's
         tech.KIT_NEIGHBOURS both ways), and the kit XOR; prints the findings per cell, grouped by
         check and kind. Exit code 1 when there is any finding, 2 on a usage error.
@@ -11,8 +12,9 @@
     python3 -m kontaktlint kit --out reports/ [--ours build/gds/kontakt_sc.gds] [--jobs N]
         Every check over every cell of the kit library (GDS and LEF from tech.pdk_paths()), one
         extraction a cell, N worker processes (default: the cores this process may use); writes one
-        report per check, reports/kit_<check>.md (the sizing lint over the kit's SPICE too, with its own
-        report kit_sizing_lint.md). With --ours, also kit_xor.md: our cells against
+        report per check, reports/kit_<check>.md (the sizing lint and the static current over the
+        kit's netlists too: kit_sizing_lint.md, kit_static_current.md). With --ours, also kit_xor.md:
+        our cells against
         the kit (EQUAL, NEAR: only one-grid-step slivers, or differs). Findings on the kit are
         reported; exit code 0.
 
@@ -40,7 +42,8 @@ from pathlib import Path
 import cells as registry
 from kontaktlint import kit as qa
 from kontaktlint import layout_nets, tech
-from kontaktlint.checks import Finding, abutment, kit_xor, lef_vs_gds, sizing_lint, tie_topology
+from kontaktlint.checks import (Finding, abutment, kit_xor, lef_vs_gds, sizing_lint, static_current,
+                                tie_topology)
 
 TOP_LINES = 20          # findings printed per check of a block
 BENCH_TARGET = 20.0      # kit --bench: all checks over the kit within 20 reads of its GDS
@@ -108,10 +111,18 @@ def run_cells(argv: list[str]) -> int:
             findings += got_xor
             if near is not None:
                 nearest.append(near)
-    # the netlist checks on our cells' schematics (the registry's): sizing lint
-    for cell in cells:
-        if cell in registry.CELLS and registry.kind(cell) == "logic":
-            findings += sizing_lint.check_ours(cell)[0]
+    # the netlist checks on our cells' schematics (the registry's): sizing lint on the logic cells,
+    # static current on every cell with devices at every corner (the bound from our library's own)
+    import tempfile
+    ours = [c for c in cells if c in registry.CELLS]
+    findings += [f for c in ours if registry.kind(c) == "logic" for f in sizing_lint.check_ours(c)[0]]
+    if ours:
+        with tempfile.TemporaryDirectory(prefix="kontaktlint_static_") as tmp:
+            for corner in tech.CORNERS:       # the whole library in one session a corner
+                currents = static_current.library_currents(corner, Path(tmp) / corner.name)
+                bound = static_current.bound_from(corner, currents)
+                for cell in ours:
+                    findings += static_current.judge(cell, currents[cell], bound)
     # abutment: every ordered pair of the cells, and each beside the kit's neighbours both ways
     pairs = 0
     neighbours = {} if kit_layout is None else {
@@ -140,17 +151,19 @@ def _as_cell(f: Finding, cell: str) -> Finding:
     return Finding(f.check, f.kind, cell, f.node, f.layer, f.x, f.y, f.count, f"{f.cell}: {f.detail}")
 
 
-def kit_reports(out_dir: Path, ours: Path | None = None, jobs: int = 1) -> dict[str, object]:
+def kit_reports(out_dir: Path, ours: Path | None = None, jobs: int = 1,
+                netlists: bool = True) -> dict[str, object]:
     """Every check over the kit, one report per check in `out_dir` (and kit_xor.md with `ours`);
-    returns the numbers (for tests)."""
+    netlists=False leaves out the checks on the kit's netlists (sizing lint, static current: each
+    has its own test over the kit); returns the numbers (for tests)."""
     result = qa.run_kit(jobs)
     qa.write_reports(result, out_dir)
-    # the netlist checks over the kit's SPICE: their own reports
-    sizing = sizing_lint.kit_report(out_dir / "kit_sizing_lint.md")
     numbers: dict[str, object] = {"cells": len(result.cells), "result": result,
                                   "compared": result.counts.get("lef_compared", 0)}
     numbers.update(result.findings)
-    numbers["sizing_lint"] = sizing
+    if netlists:     # the netlist checks over the kit's SPICE (and CDL): their own reports
+        numbers["sizing_lint"] = sizing_lint.kit_report(out_dir / "kit_sizing_lint.md")
+        static_current.kit_report(out_dir / "kit_static_current.md", jobs)
     if ours is not None:
         layout = layout_nets.read(tech.pdk_paths()["kit_gds"])
         our_layout = layout_nets.read(ours)
@@ -181,6 +194,8 @@ def run_kit(argv: list[str]) -> int:
     ap.add_argument("--ours", type=Path, help="our library GDS: also write kit_xor.md")
     ap.add_argument("--jobs", type=int, default=None, help="worker processes (default: the cores; --bench: 2)")
     ap.add_argument("--bench", action="store_true", help="time every check over the kit against one read of its GDS")
+    ap.add_argument("--layout-only", action="store_true",
+                    help="only the checks on the kit's layout (not sizing lint and static current on its netlists)")
     args = ap.parse_args(argv)
     if not args.bench and args.out is None:
         ap.error("--out is required (or --bench)")
@@ -196,14 +211,16 @@ def run_kit(argv: list[str]) -> int:
                 print(f"    CPU {key[4:-2]}: {got[key]:.2f} s")
             print(f"  ratio: {got['ratio']:.0f}x one read (target: at most {BENCH_TARGET:.0f}x)")
             return 0
-        result = kit_reports(args.out, args.ours, args.jobs or _cores())
+        result = kit_reports(args.out, args.ours, args.jobs or _cores(), netlists=not args.layout_only)
     except tech.NoKit as exc:
         print(str(exc), file=sys.stderr)
         return 2
     print(f"kit: {result['cells']} cells; " + "; ".join(
         f"{check} {len(result[check])} findings" for check in qa.CELL_CHECKS if check in result))
-    print(f"kit netlists: sizing_lint {result['sizing_lint']['cells']} cells, "
-          f"{len(result['sizing_lint']['findings_list'])} findings")
+    if "sizing_lint" in result:
+        print(f"kit netlists: sizing_lint {result['sizing_lint']['cells']} cells, "
+              f"{len(result['sizing_lint']['findings_list'])} findings; static_current in "
+              f"{args.out / 'kit_static_current.md'}")
     if "kit_xor" in result:
         xf = result["kit_xor"]
         print(f"kit_xor: {sum(f.kind == 'equals_kit_cell' for f in xf)} of our cells equal a kit cell, "

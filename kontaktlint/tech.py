@@ -178,6 +178,16 @@ UNIT_W_P = 0.985
 
 
 # --------------------------------------------------------------------------------------------
+# Static current: the DC supply current any input vector of a cell may draw (A), per corner
+# --------------------------------------------------------------------------------------------
+# 100 x the largest per-vector current our library's cells drew when it was set (inv_2: 3.02 pA at
+# tt, 5.68 pA at ss, 10.0 pA at ff; kontaktlint/checks/static_current.py says why 100, and
+# tests/test_68_static_current.py holds it to the library's currents as measured in each run). A
+# stated number, so that a cell that leaks cannot raise its own bound.
+STATIC_CURRENT_BOUND_A = {"tt_025C_1v80": 0.302e-9, "ss_100C_1v60": 0.568e-9, "ff_n40C_1v95": 1.00e-9}
+
+
+# --------------------------------------------------------------------------------------------
 # Rail contacts: the mcon row joining the li1 under each rail to its met1
 # --------------------------------------------------------------------------------------------
 # A rail is shared: with the cells on either side and, flipped, with the row above or below. Their

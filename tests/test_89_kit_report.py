@@ -19,8 +19,9 @@ from kontaktlint.checks import abutment, contact_count, grid_site, pin_access, t
 @pytest.fixture(scope="module")
 def reports(kit, built, run_dir):
     out = run_dir("kit_report")
+    # the layout checks (the netlist checks' kit runs are tested in test_32 and test_68)
     res = subprocess.run([sys.executable, "-m", "kontaktlint", "kit", "--out", str(out), "--jobs", "2",
-                          "--ours", str(built / "kontakt_sc.gds")], capture_output=True, text=True)
+                          "--layout-only", "--ours", str(built / "kontakt_sc.gds")], capture_output=True, text=True)
     assert res.returncode == 0, res.stdout + res.stderr
     return out, res.stdout
 

@@ -51,7 +51,7 @@ installs the Debian packages the project uses if missing, then runs `make test`.
 | `signoff/noise_margin.py` | DC transfer curves of every inverter and every tie's internal stage, VIL/VIH/VOL/VOH and both margins at every corner, beside the reference notes' closed forms |
 | `signoff/pictures.py` | the datasheets' small PNG pictures: each cell's layout, and the transfer curves |
 | `signoff/orfs/` | the block: OpenROAD-flow-scripts' gcd (read from `$FLOW_HOME`) under `kontakt_gcd.v`, built with our inverters, tap, fill, decap and tie cells (taken from the registry by role); `block_spec.toml` states its spec (clock, I/O delays, uncertainty, derates, limits, flow corner, corner-RC pairs), tested against the SDC, the flow config and OpenSTA |
-| `kontaktlint/checks/` | QA checks, one module each: `grid_site` (site, grid, boundary, pins on tracks; a block's placement), `wells` (nwell and implant bands; a block's rows), `pin_access` (two track points per signal pin), `contact_count` (redundant contacts, and the rails' mcon rows), `lef_vs_gds`, `abutment` (two cells edge to edge: rails, wells, rules across the edge; every pair side by side in a block), `tie_topology`, `kit_xor` |
+| `kontaktlint/checks/` | QA checks, one module each: `grid_site` (site, grid, boundary, pins on tracks; a block's placement), `wells` (nwell and implant bands; a block's rows), `pin_access` (two track points per signal pin), `contact_count` (redundant contacts, and the rails' mcon rows), `lef_vs_gds`, `abutment` (two cells edge to edge: rails, wells, rules across the edge; every pair side by side in a block), `tie_topology`, `kit_xor`; on netlists: `sizing_lint` (series devices scaled by their stack, the notes' rule), `static_current` (every input vector at DC against a stated bound) |
 | `kontaktlint/layout_nets.py`, `kontaktlint/kit.py` | the one extraction a cell every check shares; the runner: every check over a library on worker processes, one report per check, the bench |
 | `tests/` | one pytest module a sign-off step, numbered by level; `tests/cases/` holds inputs the project writes |
 | `reports/` | short reports: the QA kit over sky130_fd_sc_hd (`kit_<check>.md`), over the routed block (`block_qa.md`), our cells beside the kit's, the independent verification, decap and tie DC figures, noise margins, the block's timing per corner |
