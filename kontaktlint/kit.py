@@ -194,8 +194,7 @@ def report_text(check: str, result: Result, title: str | None = None) -> str:
     lines = [f"# {title or check} over {tech.KIT_LIBRARY}", "",
              f"- cells checked (carrying areaid.sc): {len(result.cells)}",
              f"- cells with findings: {len({f.cell for f in found})}; findings: {len(found)}",
-             f"- rules: kontaktlint/checks/{check}.py; CPU time {result.seconds.get(check, 0.0):.2f} s "
-             f"(the shared extraction apart: {result.seconds.get('extract', 0.0):.2f} s for all checks)"]
+             f"- rules: kontaktlint/checks/{check}.py (its time: `python3 -m kontaktlint kit --bench`)"]
     if check == "lef_vs_gds":
         lines.append(f"- cells with a LEF macro: {result.counts.get('lef_compared', 0)}; LEF shapes on layers "
                      f"without a GDS layer in tech.LAYERS (pwell, met2..), not checked: "

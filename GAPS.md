@@ -10,4 +10,4 @@ One row a figure the library does not meet yet. CI prints this list; no release 
 | tap_1 p-tap contacts | cells/tap/kontakt_sc__tap_1.py | one licon: 0.525 um between the implant bands holds one with licon.7's 0.12 um | two, as on the n tap |
 | decap_4 capacitance density | reports/decap_dc.md | 2.60 fF/um2 at tt, 0.92x the kit's decap_4 (2.83): the cross-coupling (no gate on a rail) needs two staggered gate pads between the diffusions | the kit's 2.83 fF/um2 with no gate on a rail |
 | tie area | cells/tie/ | tiehi_1 and tielo_1 5 sites each (6.256 um2 a constant): a diode, a keeper, an inverter and the output device on one 4-gate diffusion | the kit's conb_1 gives both constants in 3 sites (3.7536 um2) through poly resistors, with no device between a rail and its output |
-| QA kit speed over the kit (`python3 -m kontaktlint kit --bench --jobs 2`) | the bench's output (`make` prints it) | about 300x one read of the kit GDS (9.5 s against a 32 ms read on 2 workers; the read is the fastest of 5, warm). CPU per part: extraction 4.7 s, abutment (each cell beside itself, 5 ways) 5.3 s, contact count 5.1 s, LEF against GDS 0.9 s, pin access 0.7 s, the rest under 0.4 s each; reading the kit's LEF and Liberty alone takes 0.64 s, 20x the read | at most 20x one read |
+| QA kit speed over the kit (`python3 -m kontaktlint kit --bench --jobs 2`) | the bench's output (`make` prints it) | 300x to 410x one read of the kit GDS, as the machine is loaded (9.5 s against a 32 ms read; 9.1 s against 22 ms; 2 workers, the read the fastest of 5, warm). CPU per part: extraction 3.2-4.7 s, abutment (each cell beside itself, 5 ways) 3.5-5.3 s, contact count 3.3-5.1 s, LEF against GDS 0.6-0.9 s, pin access 0.4-0.7 s, the rest under 0.4 s each; reading the kit's LEF and Liberty alone takes 0.64 s, 20x the read | at most 20x one read |

@@ -2,7 +2,7 @@
 
 - cells checked (carrying areaid.sc): 446
 - cells with findings: 0; findings: 0
-- rules: kontaktlint/checks/abutment.py; CPU time 4.94 s (the shared extraction apart: 4.39 s for all checks)
+- rules: kontaktlint/checks/abutment.py (its time: `python3 -m kontaktlint kit --bench`)
 - each cell beside, above and below a copy of itself: 2230 configurations
 
 | kind | findings | cells | what it means | kit at fault, or a rule the check lacks |

@@ -2,7 +2,7 @@
 
 - cells checked (carrying areaid.sc): 446
 - cells with findings: 30; findings: 36
-- rules: kontaktlint/checks/contact_count.py; CPU time 4.84 s (the shared extraction apart: 4.39 s for all checks)
+- rules: kontaktlint/checks/contact_count.py (its time: `python3 -m kontaktlint kit --bench`)
 
 | kind | findings | cells | what it means | kit at fault, or a rule the check lacks |
 |---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 - cells checked (carrying areaid.sc): 446
 - cells with findings: 336; findings: 1123
-- rules: kontaktlint/checks/grid_site.py; CPU time 0.11 s (the shared extraction apart: 4.39 s for all checks)
+- rules: kontaktlint/checks/grid_site.py (its time: `python3 -m kontaktlint kit --bench`)
 
 | kind | findings | cells | what it means | kit at fault, or a rule the check lacks |
 |---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 - cells checked (carrying areaid.sc): 446
 - cells with findings: 2; findings: 7
-- rules: kontaktlint/checks/lef_vs_gds.py; CPU time 0.86 s (the shared extraction apart: 4.39 s for all checks)
+- rules: kontaktlint/checks/lef_vs_gds.py (its time: `python3 -m kontaktlint kit --bench`)
 - cells with a LEF macro: 445; LEF shapes on layers without a GDS layer in tech.LAYERS (pwell, met2..), not checked: 1397
 
 | kind | findings | cells | what it means | kit at fault, or a rule the check lacks |

@@ -2,7 +2,7 @@
 
 - cells checked (carrying areaid.sc): 446
 - cells with findings: 286; findings: 540
-- rules: kontaktlint/checks/pin_access.py; CPU time 0.62 s (the shared extraction apart: 4.39 s for all checks)
+- rules: kontaktlint/checks/pin_access.py (its time: `python3 -m kontaktlint kit --bench`)
 
 | kind | findings | cells | what it means | kit at fault, or a rule the check lacks |
 |---|---|---|---|---|

@@ -1,13 +1,13 @@
 # sizing_lint over sky130_fd_sc_hd
 
 - cells judged: 420 (every subckt of the kit's SPICE with a Liberty entry and a drive _N, N >= 1, in its name; 437 subckts, 428 Liberty cells); not judged (no drive, or _0, in the name): a2111oi_0, a21boi_0, and2_0, einvn_0, macro_sparecell, o21ai_0, o311ai_0, or2_0
-- unit widths at drive 1, from the kit's inv_1 (its SPICE, fingers summed): nfet 0.650 um, pfet 1.000 um; a cell of drive N has N x unit (ours, for our cells: nfet 0.640 um, pfet 0.985 um from kontakt_sc__inv_2's W_N, W_P; they should move to tech.py)
+- unit widths at drive 1, from the kit's inv_1 (its SPICE, fingers summed): nfet 0.650 um, pfet 1.000 um; a cell of drive N has N x unit (ours, for our cells: nfet 0.640 um, pfet 0.985 um, tech.UNIT_W_N and UNIT_W_P)
 - rule: series devices scaled by the number put in series, parallel ones left at unit (../shared/seeds/000_676c364cd3845b0e.txt line 426, figure 2.5); a device is held to its deepest rail-to-output path; each stage of a multi-stage cell is judged on its own (kontaktlint/checks/sizing_lint.py)
 - folded devices judged: 5314; in series (depth >= 2): 2976; devices by depth: 0: 74, 1: 2264, 2: 1824, 3: 836, 4: 316; deepest paths passing through a gate net that is not a stage output: 0
 - cells with findings: 346; findings: 2976; notes: 20
 - unscaled_series on an output stage (its path ends on a port): 772; on an internal stage: 2204; not scaled at all (W <= 1 x unit x drive): 2976
 - elements not judged (resistors, diodes, subckt instances): 3 in 2 cells
-- CPU time 2.88 s (reading the subckts with signoff.netgen.subckt 2.40 s, judging 0.19 s)
+- CPU time 1.42 s (reading the subckts with signoff.netgen.subckt 1.18 s, judging 0.10 s)
 
 | kind | count | cells | what it means | kit at fault, or a rule the check lacks |
 |---|---|---|---|---|

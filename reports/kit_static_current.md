@@ -31,7 +31,7 @@ Our cells, largest current per corner (A):
 - ngspice sessions: 24 (8 batches x 3 corners, 0 split); our cells' bound: one more a corner; vectors run (both views): tt_025C_1v80 9056, ss_100C_1v60 9056, ff_n40C_1v95 9056
 - cells not run: 0
 - findings: 4 in 1 cells (spice view 2, cdl view 2)
-- time: 126 s wall on 8 workers, 447 s CPU (every process, ngspice and Python), ngspice 767 s wall summed over the sessions
+- time: 107 s wall on 8 workers, 360 s CPU (every process, ngspice and Python), ngspice 652 s wall summed over the sessions
 
 | kind | findings | cells | what it means | kit at fault, or a rule the check lacks |
 |---|---|---|---|---|
@@ -69,5 +69,5 @@ Reading: a fault of the kit's SPICE netlist, not of the cell as the CDL draws it
 | lpflow_clkinvkapwr_16 | spice | tt_025C_1v80 | A=1 | 3.64e-11 | 0.12 | 12 |
 | lpflow_clkinvkapwr_16 | cdl | tt_025C_1v80 | A=1 | 3.64e-11 | 0.12 | 12 |
 | clkinv_16 | cdl | tt_025C_1v80 | A=1 | 3.64e-11 | 0.12 | 12 |
-| clkinv_16 | cdl | ff_n40C_1v95 | A=1 | 1.17e-10 | 0.116 | 11.6 |
-| lpflow_clkinvkapwr_16 | cdl | ff_n40C_1v95 | A=1 | 1.17e-10 | 0.116 | 11.6 |
+| clkinv_16 | cdl | ff_n40C_1v95 | A=1 | 1.17e-10 | 0.117 | 11.6 |
+| lpflow_clkinvkapwr_16 | cdl | ff_n40C_1v95 | A=1 | 1.17e-10 | 0.117 | 11.6 |

@@ -2,7 +2,7 @@
 
 - cells checked (carrying areaid.sc): 446
 - cells with findings: 17; findings: 44
-- rules: kontaktlint/checks/tie_topology.py; CPU time 0.49 s (the shared extraction apart: 4.39 s for all checks)
+- rules: kontaktlint/checks/tie_topology.py (its time: `python3 -m kontaktlint kit --bench`)
 - FETs extracted: 8389
 - tie cells (an output with a constant function in the kit's Liberty): conb_1 (HI=1, LO=0), macro_sparecell (LO=0)
 - rails are the nets named VPWR, VGND; gates on other supply pins of the Liberty (not rails by the rule, not judged): lpflow_decapkapwr_12 1 on KAPWR, lpflow_decapkapwr_3 1 on KAPWR, lpflow_decapkapwr_4 1 on KAPWR, lpflow_decapkapwr_6 1 on KAPWR, lpflow_decapkapwr_8 1 on KAPWR

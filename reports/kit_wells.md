@@ -2,7 +2,7 @@
 
 - cells checked (carrying areaid.sc): 446
 - cells with findings: 7; findings: 34
-- rules: kontaktlint/checks/wells.py; CPU time 0.17 s (the shared extraction apart: 4.39 s for all checks)
+- rules: kontaktlint/checks/wells.py (its time: `python3 -m kontaktlint kit --bench`)
 
 | kind | findings | cells | what it means | kit at fault, or a rule the check lacks |
 |---|---|---|---|---|
