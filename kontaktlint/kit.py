@@ -22,8 +22,8 @@ from pathlib import Path
 import klayout.db as db
 
 from kontaktlint import layout_nets, tech
-from kontaktlint.checks import (Finding, abutment, contact_count, grid_site, lef_vs_gds, pin_access,
-                                tie_topology, wells)
+from kontaktlint.checks import (Finding, abutment, contact_count, grid_site, kind_table, lef_vs_gds,
+                                pin_access, tie_topology, wells)
 
 # the checks run on each cell, in this order; abutment pairs the cell with itself (check_self) here
 CELL_CHECKS = ("grid_site", "wells", "pin_access", "contact_count", "lef_vs_gds", "tie_topology", "abutment")
@@ -213,17 +213,10 @@ def report_text(check: str, result: Result, title: str | None = None) -> str:
     if check == "abutment":
         lines.append(f"- each cell beside, above and below a copy of itself: "
                      f"{result.counts.get('abutment_configurations', 0)} configurations")
-    lines += ["", "| kind | findings | cells | what it means | kit at fault, or a rule the check lacks |",
-              "|---|---|---|---|---|"]
+    lines += [""] + kind_table(found, meanings, verdicts)
     by_kind: dict[str, list[Finding]] = defaultdict(list)
     for f in found:
         by_kind[f.kind].append(f)
-    for kind in sorted(by_kind):
-        got = by_kind[kind]
-        lines.append(f"| {kind} | {len(got)} | {len({f.cell for f in got})} | {meanings.get(kind, '')} | "
-                     f"{verdicts.get(kind, '')} |")
-    if not by_kind:
-        lines.append("| (none) | 0 | 0 | | |")
     for kind in sorted(by_kind):
         per_cell = Counter(f.cell for f in by_kind[kind])
         lines += ["", f"## {kind}", "", f"Worst examples (the {WORST} cells with most findings of this kind):", ""]

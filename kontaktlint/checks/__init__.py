@@ -39,3 +39,18 @@ def over_cells(check, layout, cells: list[str] | None = None, kinds: dict[str, s
         nets = layout_nets.extract(layout, name)
         findings += check(nets) if kinds is None else check(nets, kinds.get(name))
     return len(names), findings
+
+
+def kind_table(findings: list[Finding], meanings: dict[str, str], verdicts: dict[str, str]) -> list[str]:
+    """The Markdown table of a kit report: findings and cells by kind, what each kind means, and the
+    verdict on the kit (at fault, or a rule the check lacks)."""
+    lines = ["| kind | findings | cells | what it means | kit at fault, or a rule the check lacks |",
+             "|---|---|---|---|---|"]
+    kinds = sorted({f.kind for f in findings})
+    for kind in kinds:
+        got = [f for f in findings if f.kind == kind]
+        lines.append(f"| {kind} | {len(got)} | {len({f.cell for f in got})} | {meanings.get(kind, '')} | "
+                     f"{verdicts.get(kind, '')} |")
+    if not kinds:
+        lines.append("| (none) | 0 | 0 | | |")
+    return lines

@@ -85,7 +85,7 @@ import os
 import re
 import resource
 import time
-from collections import Counter, defaultdict
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from itertools import product
@@ -93,7 +93,7 @@ from pathlib import Path
 
 import cells
 from kontaktlint import tech
-from kontaktlint.checks import Finding
+from kontaktlint.checks import Finding, kind_table
 from kontaktlint.tech import Corner
 from signoff.characterize import CharError, _run_ngspice
 from signoff.netgen import subckt
@@ -782,18 +782,8 @@ def report_text(res: KitResult) -> str:
               f"- findings: {len(res.findings)} in {len({f.cell for f in res.findings})} cells "
               f"(spice view {per_view.get('spice', 0)}, cdl view {per_view.get('cdl', 0)})",
               f"- time: {res.wall_s:.0f} s wall on {res.workers} workers, {res.cpu_s:.0f} s CPU (every process, "
-              f"ngspice and Python), ngspice {res.ngspice_s:.0f} s wall summed over the sessions", "",
-              "| kind | findings | cells | what it means | kit at fault, or a rule the check lacks |",
-              "|---|---|---|---|---|"]
-    by_kind: dict[str, list[Finding]] = defaultdict(list)
-    for f in res.findings:
-        by_kind[f.kind].append(f)
-    for kind in sorted(by_kind):
-        got = by_kind[kind]
-        lines.append(f"| {kind} | {len(got)} | {len({f.cell for f in got})} | {KINDS.get(kind, '')} | "
-                     f"{KIT_VERDICT.get(kind, '')} |")
-    if not by_kind:
-        lines.append("| (none) | 0 | 0 | | |")
+              f"ngspice and Python), ngspice {res.ngspice_s:.0f} s wall summed over the sessions", ""]
+    lines += kind_table(res.findings, KINDS, KIT_VERDICT)
     if res.records:
         lines += ["", f"## Worst examples (the {WORST} largest currents over the bound)", "",
                   "| cell | view | corner | vector | current A | x bound |", "|---|---|---|---|---|---|"]
