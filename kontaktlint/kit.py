@@ -167,9 +167,6 @@ def run_kit(jobs: int = 1) -> Result:
 # --------------------------------------------------------------------------------------------
 # Reports
 # --------------------------------------------------------------------------------------------
-def _short(cell: str) -> str:
-    return cell.removeprefix(tech.KIT_LIBRARY + "__")
-
 
 def _meanings(check: str) -> dict[str, str]:
     module = MODULES[check]
@@ -205,11 +202,11 @@ def report_text(check: str, result: Result, title: str | None = None) -> str:
         other = sorted(k.split(":")[1:] + [n] for k, n in result.counts.items() if k.startswith("other_supply_gates:"))
         lines += [f"- FETs extracted: {result.counts.get('fets', 0)}",
                   "- tie cells (an output with a constant function in the kit's Liberty): "
-                  + (", ".join(f"{_short(c)} ({', '.join(f'{p}={v}' for p, v in sorted(ties[c].items()))})"
+                  + (", ".join(f"{tech.kit_short(c)} ({', '.join(f'{p}={v}' for p, v in sorted(ties[c].items()))})"
                                for c in tie_cells) or "none"),
                   f"- rails are the nets named {', '.join(tie_topology.POWER + tie_topology.GROUND)}; gates on "
                   "other supply pins of the Liberty (not rails by the rule, not judged): "
-                  + (", ".join(f"{_short(c)} {n} on {p}" for c, p, n in other) or "none")]
+                  + (", ".join(f"{tech.kit_short(c)} {n} on {p}" for c, p, n in other) or "none")]
     if check == "abutment":
         lines.append(f"- each cell beside, above and below a copy of itself: "
                      f"{result.counts.get('abutment_configurations', 0)} configurations")
@@ -222,7 +219,7 @@ def report_text(check: str, result: Result, title: str | None = None) -> str:
         lines += ["", f"## {kind}", "", f"Worst examples (the {WORST} cells with most findings of this kind):", ""]
         for cell, n in per_cell.most_common(WORST):
             first = next(f for f in by_kind[kind] if f.cell == cell)
-            lines.append(f"- {_short(cell)} ({n}): {first.line()}")
+            lines.append(f"- {tech.kit_short(cell)} ({n}): {first.line()}")
     if check == "contact_count":
         lines += _rail_table()
     return "\n".join(lines) + "\n"
@@ -279,12 +276,7 @@ def block_structure(layout: db.Layout, top: str | None = None, ours: set[str] | 
     each row's nwell and implants (wells.check_rows), every pair side by side (abutment.check_block),
     and every cell check on each master carrying areaid.sc: judged for our masters (`ours`: the
     registry's cells; default: every cell named with our library's prefix), counted for the kit's."""
-    top_cell = layout.cell(top) if top else None
-    if top_cell is None:
-        tops = layout.top_cells()
-        if top or len(tops) != 1:
-            raise ValueError(f"no top cell {top!r}" if top else f"{len(tops)} top cells: name one")
-        top_cell = tops[0]
+    top_cell = layout_nets.top_cell(layout, top)
     if ours is None:
         ours = {c.name for c in layout.each_cell() if c.name.startswith(tech.LIBRARY + "__")}
     found: dict[str, list[Finding]] = {c: [] for c in CELL_CHECKS}

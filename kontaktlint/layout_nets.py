@@ -285,3 +285,101 @@ def read(gds_path: str) -> db.Layout:
     layout = db.Layout()
     layout.read(str(gds_path))
     return layout
+
+
+# --------------------------------------------------------------------------------------------
+# A placed block: its standard-cell instances, and its rows
+# --------------------------------------------------------------------------------------------
+def top_cell(layout: db.Layout, top: str | None = None) -> db.Cell:
+    """The cell named `top`, or the layout's only top cell (several: name one)."""
+    if top is not None:
+        cell = layout.cell(top)
+        if cell is None:
+            raise KeyError(f"no cell {top!r} in the layout")
+        return cell
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise ValueError(f"{len(tops)} top cells: name one ({', '.join(c.name for c in tops[:5])} ...)")
+    return tops[0]
+
+
+@dataclass(frozen=True)
+class Placed:
+    """A standard cell placed in a block: its master, instance path, placement and placed box."""
+
+    cell: str
+    path: str
+    trans: db.ICplxTrans
+    box: db.Box            # the master's areaid.sc box as placed, top coordinates (dbu)
+
+
+def _inst_name(inst: db.Instance) -> str:
+    """The instance's name where the GDS carries one as a property (KLayout's DEF reader, property 1)."""
+    if not inst.has_prop_id():
+        return ""
+    props = inst.properties()
+    return str(props.get(1, next(iter(props.values()), ""))) if props else ""
+
+
+def placed_cells(layout: db.Layout, top: str | None = None) -> list[Placed]:
+    """Every standard-cell instance under `top` (top_cell()): at any depth, an instance of a cell
+    drawing areaid.sc among its own shapes; the walk does not descend into such a cell, and descends
+    into any other that holds one below. Arrays are taken element by element. The path names the
+    parents and instance indices from the top, with the instance's name property where there is one."""
+    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
+    if index is None:
+        return []
+    root = top_cell(layout, top)
+    own: dict[int, db.Box | None] = {}
+    below: dict[int, bool] = {}
+
+    def own_box(ci: int) -> db.Box | None:
+        if ci not in own:
+            shapes = layout.cell(ci).shapes(index)
+            own[ci] = None if shapes.is_empty() else db.Region(shapes).bbox()
+        return own[ci]
+
+    def holds(ci: int) -> bool:
+        if ci not in below:
+            below[ci] = not layout.cell(ci).bbox_per_layer(index).empty()
+        return below[ci]
+
+    out: list[Placed] = []
+
+    def walk(cell: db.Cell, trans: db.ICplxTrans, path: str) -> None:
+        for n, inst in enumerate(cell.each_inst()):
+            ci = inst.cell_index
+            if not holds(ci):
+                continue
+            child = layout.cell(ci)
+            name = _inst_name(inst)
+            label = f"{path}/{child.name}[{n}]" + (f" {name!r}" if name else "")
+            arr = inst.cell_inst
+            for k, t in enumerate(arr.each_cplx_trans()):
+                full = trans * t
+                step = label if arr.size() == 1 else f"{label}<{k}>"
+                box = own_box(ci)
+                if box is not None:
+                    out.append(Placed(child.name, step, full, full * box))
+                else:
+                    walk(child, full, step)
+
+    walk(root, db.ICplxTrans(), root.name)
+    return out
+
+
+def rows(placed: list, height: int) -> dict[tuple[int, int], list]:
+    """{(bottom, top) of a row: the placed items (anything with a placed `box`) standing in it, left
+    to right}. A multi-row item stands in each row it spans; an item whose height is not a whole
+    number of rows stands in a row of its own box."""
+    out: dict[tuple[int, int], list] = {}
+    for p in placed:
+        n = max(1, round(p.box.height() / height))
+        if p.box.height() != n * height:
+            out.setdefault((p.box.bottom, p.box.top), []).append(p)
+            continue
+        for k in range(n):
+            out.setdefault((p.box.bottom + k * height, p.box.bottom + (k + 1) * height), []).append(p)
+    for members in out.values():
+        members.sort(key=lambda p: (p.box.left, p.box.right))
+    return dict(sorted(out.items()))

@@ -229,6 +229,11 @@ TIE_SWING_FRACTION = 0.99   # tie-high >= 0.99 Vdd, tie-low <= 0.01 Vdd with tha
 # --------------------------------------------------------------------------------------------
 SUPPORTED_PDKS = ("sky130A",)
 KIT_LIBRARY = "sky130_fd_sc_hd"
+def kit_short(cell: str) -> str:
+    """A kit cell's name without the library prefix (reports): "inv_2"."""
+    return cell.removeprefix(KIT_LIBRARY + "__")
+
+
 # the kit's cells every cell of ours must abut cleanly (abutment check, DRC arrays)
 KIT_NEIGHBOURS = tuple(f"{KIT_LIBRARY}__{c}" for c in ("inv_2", "fill_1", "decap_4", "conb_1", "tapvpwrvgnd_1",
                                                         "dfxtp_1"))

@@ -186,7 +186,7 @@ def test_kit_is_covered_and_every_firing_kind_has_a_verdict(kit, kit_cells):
 def test_block_intact_is_clean(built, run_dir):
     gds, placed = dmg.write_block(built / "kontakt_sc.gds", run_dir("grid_block_clean"))
     layout = layout_nets.read(gds)
-    seen = grid_site.placed_cells(layout, dmg.BLOCK_TOP)
+    seen = layout_nets.placed_cells(layout, dmg.BLOCK_TOP)
     assert len(seen) == len(placed) == 2 * len(dmg.ROW_CELLS)
     # the walk reaches row 1 inside its group cell, with instance names from the GDS properties
     assert sum(dmg.ROW1_GROUP in p.path for p in seen) == len(dmg.ROW_CELLS)

@@ -279,35 +279,18 @@ def check_self(nets: layout_nets.CellNets) -> tuple[int, list[Finding]]:
     return n, found
 
 
-def _instances(layout: db.Layout, top: db.Cell) -> list[tuple[str, db.Trans, db.Box]]:
-    """Standard-cell instances directly under `top`: (cell name, placement, placed box)."""
-    area = layout.find_layer(*tech.LAYERS["areaid_sc"])
-    out = []
-    for inst in top.each_inst():
-        cell = inst.cell
-        if area is None or cell.bbox_per_layer(area).empty():
-            continue
-        for trans in (inst.cell_inst.each_trans() if inst.is_regular_array() else [inst.trans]):
-            out.append((cell.name, trans, layout_nets.cell_bbox(layout, cell).transformed(trans)))
-    return out
-
-
 def check_block(layout: db.Layout, top: str | None = None) -> tuple[int, list[Finding]]:
     """Every pair of standard cells side by side in the rows of a placed block (boxes touching along
     a vertical edge); the same masters in the same relative placement are judged once. Returns
     (pairs, findings), the findings at the first such pair, in block coordinates."""
-    top_cell = layout.cell(top) if top else layout.top_cells()[0]
-    placed = _instances(layout, top_cell)
-    rows: dict[tuple[int, int], list[tuple[str, db.Trans, db.Box]]] = {}
-    for item in placed:
-        rows.setdefault((item[2].bottom, item[2].top), []).append(item)
+    placed = layout_nets.placed_cells(layout, top)
     nets: dict[str, layout_nets.CellNets] = {}
     seen: dict[tuple, list[Finding]] = {}
     pairs, found = 0, []
-    for row in rows.values():
-        row.sort(key=lambda item: item[2].left)
-        for (na, ta, ba), (nb, tb, bb) in zip(row, row[1:]):
-            if ba.right != bb.left:
+    for row in layout_nets.rows(placed, tech.um(tech.ROW.height)).values():
+        for a, b in zip(row, row[1:]):
+            (na, ta, ba), (nb, tb, bb) = ((p.cell, p.trans.s_trans(), p.box) for p in (a, b))
+            if ba.right != bb.left or ba.bottom != bb.bottom or ba.top != bb.top:
                 continue
             pairs += 1
             rel = (na, ta.rot, ta.is_mirror(), nb, tb.rot, tb.is_mirror(), ta.disp.y - tb.disp.y,

@@ -66,7 +66,6 @@ from __future__ import annotations
 
 from collections import Counter
 from collections.abc import Callable
-from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -247,79 +246,6 @@ def check_layout(layout: db.Layout, cells: list[str] | None = None) -> tuple[int
 # --------------------------------------------------------------------------------------------
 # Block: placement on the site grid
 # --------------------------------------------------------------------------------------------
-@dataclass(frozen=True)
-class Placed:
-    cell: str
-    path: str
-    trans: db.ICplxTrans
-    box: db.Box            # placed areaid.sc box, top coordinates (dbu)
-
-
-def _top(layout: db.Layout, top: str | None) -> db.Cell:
-    if top is not None:
-        cell = layout.cell(top)
-        if cell is None:
-            raise KeyError(f"no cell {top!r} in the layout")
-        return cell
-    tops = list(layout.top_cells())
-    if not tops:
-        raise KeyError("the layout has no cell")
-    # several top cells (a block written with a cell library beside it): the one with most instances
-    return max(tops, key=lambda c: (c.child_instances(), c.bbox().area()))
-
-
-def _inst_name(inst: db.Instance) -> str:
-    """The instance's name where the GDS carries one as a property (KLayout's DEF reader, property 1)."""
-    if not inst.has_prop_id():
-        return ""
-    props = inst.properties()
-    return str(props.get(1, next(iter(props.values()), ""))) if props else ""
-
-
-def placed_cells(layout: db.Layout, top: str | None = None) -> list[Placed]:
-    """Every standard-cell instance under `top` (see the module docstring), with its transformation."""
-    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
-    if index is None:
-        return []
-    root = _top(layout, top)
-    own: dict[int, db.Box | None] = {}
-    below: dict[int, bool] = {}
-
-    def own_box(ci: int) -> db.Box | None:
-        if ci not in own:
-            shapes = layout.cell(ci).shapes(index)
-            own[ci] = None if shapes.is_empty() else db.Region(shapes).bbox()
-        return own[ci]
-
-    def holds(ci: int) -> bool:
-        if ci not in below:
-            below[ci] = not layout.cell(ci).bbox_per_layer(index).empty()
-        return below[ci]
-
-    out: list[Placed] = []
-
-    def walk(cell: db.Cell, trans: db.ICplxTrans, path: str) -> None:
-        for n, inst in enumerate(cell.each_inst()):
-            ci = inst.cell_index
-            if not holds(ci):
-                continue
-            child = layout.cell(ci)
-            name = _inst_name(inst)
-            label = f"{path}/{child.name}[{n}]" + (f" {name!r}" if name else "")
-            arr = inst.cell_inst
-            for k, t in enumerate(arr.each_cplx_trans()):
-                full = trans * t
-                step = label if arr.size() == 1 else f"{label}<{k}>"
-                box = own_box(ci)
-                if box is not None:
-                    out.append(Placed(child.name, step, full, full * box))
-                else:
-                    walk(child, full, step)
-
-    walk(root, db.ICplxTrans(), root.name)
-    return out
-
-
 def _orientation(t: db.ICplxTrans) -> tuple[int | None, str]:
     """(Trans code, DEF-like name) of an allowed placement, (None, description) otherwise."""
     if t.is_mag() or not t.is_ortho():
@@ -336,13 +262,13 @@ def check_placement(layout: db.Layout, top: str | None = None) -> list[Finding]:
     dbu = layout.dbu
     site, height = _dbu(tech.ROW.site_width, dbu), _dbu(tech.ROW.height, dbu)
     findings: list[Finding] = []
-    judged: list[tuple[Placed, int, str]] = []
+    judged: list[tuple[layout_nets.Placed, int, str]] = []
 
-    def f(k: str, p: Placed, detail: str) -> Finding:
+    def f(k: str, p: layout_nets.Placed, detail: str) -> Finding:
         return Finding(CHECK, k, p.cell, "", "areaid_sc", _um(p.box.left, dbu), _um(p.box.bottom, dbu), None,
                        f"{p.path}: {detail}")
 
-    for p in placed_cells(layout, top):
+    for p in layout_nets.placed_cells(layout, top):
         code, name = _orientation(p.trans)
         if code is None:
             findings.append(f("inst_bad_orientation", p, f"orientation {name}"))
@@ -354,7 +280,7 @@ def check_placement(layout: db.Layout, top: str | None = None) -> list[Finding]:
     y_res = Counter(p.box.bottom % height for p, _, _ in judged)
     x0 = min(x_res.items(), key=lambda kv: (-kv[1], kv[0]))[0]
     y0 = min(y_res.items(), key=lambda kv: (-kv[1], kv[0]))[0]
-    on_row: list[tuple[Placed, int, bool, str]] = []
+    on_row: list[tuple[layout_nets.Placed, int, bool, str]] = []
     for p, code, name in judged:
         rx, ry = p.box.left % site, p.box.bottom % height
         if rx != x0:

@@ -81,7 +81,7 @@ from pathlib import Path
 
 import cells
 from kontaktlint import tech
-from kontaktlint.checks import Finding
+from kontaktlint.checks import Finding, tie_topology
 from signoff import netgen
 
 CHECK = "sizing_lint"
@@ -359,25 +359,6 @@ def check_ours(cell: str, spice: Path | str | None = None) -> tuple[list[Finding
 # --------------------------------------------------------------------------------------------
 # The kit, as a report
 # --------------------------------------------------------------------------------------------
-_PG = re.compile(r'^\s*(cell|pg_pin)\s*\(\s*"?([^")\s]+)"?\s*\)|^\s*pg_type\s*:\s*"?(\w+)"?\s*;', re.M)
-
-
-def liberty_cells(lib: Path) -> dict[str, dict[str, str]]:
-    """Every cell of a Liberty file with its pg_pins {pin: pg_type}."""
-    out: dict[str, dict[str, str]] = {}
-    cell = pin = None
-    for m in _PG.finditer(Path(lib).read_text(errors="replace")):
-        if m.group(1) == "cell":
-            cell, pin = m.group(2), None
-            out[cell] = {}
-        elif m.group(1) == "pg_pin":
-            pin = m.group(2)
-        elif cell and pin:
-            out[cell][pin] = m.group(3)
-            pin = None
-    return out
-
-
 def kit_units(spice: Path | None = None) -> tuple[float, float]:
     """The kit's unit widths (um at drive 1): its inv_1's folded nfet and pfet widths over its drive."""
     spice = Path(spice or tech.pdk_paths()["kit_spice"])
@@ -388,9 +369,6 @@ def kit_units(spice: Path | None = None) -> tuple[float, float]:
     return widths["nfet"] / 1000 / n, widths["pfet"] / 1000 / n
 
 
-def _short(cell: str) -> str:
-    return cell.removeprefix(tech.KIT_LIBRARY + "__")
-
 
 def kit_report(out_path: Path | str) -> dict:
     """Judge every kit cell of the kit's SPICE that has a Liberty entry, write the report to out_path.
@@ -399,7 +377,7 @@ def kit_report(out_path: Path | str) -> dict:
     paths = tech.pdk_paths()
     spice = paths["kit_spice"]
     in_spice = re.findall(r"^\.subckt\s+(\S+)", spice.read_text(errors="replace"), re.M | re.I)
-    lib = liberty_cells(paths["kit_lib_tt"])
+    lib = tie_topology.liberty_supplies(str(paths["kit_lib_tt"]))
     names = sorted(c for c in set(in_spice) if c in lib)
     unit_n, unit_p = kit_units(spice)
     scale = file_scale(spice)
@@ -449,14 +427,14 @@ def kit_report(out_path: Path | str) -> dict:
 
     def line(cell: str, v: Verdict) -> str:
         unit = unit_n if v.stacked.device.type == "nfet" else unit_p
-        return f"- {_short(cell)}: {_finding(v, cell, unit, drive(cell) or 1).detail} (W / limit = {v.w_nm / v.limit_nm:.2f})"
+        return f"- {tech.kit_short(cell)}: {_finding(v, cell, unit, drive(cell) or 1).detail} (W / limit = {v.w_nm / v.limit_nm:.2f})"
 
     ratio = lambda cv: (cv[1].w_nm / cv[1].limit_nm, cv[0], cv[1].stacked.device.names)
     worst = {where: sorted((cv for cv in verdicts if cv[1].kind == "unscaled_series" and cv[2] == where),
                            key=ratio)[:WORST] for where in ("output", "internal")}
     widest = sorted((cv for cv in verdicts if cv[1].kind == "wide_parallel"), key=ratio, reverse=True)[:WORST]
     result = {
-        "cells": len(names) - len(skipped), "skipped": [_short(c) for c in skipped],
+        "cells": len(names) - len(skipped), "skipped": [tech.kit_short(c) for c in skipped],
         "unit_n": unit_n, "unit_p": unit_p, "devices": devices, "series_devices": series,
         "cells_with_findings": len(per_cell), "findings": dict(Counter(f.kind for f in findings)),
         "notes": dict(Counter(f.kind for f in notes)), "findings_list": findings, "notes_list": notes,
@@ -468,7 +446,7 @@ def kit_report(out_path: Path | str) -> dict:
              f"- cells judged: {result['cells']} (every subckt of the kit's SPICE with a Liberty entry and a "
              f"drive _N, N >= 1, in its name; {len(set(in_spice))} subckts, {len(lib)} Liberty cells); not judged (no drive, "
              f"or _0, in the name): {', '.join(result['skipped']) or 'none'}",
-             f"- unit widths at drive 1, from the kit's {_short(KIT_REFERENCE)} (its SPICE, fingers summed): "
+             f"- unit widths at drive 1, from the kit's {tech.kit_short(KIT_REFERENCE)} (its SPICE, fingers summed): "
              f"nfet {unit_n:.3f} um, pfet {unit_p:.3f} um; a cell of drive N has N x unit (ours, for our cells: "
              f"nfet {UNIT_N:.3f} um, pfet {UNIT_P:.3f} um, tech.UNIT_W_N and UNIT_W_P)",
              "- rule: series devices scaled by the number put in series, parallel ones left at unit "
@@ -499,7 +477,7 @@ def kit_report(out_path: Path | str) -> dict:
         lines += [line(c, v) for c, v, _ in worst[where]] or ["- none"]
         lines.append("")
     lines += ["Cells with most findings:", ""]
-    lines += [f"- {_short(c)}: {n}" for c, n in per_cell.most_common(WORST)] or ["- none"]
+    lines += [f"- {tech.kit_short(c)}: {n}" for c, n in per_cell.most_common(WORST)] or ["- none"]
     lines += ["", "## wide_parallel (notes)", "", f"Widest against unit x drive ({WORST}):", ""]
     lines += [line(c, v) for c, v, _ in widest] or ["- none"]
     out = Path(out_path)

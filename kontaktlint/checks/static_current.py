@@ -738,9 +738,6 @@ def run_kit(run: Path, jobs: int = 1, corners: tuple[Corner, ...] = tech.CORNERS
 # --------------------------------------------------------------------------------------------
 # The report
 # --------------------------------------------------------------------------------------------
-def _short(cell: str) -> str:
-    return cell.removeprefix(tech.KIT_LIBRARY + "__")
-
 
 def report_text(res: KitResult) -> str:
     lines = [f"# {CHECK} over {tech.KIT_LIBRARY}", "",
@@ -760,7 +757,7 @@ def report_text(res: KitResult) -> str:
     under = [r for r in res.highest if r.amps <= r.bound]
     widest = max(under, key=lambda r: r.amps / res.bounds[r.corner].leak_amps, default=None)
     if widest is not None:
-        lines += ["", f"Why {MULTIPLE:g}: the kit cell that leaks most without a finding, {_short(widest.cell)} "
+        lines += ["", f"Why {MULTIPLE:g}: the kit cell that leaks most without a finding, {tech.kit_short(widest.cell)} "
                   f"({widest.view}, {widest.corner}, {widest.vector or 'no inputs'}), draws "
                   f"{widest.amps / res.bounds[widest.corner].leak_amps:.3g}x our largest (the last table); a DC "
                   "path through on devices draws tens of uA, more than 10^4 x the bound (the notes' pseudo-nMOS "
@@ -778,7 +775,7 @@ def report_text(res: KitResult) -> str:
               f"{res.splits} split); our cells' bound: one more a corner; vectors run (both views): "
               + ", ".join(f"{c} {res.vectors.get(c, 0)}" for c in res.corners),
               f"- cells not run: {len(res.failures)}"
-              + "".join(f"\n  - {_short(c)} {k}: {e}" for c, k, e in res.failures),
+              + "".join(f"\n  - {tech.kit_short(c)} {k}: {e}" for c, k, e in res.failures),
               f"- findings: {len(res.findings)} in {len({f.cell for f in res.findings})} cells "
               f"(spice view {per_view.get('spice', 0)}, cdl view {per_view.get('cdl', 0)})",
               f"- time: {res.wall_s:.0f} s wall on {res.workers} workers, {res.cpu_s:.0f} s CPU (every process, "
@@ -788,7 +785,7 @@ def report_text(res: KitResult) -> str:
         lines += ["", f"## Worst examples (the {WORST} largest currents over the bound)", "",
                   "| cell | view | corner | vector | current A | x bound |", "|---|---|---|---|---|---|"]
         for r in sorted(res.records, key=lambda r: (-r.amps / r.bound, r.cell, r.view, r.corner, r.vector))[:WORST]:
-            lines.append(f"| {_short(r.cell)} | {r.view} | {r.corner} | {r.vector or '(no inputs)'} | "
+            lines.append(f"| {tech.kit_short(r.cell)} | {r.view} | {r.corner} | {r.vector or '(no inputs)'} | "
                          f"{r.amps:.3g} | {r.amps / r.bound:.3g} |")
     lines += ["", "## Outputs off the rails (reported, not judged)", "",
               f"An output between {LOGIC_LOW:g} and {LOGIC_HIGH:g} of Vdd at DC (a three-state output while its "
@@ -797,7 +794,7 @@ def report_text(res: KitResult) -> str:
     if res.off_rail:
         lines += ["| cell | view | corner | vector | output | V | current A |", "|---|---|---|---|---|---|---|"]
         for r, o, v in sorted(res.off_rail, key=lambda x: (x[0].cell, x[0].view, x[0].corner, x[0].vector))[:3 * WORST]:
-            lines.append(f"| {_short(r.cell)} | {r.view} | {r.corner} | {r.vector or '(no inputs)'} | {o} | {v:.3f} | "
+            lines.append(f"| {tech.kit_short(r.cell)} | {r.view} | {r.corner} | {r.vector or '(no inputs)'} | {o} | {v:.3f} | "
                          f"{r.amps:.3g} |")
         if OFF_RAIL_NOTE:
             lines += ["", OFF_RAIL_NOTE]
@@ -806,7 +803,7 @@ def report_text(res: KitResult) -> str:
               "| cell | view | corner | vector | current A | x bound | x our largest |",
               "|---|---|---|---|---|---|---|"]
     for r in sorted(under, key=lambda r: (-r.amps / r.bound, r.cell, r.view, r.corner, r.vector))[:WORST]:
-        lines.append(f"| {_short(r.cell)} | {r.view} | {r.corner} | {r.vector or '(no inputs)'} | {r.amps:.3g} | "
+        lines.append(f"| {tech.kit_short(r.cell)} | {r.view} | {r.corner} | {r.vector or '(no inputs)'} | {r.amps:.3g} | "
                      f"{r.amps / r.bound:.3g} | {r.amps / res.bounds[r.corner].leak_amps:.3g} |")
     return "\n".join(lines) + "\n"
 

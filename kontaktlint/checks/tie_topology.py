@@ -319,6 +319,7 @@ def _liberty(lib_path: str) -> tuple[dict[str, dict[str, str]], dict[str, dict[s
     for m in token.finditer(text):
         if m.group(1) == "cell":
             cell, pin, group = m.group(2), None, None
+            supplies.setdefault(cell, {})
         elif m.group(1):
             pin, group = m.group(2), m.group(1)
         elif cell and pin and m.group(3) == "function" and group == "pin":
@@ -336,7 +337,7 @@ def liberty_ties(lib_path: str) -> dict[str, dict[str, str]]:
 
 
 def liberty_supplies(lib_path: str) -> dict[str, dict[str, str]]:
-    """Supply pins of each cell of a Liberty file: {cell: {pg_pin: pg_type}}."""
+    """Supply pins of each cell of a Liberty file: {cell: {pg_pin: pg_type}} (every cell, {} without any)."""
     return _liberty(lib_path)[1]
 
 
@@ -520,11 +521,7 @@ def check_block(layout: db.Layout, top: str | None = None, power: tuple[str, ...
     """Rule 2 over a whole (routed) block: hierarchical extraction of `top` (default: the layout's
     only top cell); the rails are the nets named VPWR/VGND at any level. Each instance of a tie
     cell (ours or the kit's) whose constant output lands on a rail is tie_output_on_rail."""
-    if top is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise ValueError(f"{len(tops)} top cells: name one ({', '.join(c.name for c in tops[:5])} ...)")
-        top = tops[0].name
+    top = layout_nets.top_cell(layout, top).name
     nl = extract(layout, top)
     findings = check_netlist(nl, None, power, ground)
     rails = nl.nets_named(power + ground)

@@ -497,49 +497,20 @@ class Placed:
         return None
 
 
-def _standard_cells(layout: db.Layout) -> set[int]:
-    index = layout.find_layer(*tech.LAYERS["areaid_sc"])
-    if index is None:
-        return set()
-    return {c.cell_index() for c in layout.each_cell() if not c.shapes(index).is_empty()}
-
-
 def placements(layout: db.Layout, top: db.Cell) -> list[Placed]:
-    """Every instance below `top` of a cell drawing areaid.sc, with its transformation."""
-    std = _standard_cells(layout)
-    geoms: dict[int, Geometry] = {}
+    """Every standard cell placed below `top` (layout_nets.placed_cells), with its wells' geometry."""
+    geoms: dict[str, Geometry] = {}
     out: list[Placed] = []
-
-    def walk(cell: db.Cell, outer: db.ICplxTrans) -> None:
-        for inst in cell.each_inst():
-            child = inst.cell_index
-            for t in inst.cell_inst.each_cplx_trans():
-                trans = outer * t
-                if child in std:
-                    if child not in geoms:
-                        geoms[child] = geometry_from_layout(layout, layout.cell(child))
-                    g = geoms[child]
-                    out.append(Placed(g, trans, g.box.transformed(trans)))
-                else:
-                    walk(layout.cell(child), trans)
-
-    walk(top, db.ICplxTrans())
+    for p in layout_nets.placed_cells(layout, top.name):
+        if p.cell not in geoms:
+            geoms[p.cell] = geometry_from_layout(layout, layout.cell(p.cell))
+        g = geoms[p.cell]
+        out.append(Placed(g, p.trans, g.box.transformed(p.trans)))
     return out
 
 
 def group_rows(placed: list[Placed]) -> dict[tuple[int, int], list[Placed]]:
-    h = tech.um(ROW.height)
-    rows: dict[tuple[int, int], list[Placed]] = {}
-    for p in placed:
-        n = max(1, round(p.box.height() / h))
-        if p.box.height() != n * h:
-            rows.setdefault((p.box.bottom, p.box.top), []).append(p)
-            continue
-        for k in range(n):
-            rows.setdefault((p.box.bottom + k * h, p.box.bottom + (k + 1) * h), []).append(p)
-    for members in rows.values():
-        members.sort(key=lambda p: (p.box.left, p.box.right))
-    return dict(sorted(rows.items()))
+    return layout_nets.rows(placed, tech.um(ROW.height))
 
 
 def _clip(intervals: Intervals, lo: int, hi: int) -> Intervals:
@@ -595,14 +566,8 @@ def _joint(a: Placed, b: Placed, row: tuple[int, int], where: str, dbu: float, f
 
 def check_rows(layout: db.Layout, top: str | None = None) -> list[Finding]:
     """Rules 7 and 8 over a placed/routed block: `top` (default: the layout's only top cell)."""
-    if top is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise ValueError(f"{len(tops)} top cells: name one ({', '.join(c.name for c in tops[:5])} ...)")
-        top = tops[0].name
-    cell = layout.cell(top)
-    if cell is None:
-        raise KeyError(f"no cell {top!r} in the layout")
+    cell = layout_nets.top_cell(layout, top)
+    top = cell.name
     dbu = layout.dbu
     out: list[Finding] = []
 
