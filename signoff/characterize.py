@@ -45,8 +45,8 @@ REPO = Path(__file__).resolve().parent.parent
 def bench_kind(cell: str) -> str:
     """The bench that characterizes a cell, from what its source declares (cells.kind, FUNCTION)."""
     kind = cells.kind(cell)
-    if kind == "logic" and cells.function(cell) == {"Y": "!A"}:
-        return "inverter"
+    if kind == "logic" and cells.signal_pins(cell, "input"):
+        return "combinational"
     if kind == "tap":
         return "tap"
     if kind in ("fill", "decap", "tie") and not cells.signal_pins(cell, "input"):
@@ -108,11 +108,17 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
 
 
 def _fill(template: str, values: dict[str, object]) -> str:
-    text = (BENCHES / template).read_text()
+    """A bench template with its @KEY@ placeholders filled in (every one of them)."""
+    text = _fill_text((BENCHES / template).read_text(), values)
+    left = re.findall(r"@[A-Z_0-9]+@", text)
+    if left:
+        raise CharError(f"{template}: unfilled placeholders {sorted(set(left))}")
+    return text
+
+
+def _fill_text(text: str, values: dict[str, object]) -> str:
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in text.replace("@vin[pulse]", ""):
-        raise CharError(f"{template}: unfilled placeholder")
     return text
 
 
@@ -160,10 +166,167 @@ def _deck_values(cell: str, netlist: Path, corner: Corner) -> dict[str, object]:
     }
 
 
-def characterize_inverter(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
+# ---------------------------------------------------------------------------------------------
+# Combinational cells: one output, its Liberty function of the inputs
+# ---------------------------------------------------------------------------------------------
+def logic_value(function: str, state: dict[str, int]) -> int:
+    """A Liberty function (! & | and parentheses, our cells' FUNCTION strings) at one input state."""
+    text = function.strip()
+    if re.search(r"[^A-Za-z0-9_!&|() ]", text):
+        raise CharError(f"unsupported function {function!r} (! & | and parentheses only)")
+    names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", text))
+    if names - set(state):
+        raise CharError(f"function {function!r} names {sorted(names - set(state))}, not inputs")
+    py = text.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(py, {"__builtins__": {}}, {k: bool(v) for k, v in state.items()})))
+
+
+def input_states(inputs: list[str]) -> list[dict[str, int]]:
+    """Every input state, the first input the most significant bit (A=0 B=0, A=0 B=1, ...)."""
+    return [{p: (n >> (len(inputs) - 1 - k)) & 1 for k, p in enumerate(inputs)}
+            for n in range(2 ** len(inputs))]
+
+
+def when_text(state: dict[str, int]) -> str:
+    """A state as a Liberty `when` condition, in the kit's spelling: "!A&B"."""
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def arcs(cell: str) -> list[dict]:
+    """One timing arc per input of a one-output cell: the input switching while the other inputs
+    hold the first state (input_states order) in which the output follows it; the sense is the
+    function's (an input that is positive in one state and negative in another is refused)."""
+    inputs = cells.signal_pins(cell, "input")
+    outputs = cells.signal_pins(cell, "output")
+    function = cells.function(cell)
+    if len(outputs) != 1 or set(function) != set(outputs):
+        raise CharError(f"{cell}: the combinational bench takes one output with a function, not {function}")
+    out = outputs[0]
+    result = []
+    for pin in inputs:
+        others = [p for p in inputs if p != pin]
+        senses, held = set(), None
+        for state in input_states(others):
+            low = logic_value(function[out], dict(state, **{pin: 0}))
+            high = logic_value(function[out], dict(state, **{pin: 1}))
+            if low != high:
+                senses.add("positive_unate" if high else "negative_unate")
+                held = held or state
+        if held is None:
+            raise CharError(f"{cell}: {out} does not depend on {pin}")
+        if len(senses) != 1:
+            raise CharError(f"{cell}: {out} is not unate in {pin}")
+        result.append({"related_pin": pin, "output": out, "sense": senses.pop(), "held": held})
+    return result
+
+
+def _arc_block(k: int, arc: dict, inputs: list[str], vdd: float) -> str:
+    """The .control text of one arc: hold the other inputs, sweep slews and loads."""
+    pin, out = arc["related_pin"].lower(), arc["output"].lower()
+    rising_out = arc["sense"] == "positive_unate"       # the output edge when the input rises
+    first, second = ("rise", "fall") if rising_out else ("fall", "rise")
+    th = vdd * DELAY_TH
+    lo, hi = round(vdd * SLEW_LO, 6), round(vdd * SLEW_HI, 6)
+
+    def transition(edge: str) -> str:
+        return (f"trig v({out}) val={lo} rise=1 targ v({out}) val={hi} rise=1" if edge == "rise"
+                else f"trig v({out}) val={hi} fall=1 targ v({out}) val={lo} fall=1")
+
+    held = " ".join(f"{p}={v}" for p, v in arc["held"].items()) or "nothing"
+    lines = [f"* arc {k}: {arc['related_pin']} -> {arc['output']} ({arc['sense']}), held: {held}"]
+    for p in inputs:
+        if p != arc["related_pin"]:
+            level = vdd * arc["held"][p]
+            lines.append(f"alter @v{p.lower()}[pulse] = [ {level} {level} 1e-11 1e-11 1e-11 1e-9 1 ]")
+    lines += [
+        "foreach sl @SLEWS@",
+        "  foreach cl @LOADS@",
+        "    * t1: the input starts rising; t2: it starts falling; tend: the end of the run. Each half",
+        "    * lasts the ramp plus 40 ns/pF of load: the output settles to its rail within it (the",
+        "    * bench reads the output at t2 and tend).",
+        "    let ramp = $sl / @RAMP_FRACTION@",
+        "    let half = ramp + @SETTLE@ + $cl * @SETTLE_PER_F@",
+        "    let width = half - ramp",
+        "    let tmax = ramp / @RAMP_STEPS@ + @TMAX_FLOOR@ + $cl * 125",
+        "    let t1 = 1e-11",
+        "    let t2 = t1 + half",
+        "    let tend = t2 + half",
+        "    let tstop = tend + 1e-12",
+        "    let t1r = t1 + ramp",
+        "    let t2r = t2 + ramp",
+        '    set ramp = "$&ramp"',
+        '    set width = "$&width"',
+        '    set tmax = "$&tmax"',
+        '    set t1 = "$&t1"',
+        '    set t2 = "$&t2"',
+        '    set tend = "$&tend"',
+        '    set tstop = "$&tstop"',
+        '    set t1r = "$&t1r"',
+        '    set t2r = "$&t2r"',
+        "    alter cload = $cl",
+        f"    alter @v{pin}[pulse] = [ 0 $vdd $t1 $ramp $ramp $width 1 ]",
+        "    tran $tmax $tstop 0 $tmax",
+        f"    meas tran dr trig v({pin}) val={th} rise=1 targ v({out}) val={th} {first}=1",
+        f"    meas tran df trig v({pin}) val={th} fall=1 targ v({out}) val={th} {second}=1",
+        f"    meas tran tr {transition(first)}",
+        f"    meas tran tf {transition(second)}",
+        "    meas tran er integ i(vpwr) from=$t1 to=$t2",
+        "    meas tran ef integ i(vpwr) from=$t2 to=$tend",
+        f"    meas tran qr integ i(v{pin}) from=$t1 to=$t1r",
+        f"    meas tran qf integ i(v{pin}) from=$t2 to=$t2r",
+        f"    meas tran yr find v({out}) at=$t2",
+        f"    meas tran yf find v({out}) at=$tend",
+        f'    echo "POINT {k} $sl $cl $&dr $&df $&tr $&tf $&er $&ef $&qr $&qf $&yr $&yf"',
+        "    destroy all",
+        "  end",
+        "end",
+        f"alter @v{pin}[pulse] = [ 0 0 1e-11 1e-11 1e-11 1e-9 1 ]",
+    ]
+    return "\n".join(lines)
+
+
+# Transient settings (s, s per F of load): each half of a run lasts the input ramp plus the settling
+# time; the largest time step is ramp / RAMP_STEPS + TMAX_FLOOR + 125 ns per nF of load.
+RAMP_STEPS = 400
+TMAX_FLOOR = 0.0
+SETTLE_S = 1e-10
+SETTLE_S_PER_F = 4e4
+
+
+# DC operating points of the leakage states: from ngspice's defaults down to LEAK_GMIN, each point
+# starting from the one before
+LEAK_STEPS = (1e-12, 1e-15, 1e-18, 1e-21)
+
+
+def _leak_block(state: dict[str, int], out: str, inputs: list[str], vdd: float) -> str:
+    lines = [f"alter v{p.lower()} dc = {vdd * v}" for p, v in state.items()]
+    for step in LEAK_STEPS:
+        lines += [f"option gmin={step:g} abstol={step:g}", "op"]
+    lines += ["option gmin=@LEAK_GMIN@ abstol=@LEAK_ABSTOL@", "op"]
+    bits = "".join(str(v) for v in state.values())
+    currents = " ".join(f"$&i(v{p.lower()})" for p in inputs)
+    lines += [f'echo "LEAK {bits} $&v({out.lower()}) $&i(vpwr) $&i(vpb) {currents}"', "destroy all"]
+    return "\n".join(lines)
+
+
+def characterize_combinational(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
+    """Every arc of a one-output cell (arcs()) at every table point, and its leakage at every input
+    state, in one ngspice session."""
     slews, loads = INDEX[corner.name]
     vdd = corner.vdd
+    inputs = cells.signal_pins(cell, "input")
+    cell_arcs = arcs(cell)
+    out = cell_arcs[0]["output"]
+    function = cells.function(cell)[out]
+    states = input_states(inputs)
     values = _deck_values(cell, netlist, corner)
+    values.update({
+        "INPUTS": "\n".join(f"V{p.lower()} {p.lower()} 0 DC 0 PULSE(0 0 1e-11 1e-11 1e-11 1e-9 1)"
+                            for p in inputs),
+        "OUT": out.lower(),
+        "ARCS": "\n".join(_arc_block(k, a, inputs, vdd) for k, a in enumerate(cell_arcs)),
+        "LEAKAGE": "\n".join(_leak_block(s, out, inputs, vdd) for s in states),
+    })
     values.update({
         # slews and loads in seconds and farads, written so the echo gives them back unchanged
         "SLEWS": " ".join(f"{s:g}e-9" for s in slews),
@@ -171,60 +334,65 @@ def characterize_inverter(cell: str, netlist: Path, corner: Corner, run: Path) -
         "RAMP_FRACTION": SLEW_HI - SLEW_LO,
         # largest time step: ramp/400 plus 125 ns per nF of load (at ss, 1600 steps gave every
         # figure within 0.1 % or 0.5 ps of these)
-        "RAMP_STEPS": 400,
-        "VIN_TH": vdd * DELAY_TH, "VOUT_TH": vdd * DELAY_TH,
+        "RAMP_STEPS": RAMP_STEPS, "TMAX_FLOOR": TMAX_FLOOR,
+        "SETTLE": SETTLE_S, "SETTLE_PER_F": SETTLE_S_PER_F,
         "LEAK_GMIN": LEAK_GMIN, "LEAK_ABSTOL": LEAK_ABSTOL,
-        "V_LO": round(vdd * SLEW_LO, 6), "V_HI": round(vdd * SLEW_HI, 6),
     })
-    rows, seconds = _run_ngspice(_fill("inv_bench.sp", values), run)
+    # the arc and leakage blocks carry placeholders of their own, filled after them (dict order)
+    rows, seconds = _run_ngspice(_fill("comb_bench.sp", values), run)
 
     n = len(slews)
-    tables = {k: [[0.0] * n for _ in range(n)] for k in
-              ("cell_fall", "cell_rise", "fall_transition", "rise_transition", "fall_power",
-               "rise_power")}
-    charge = {}
-    seen = set()
+    kinds = ("cell_fall", "cell_rise", "fall_transition", "rise_transition", "fall_power", "rise_power")
+    tables = [{k: [[0.0] * n for _ in range(n)] for k in kinds} for _ in cell_arcs]
+    charge, seen = {}, set()
     slew_key = {f"{s:g}e-9": i for i, s in enumerate(slews)}
     load_key = {f"{c:g}e-12": j for j, c in enumerate(loads)}
     leak = {}
     for row in rows:
         if row[0] == "POINT":
-            i, j = slew_key[row[1]], load_key[row[2]]
-            dfall, drise, tfall, trise, efall, erise, qrise, qfall, ylow, yhigh = \
-                _floats(row[3:], 10, run)
-            if not (ylow < 0.005 * vdd and yhigh > 0.995 * vdd):
-                raise CharError(f"{run}: output not settled at slew {row[1]}, load {row[2]} "
-                                f"(v(y) {ylow:.4g} V, {yhigh:.4g} V)")
+            k, i, j = int(row[1]), slew_key[row[2]], load_key[row[3]]
+            d_r, d_f, t_r, t_f, e_r, e_f, q_r, q_f, y_r, y_f = _floats(row[4:], 10, run)
+            rising_out = cell_arcs[k]["sense"] == "positive_unate"
+            y_low, y_high = (y_f, y_r) if rising_out else (y_r, y_f)
+            if not (y_low < 0.005 * vdd and y_high > 0.995 * vdd):
+                raise CharError(f"{run}: arc {k} output not settled at slew {row[2]}, load {row[3]} "
+                                f"(v({out}) {y_low:.4g} V, {y_high:.4g} V)")
             switching = 0.5 * loads[j] * 1e-12 * vdd ** 2          # J
-            tables["cell_fall"][i][j] = dfall * 1e9
-            tables["cell_rise"][i][j] = drise * 1e9
-            tables["fall_transition"][i][j] = tfall * 1e9
-            tables["rise_transition"][i][j] = trise * 1e9
+            # the input's rising half gives the output's `first` edge
+            first, second = ("rise", "fall") if rising_out else ("fall", "rise")
+            t = tables[k]
+            t[f"cell_{first}"][i][j], t[f"cell_{second}"][i][j] = d_r * 1e9, d_f * 1e9
+            t[f"{first}_transition"][i][j], t[f"{second}_transition"][i][j] = t_r * 1e9, t_f * 1e9
             # i(vpwr) is negative while VPWR delivers current
-            tables["fall_power"][i][j] = (-efall * vdd - switching) * 1e12
-            tables["rise_power"][i][j] = (-erise * vdd - switching) * 1e12
-            charge[(i, j)] = (-qrise, qfall)     # C into the pin while A rises, out while it falls
-            seen.add((i, j))
+            t[f"{first}_power"][i][j] = (-e_r * vdd - switching) * 1e12
+            t[f"{second}_power"][i][j] = (-e_f * vdd - switching) * 1e12
+            charge[(k, i, j)] = (-q_r, q_f)     # C into the pin while it rises, out while it falls
+            seen.add((k, i, j))
         elif row[0] == "LEAK":
-            vy, ipwr, ipb, iin = _floats(row[2:], 4, run)
-            state = int(row[1])
-            if (vy > 0.9 * vdd) != (state == 0):
-                raise CharError(f"{run}: inverter output {vy:.4g} V at A={state}")
-            vin = vdd * state
-            leak["A" if state else "!A"] = -(vdd * ipwr + vdd * ipb + vin * iin) * 1e9   # nW
-    if len(seen) != n * n or len(leak) != 2:
-        raise CharError(f"{run}: {len(seen)} of {n * n} table points, {len(leak)} of 2 leakage states")
-    q_rise, q_fall = charge[(MID, MID)]
-    rise_cap = q_rise / vdd * 1e12                                    # pF
-    fall_cap = q_fall / vdd * 1e12
+            bits = row[1]
+            numbers = _floats(row[2:], 3 + len(inputs), run)
+            vy, ipwr, ipb, iin = numbers[0], numbers[1], numbers[2], numbers[3:]
+            state = {p: int(b) for p, b in zip(inputs, bits)}
+            if (vy > 0.5 * vdd) != bool(logic_value(function, state)) or 0.1 * vdd < vy < 0.9 * vdd:
+                raise CharError(f"{run}: {out} at {vy:.4g} V in state {when_text(state)}, "
+                                f"its function {function} says {logic_value(function, state)}")
+            power = vdd * ipwr + vdd * ipb + sum(vdd * state[p] * i for p, i in zip(inputs, iin))
+            leak[when_text(state)] = -power * 1e9                              # nW
+    if len(seen) != len(cell_arcs) * n * n or len(leak) != len(states):
+        raise CharError(f"{run}: {len(seen)} of {len(cell_arcs) * n * n} table points, "
+                        f"{len(leak)} of {len(states)} leakage states")
+    pins = {}
+    for k, arc in enumerate(cell_arcs):
+        q_rise, q_fall = charge[(k, MID, MID)]
+        rise_cap, fall_cap = q_rise / vdd * 1e12, q_fall / vdd * 1e12             # pF
+        pins[arc["related_pin"]] = {"rise_capacitance": rise_cap, "fall_capacitance": fall_cap,
+                                    "capacitance": 0.5 * (rise_cap + fall_cap)}
     return {
-        "cell": cell, "kind": "inverter", "corner": corner.name, "vdd": vdd, "temp": corner.temp_c,
+        "cell": cell, "kind": "combinational", "corner": corner.name, "vdd": vdd, "temp": corner.temp_c,
         "netlist": str(netlist), "index_1": list(slews), "index_2": list(loads),
-        "tables": tables,
-        "pins": {"A": {"rise_capacitance": rise_cap, "fall_capacitance": fall_cap,
-                       "capacitance": 0.5 * (rise_cap + fall_cap)}},
-        "function": {"Y": "!A"}, "related_pin": "A",
-        "leakage": leak, "leakage_avg": 0.5 * (leak["A"] + leak["!A"]),
+        "arcs": [dict(a, tables=tables[k]) for k, a in enumerate(cell_arcs)],
+        "pins": pins, "function": {out: function},
+        "leakage": leak, "leakage_avg": sum(leak.values()) / len(leak),
         "ngspice_seconds": seconds,
     }
 
@@ -369,8 +537,8 @@ def characterize_static(cell: str, netlist: Path, corner: Corner, run: Path) -> 
 def characterize(cell: str, netlist: Path, corner: Corner, run: Path, gds: Path | None = None) -> dict:
     """Characterize cell from its extracted netlist at corner, in ONE ngspice session in run/."""
     kind = bench_kind(cell)
-    if kind == "inverter":
-        return characterize_inverter(cell, netlist, corner, run)
+    if kind == "combinational":
+        return characterize_combinational(cell, netlist, corner, run)
     if kind == "tap":
         return characterize_tap(cell, netlist, corner, run, gds=gds)
     if kind == "static":

@@ -149,10 +149,12 @@ def _pg_pins(out: _Out, cell: str) -> None:
         out.close()
 
 
-def _inverter(out: _Out, r: dict, area: float) -> None:
+def _combinational(out: _Out, r: dict, area: float) -> None:
+    """A one-output cell: leakage per input state, a pin group per input (capacitances) and the
+    output's function, one timing and one internal_power group per arc (related_pin)."""
     cell = r["cell"]
-    t = r["tables"]
     i1, i2 = r["index_1"], r["index_2"]
+    (output, function), = r["function"].items()
     out.open(f'cell ("{cell}")')
     out.attr("area", area)
     out.attr("cell_footprint", cells.footprint(cell), quote=True)
@@ -163,36 +165,40 @@ def _inverter(out: _Out, r: dict, area: float) -> None:
         out.attr("when", when, quote=True)
         out.close()
     _pg_pins(out, cell)
-    a = r["pins"]["A"]
-    out.open('pin ("A")')
-    out.attr("direction", "input")
-    out.attr("capacitance", a["capacitance"])
-    out.attr("rise_capacitance", a["rise_capacitance"])
-    out.attr("fall_capacitance", a["fall_capacitance"])
-    out.attr("max_transition", float(i1[-1]))
-    out.attr("related_power_pin", "VPWR", quote=True)
-    out.attr("related_ground_pin", "VGND", quote=True)
-    out.close()
-    out.open('pin ("Y")')
+    for name in sorted(r["pins"]):
+        pin = r["pins"][name]
+        out.open(f'pin ("{name}")')
+        out.attr("direction", "input")
+        out.attr("capacitance", pin["capacitance"])
+        out.attr("rise_capacitance", pin["rise_capacitance"])
+        out.attr("fall_capacitance", pin["fall_capacitance"])
+        out.attr("max_transition", float(i1[-1]))
+        out.attr("related_power_pin", "VPWR", quote=True)
+        out.attr("related_ground_pin", "VGND", quote=True)
+        out.close()
+    out.open(f'pin ("{output}")')
     out.attr("direction", "output")
-    out.attr("function", f'({r["function"]["Y"]})', quote=True)
+    out.attr("function", f"({function})", quote=True)
     out.attr("max_capacitance", float(i2[-1]))
-    out.attr("max_transition", max(max(max(row) for row in t[k]) for k in ("fall_transition", "rise_transition")))
+    out.attr("max_transition", max(max(max(row) for row in a["tables"][k]) for a in r["arcs"]
+                                   for k in ("fall_transition", "rise_transition")))
     out.attr("related_power_pin", "VPWR", quote=True)
     out.attr("related_ground_pin", "VGND", quote=True)
     out.attr("power_down_function", "(!VPWR + VGND)", quote=True)
-    out.open("timing ()")
-    out.attr("related_pin", r["related_pin"], quote=True)
-    out.attr("timing_sense", "negative_unate")
-    out.attr("timing_type", "combinational")
-    for kind in TABLES:
-        out.table(kind, DELAY_TEMPLATE, i1, i2, t[kind])
-    out.close()
-    out.open("internal_power ()")
-    out.attr("related_pin", r["related_pin"], quote=True)
-    for kind in POWER_TABLES:
-        out.table(kind, POWER_TEMPLATE, i1, i2, t[kind])
-    out.close()
+    for arc in sorted(r["arcs"], key=lambda a: a["related_pin"]):
+        out.open("timing ()")
+        out.attr("related_pin", arc["related_pin"], quote=True)
+        out.attr("timing_sense", arc["sense"])
+        out.attr("timing_type", "combinational")
+        for kind in TABLES:
+            out.table(kind, DELAY_TEMPLATE, i1, i2, arc["tables"][kind])
+        out.close()
+    for arc in sorted(r["arcs"], key=lambda a: a["related_pin"]):
+        out.open("internal_power ()")
+        out.attr("related_pin", arc["related_pin"], quote=True)
+        for kind in POWER_TABLES:
+            out.table(kind, POWER_TEMPLATE, i1, i2, arc["tables"][kind])
+        out.close()
     out.close()
     out.close()
 
@@ -238,15 +244,17 @@ def _static(out: _Out, r: dict, area: float) -> None:
     out.close()
 
 
-WRITERS = {"inverter": _inverter, "tap": _tap, "static": _static}
+WRITERS = {"combinational": _combinational, "tap": _tap, "static": _static}
 
 
 def liberty_text(results: list[dict], areas: dict[str, float], corner: Corner) -> str:
-    inverters = [r for r in results if r["kind"] == "inverter"]
-    if not inverters:
-        raise ValueError("no characterized inverter: the table templates need its index values")
+    timed = [r for r in results if r["kind"] == "combinational"]
+    if not timed:
+        raise ValueError("no characterized logic cell: the table templates need its index values")
+    if any((r["index_1"], r["index_2"]) != (timed[0]["index_1"], timed[0]["index_2"]) for r in timed):
+        raise ValueError("the logic cells were characterized on different table indices")
     out = _Out()
-    _header(out, corner, inverters[0]["index_1"], inverters[0]["index_2"])
+    _header(out, corner, timed[0]["index_1"], timed[0]["index_2"])
     for r in sorted(results, key=lambda r: r["cell"]):
         if r["corner"] != corner.name:
             raise ValueError(f"{r['cell']} was characterized at {r['corner']}, not {corner.name}")
@@ -358,15 +366,19 @@ def find_group(group: dict, kind: str, *args: str) -> dict:
     raise KeyError(f"no {kind}({', '.join(args)}) in {group['type']}({', '.join(group['args'])})")
 
 
-def table(lib: dict, cell: str, pin: str, kind: str) -> tuple[list[float], list[float], list[list[float]]]:
-    """(index_1, index_2, values) of the timing or internal power table `kind` on pin of cell."""
+def table(lib: dict, cell: str, pin: str, kind: str,
+          related: str | None = None) -> tuple[list[float], list[float], list[list[float]]]:
+    """(index_1, index_2, values) of the timing or internal power table `kind` on pin of cell, of the
+    arc from `related` (default: the first arc that has one)."""
     p = find_group(find_cell(lib, cell), "pin", pin)
     for arc in p["groups"]:
+        if related is not None and arc["simple"].get("related_pin") != related:
+            continue
         for t in arc["groups"]:
             if t["type"] == kind:
                 return (numbers(t["complex"]["index_1"][0]), numbers(t["complex"]["index_2"][0]),
                         [numbers([row]) for row in t["complex"]["values"][0]])
-    raise KeyError(f"no {kind} table on {cell}/{pin}")
+    raise KeyError(f"no {kind} table on {cell}/{pin}" + (f" related to {related}" if related else ""))
 
 
 def numbers(args: list[str]) -> list[float]:

@@ -55,8 +55,8 @@ def model_text(lib_path: Path, cell_name: str) -> str:
         for arc in (g for g in pin["groups"] if g["type"] == "timing"):
             related = arc["simple"]["related_pin"]
             sense = arc["simple"].get("timing_sense", "non_unate")
-            i1, i2, rise = liberty.table(lib, cell_name, out, "cell_rise")
-            _, _, fall = liberty.table(lib, cell_name, out, "cell_fall")
+            i1, i2, rise = liberty.table(lib, cell_name, out, "cell_rise", related)
+            _, _, fall = liberty.table(lib, cell_name, out, "cell_fall", related)
             polarity = {"negative_unate": "-", "positive_unate": "+"}.get(sense, "")
             paths.append(f"        ({related} {polarity}=> {out}) = ({rise[MID][MID]:.4f}, {fall[MID][MID]:.4f});")
             note = (f"// specify: (rise, fall) = Liberty cell_rise, cell_fall at [{MID}][{MID}]: "
