@@ -10,8 +10,13 @@ A cell describes itself in its builder module, and every flow reads it from ther
     FUNCTION        {output pin: Liberty boolean function}, e.g. {"Y": "!A"}, {"HI": "1"}; {} if none
     LEF_CLASS       LEF CLASS, e.g. "CORE", "CORE WELLTAP", "CORE SPACER", "CORE TIEHIGH"
     FOOTPRINT       Liberty cell_footprint (our own: the resizer never swaps a kit cell in)
-    KIT_EQUIVALENT  the sky130_fd_sc_hd cell of the same function and size, to compare with
+    KIT_EQUIVALENT  the sky130_fd_sc_hd cell of the same function and size, to compare with; None
+                    where the kit has no single cell of the function
     build(layout)   draws the cell from our PCells, returns its (flat) top cell
+Optional:
+    KIT_COMPOSITION where KIT_EQUIVALENT is None: the smallest kit cells that compose the function,
+                    [(kit cell, {kit pin: net})], a net being one of our pins or an internal name
+    SPARE           True for a spare cell: the block places one of it, inputs tied off
 
 Adding a cell means adding its folder (or its files in a family folder): CELLS is discovered.
 """
@@ -83,6 +88,22 @@ def footprint(cell: str) -> str:
 
 def kit_equivalent(cell: str) -> str:
     return module(cell).KIT_EQUIVALENT
+
+
+def kit_composition(cell: str) -> list[tuple[str, dict[str, str]]]:
+    """The kit cells to compare a cell with, wired to its pins: its KIT_EQUIVALENT alone (pins by
+    the same names), or its KIT_COMPOSITION."""
+    mod = module(cell)
+    if mod.KIT_EQUIVALENT:
+        return [(mod.KIT_EQUIVALENT, {p: p for p in mod.PINS})]
+    composition = getattr(mod, "KIT_COMPOSITION", None)
+    if not composition:
+        raise CellSourceError(f"{cell}: neither KIT_EQUIVALENT nor KIT_COMPOSITION")
+    return [(kit, dict(wiring)) for kit, wiring in composition]
+
+
+def spare(cell: str) -> bool:
+    return bool(getattr(module(cell), "SPARE", False))
 
 
 def of_kind(*kinds: str) -> list[str]:
