@@ -80,11 +80,16 @@ LEAK_ZERO_NW = 1e-6
 # DC leakage deck: gmin and abstol far below the devices' currents (fA..pA), reltol tight so the
 # smaller supply currents are converged too.
 LEAK_OPTIONS = {"gmin": 1e-30, "abstol": 1e-30, "reltol": 1e-6}
-# Transient deck: ngspice's time step control with a tighter reltol; the largest step is a
-# fraction of the fastest input ramp (the same deck with both halved changes no figure by more
-# than 0.1 % or 0.1 ps, see tests/test_65_independent.py::test_bench_is_converged).
+# Transient deck: ngspice's time step control with a tighter reltol; the largest step of a table
+# point's transient is a TRAN_STEPS_PER_RAMP-th of the fastest checked input ramp of the cell plus
+# TRAN_STEP_OHMS times the point's load (an output edge into C lasts no less than ~1 kOhm * C: the
+# settling into a large load needs no sub-ps steps). The same decks with TRAN_STEPS_PER_RAMP doubled
+# and TRAN_RELTOL halved change no figure by more than 0.1 % or 0.1 ps
+# (tests/test_65_independent.py::test_bench_is_converged); on the kit's a221oi_1 (R+C, tt, 15 table
+# points) the figures stay within 0.012 % or 0.012 ps of the same points run at a 0.42 ps step throughout.
 TRAN_RELTOL = 1e-4
 TRAN_STEPS_PER_RAMP = 20
+TRAN_STEP_OHMS = 1e3
 
 SLEW_LO, SLEW_HI, DELAY_TH = 0.2, 0.8, 0.5
 
@@ -435,37 +440,49 @@ def vectors(dut: Dut) -> list[dict[str, int]]:
 
 
 # ---------------------------------------------------------------------------------------------
-# DC deck: truth table and leakage of every cell (ours and the kit's) at one corner
+# DC deck: truth table and leakage of one cell (ours or the kit's) at one corner
 # ---------------------------------------------------------------------------------------------
-# The DC deck reaches LEAK_OPTIONS by continuation: each operating point starts from the one before,
-# gmin and abstol stepping down from ngspice's defaults. Started cold at 1e-30, a latch-like cell (a
-# tie's keeper and inverter) leaves ngspice's own gmin and source stepping stranded and its
-# transient op settling on a point that is not the DC solution (nA through a crowbar).
+# Every input vector is its own operating point of ONE copy of the cell, solved one after the other
+# in one ngspice session (the models load once): the inputs are altered, then the operating point is
+# reached by continuation, gmin and abstol stepping down from ngspice's defaults to LEAK_OPTIONS,
+# the same steps for every vector. Started cold at 1e-30, a latch-like cell (a tie's keeper and
+# inverter) leaves ngspice's own gmin and source stepping stranded and its transient op settling on
+# a point that is not the DC solution (nA through a crowbar); one copy per vector in one operating
+# point (32 copies of a 5-input cell) did not converge at all.
 LEAK_CONTINUATION = (1e-12, 1e-15, 1e-18, 1e-21, 1e-24, 1e-27)
+# Newton iterations an operating point may take (ngspice's itl1, default 100): at gmin and abstol
+# 1e-30 the R+C extracted 5-input cells need ~2500 (kit a221oi_1, tt); with 100 or 1000, ngspice
+# fell back to source stepping and a transient op that settled 4 orders of magnitude off (1e-8 A).
+DC_ITERATIONS = 10000
+DC_TAG = "dc"
 
 
-def dc_deck(corner: Corner, duts: list[Dut]) -> tuple[str, list[tuple[str, dict, str]]]:
+def dc_deck(corner: Corner, dut: Dut) -> tuple[str, list[tuple[dict, str]]]:
+    """The deck of one cell: one copy, every vector an operating point of its own (.control);
+    [(vector, its tag in the printed names)]."""
     vdd = corner.vdd
-    lines = _header(f"DC truth table and leakage at {corner.name}", corner, duts)
-    values, copies = [], []
-    for n, dut in enumerate(duts):
-        for m, vec in enumerate(vectors(dut)):
-            tag = f"c{n}v{m}"
-            body, nodes = _copy(dut, tag, vdd, {p: f"DC {vdd * b}" for p, b in vec.items()})
-            lines += body
-            copies.append((dut.cell, vec, tag))
-            for p in list(dut.supplies) + dut.inputs:
-                values.append((f"i_{tag}_{p.lower()}", f"i(v{tag}_{p.lower()})"))
-            for p in dut.outputs:
-                values.append((f"y_{tag}_{p.lower()}", f"v({nodes[p]})"))
+    lines = _header(f"DC truth table and leakage of {dut.cell} at {corner.name}", corner, [dut])
+    body, nodes = _copy(dut, DC_TAG, vdd, {p: "DC 0" for p in dut.inputs})
+    lines += body
     lines.append(".control")
-    for step in LEAK_CONTINUATION:
-        lines += [f"option gmin={step:g} abstol={step:g} reltol={LEAK_OPTIONS['reltol']:g}", "op"]
-    lines += ["option " + " ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items()), "op"]
-    for name, expr in values:
-        lines += [f"let {name} = {expr}", f"print {name}"]
+    vecs = []
+    for m, vec in enumerate(vectors(dut)):
+        tag = f"v{m}"
+        vecs.append((vec, tag))
+        lines.append(f"* vector {m}: " + " ".join(f"{p}={b}" for p, b in vec.items()))
+        lines += [f"alter v{DC_TAG}_{p.lower()} dc = {vdd * b:g}" for p, b in vec.items()]
+        for step in LEAK_CONTINUATION:
+            lines += [f"option gmin={step:g} abstol={step:g} reltol={LEAK_OPTIONS['reltol']:g} "
+                      f"itl1={DC_ITERATIONS}", "op"]
+        lines += ["option " + " ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items())
+                  + f" itl1={DC_ITERATIONS}", "op"]
+        values = [(f"i_{tag}_{p.lower()}", f"i(v{DC_TAG}_{p.lower()})") for p in list(dut.supplies) + dut.inputs]
+        values += [(f"y_{tag}_{p.lower()}", f"v({nodes[p]})") for p in dut.outputs]
+        for name, expr in values:
+            lines += [f"let {name} = {expr}", f"print {name}"]
+        lines.append("destroy all")
     lines += [".endc", ".end", ""]
-    return "\n".join(lines), copies
+    return "\n".join(lines), vecs
 
 
 @dataclass
@@ -473,28 +490,29 @@ class DcResult:
     truth: dict[str, list[tuple[dict, dict]]] = field(default_factory=dict)  # cell -> [(vec, {out: 0/1})]
     leakage: dict[str, list[tuple[dict, float]]] = field(default_factory=dict)  # cell -> [(vec, nW)]
     seconds: float = 0.0
+    cell_seconds: dict[str, float] = field(default_factory=dict)   # cell -> its deck's seconds
 
 
 def run_dc_each(corner: Corner, duts: list[Dut], run: Path, jobs: int = 1) -> DcResult:
-    """run_dc for each dut in a deck of its own (one cell's hard operating point cannot strand the
-    others'), at most `jobs` at a time, merged into one DcResult."""
+    """run_dc for each dut in a deck (one ngspice session) of its own, at most `jobs` at a time,
+    merged into one DcResult."""
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        parts = list(pool.map(lambda d: run_dc(corner, [d], Path(run) / d.cell), duts))
+        parts = list(pool.map(lambda d: run_dc(corner, d, Path(run) / d.cell), duts))
     res = DcResult(seconds=sum(p.seconds for p in parts))
     for part in parts:
         res.truth.update(part.truth)
         res.leakage.update(part.leakage)
+        res.cell_seconds.update(part.cell_seconds)
     return res
 
 
-def run_dc(corner: Corner, duts: list[Dut], run: Path) -> DcResult:
-    deck, copies = dc_deck(corner, duts)
+def run_dc(corner: Corner, dut: Dut, run: Path) -> DcResult:
+    deck, vecs = dc_deck(corner, dut)
     meas, seconds = run_deck(deck, run, "dc")
     vdd = corner.vdd
-    by_cell = {d.cell: d for d in duts}
-    res = DcResult(seconds=seconds)
-    for cell, vec, tag in copies:
-        dut = by_cell[cell]
+    cell = dut.cell
+    res = DcResult(seconds=seconds, cell_seconds={cell: seconds})
+    for vec, tag in vecs:
         try:
             power = -sum((vdd if use == "power" else 0.0) * meas[f"i_{tag}_{p.lower()}"]
                          for p, use in dut.supplies.items())
@@ -535,21 +553,39 @@ def arcs_from_truth(dut: Dut, truth: list[tuple[dict, dict]]) -> list[dict]:
 
 
 # ---------------------------------------------------------------------------------------------
-# Transient deck: every arc at every checked table point, one copy each, one transient
+# Transient deck: every arc at every checked table point, each its own transient of one copy of the
+# cell, one after the other in one ngspice session (the models load once)
 # ---------------------------------------------------------------------------------------------
+TRAN_T0 = 1e-10              # the input starts its first edge here (s)
+TRAN_TAG = "t"
+
+
 def _half(ramp: float, load_pf: float) -> float:
     """Time from one input edge to the next (s): the ramp, then 0.3 ns + 60 ns/pF of settling."""
     return ramp + 3e-10 + 60e-9 * load_pf
 
 
+def _pwl(points: list[tuple[float, float]]) -> str:
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+
+
 def tran_deck(corner: Corner, dut: Dut, arcs: list[dict],
               points: dict[tuple[str, str], list[tuple[float, float]]]) -> tuple[str, list[dict]]:
-    """points: (output, related) -> [(slew ns, load pF)]. Copies: one per arc and point."""
+    """points: (output, related) -> [(slew ns, load pF)]. One copy of dut with a PWL source on every
+    input and a load capacitor on every output; per arc and point (a `copy` of the result) the
+    .control block sets the held inputs, the related input's two edges and the load, runs a
+    transient of its own (its stop time from its own ramp and load, its largest step a
+    TRAN_STEPS_PER_RAMP-th of its own ramp) and measures it with `meas`."""
     vdd = corner.vdd
-    t0 = 1e-10
+    t0 = TRAN_T0
     lines = _header(f"{dut.cell} timing at {corner.name}", corner, [dut])
-    meas, copies = [], []
-    tstop, fastest = 0.0, 1.0
+    body, nodes = _copy(dut, TRAN_TAG, vdd, {p: "PWL(0 0 1 0)" for p in dut.inputs})
+    lines += body
+    loads = {p: f"cl{TRAN_TAG}_{p.lower()}" for p in dut.outputs}
+    lines += [f"{loads[p]} {nodes[p]} 0 1e-15" for p in dut.outputs]
+    lines += [f".option reltol={TRAN_RELTOL:g}", ".control"]
+    copies = []
+    fastest = min(s for pts in points.values() for s, _ in pts) * 1e-9 / (SLEW_HI - SLEW_LO)
     for a, arc in enumerate(arcs):
         side = arc["sides"][0]
         for n, (slew, load) in enumerate(points[(arc["output"], arc["related"])]):
@@ -557,34 +593,35 @@ def tran_deck(corner: Corner, dut: Dut, arcs: list[dict],
             ramp = slew * 1e-9 / (SLEW_HI - SLEW_LO)
             half = _half(ramp, load)
             t1, t2 = t0 + half, t0 + 2 * half
-            fastest = min(fastest, ramp)
-            tstop = max(tstop, t2 + 1e-12)
-            levels = {p: f"DC {vdd * b}" for p, b in side.items()}
-            levels[arc["related"]] = (f"PWL(0 0 {t0:.6g} 0 {t0 + ramp:.6g} {vdd} "
-                                      f"{t1:.6g} {vdd} {t1 + ramp:.6g} 0)")
-            body, nodes = _copy(dut, tag, vdd, levels)
-            lines += body
+            step = (fastest + TRAN_STEP_OHMS * load * 1e-12) / TRAN_STEPS_PER_RAMP
+            held = " ".join(f"{p}={b}" for p, b in side.items()) or "nothing"
+            lines.append(f"* {tag}: {arc['related']} -> {arc['output']}, slew {slew:g} ns, load {load:g} pF, "
+                         f"held {held}")
+            for p, b in side.items():
+                lines.append(f"alter @v{TRAN_TAG}_{p.lower()}[pwl] = [ {_pwl([(0, vdd * b), (1, vdd * b)])} ]")
+            edges = [(0, 0), (t0, 0), (t0 + ramp, vdd), (t1, vdd), (t1 + ramp, 0)]
+            lines.append(f"alter @v{TRAN_TAG}_{arc['related'].lower()}[pwl] = [ {_pwl(edges)} ]")
+            lines += [f"alter {c} = {load * 1e-12:.6g}" for c in loads.values()]
+            lines.append(f"tran {step:.4g} {t2 + 1e-12:.6g} 0 {step:.4g}")
             y, x = nodes[arc["output"]], nodes[arc["related"]]
-            lines.append(f"cl{tag} {y} 0 {load * 1e-12:.6g}")
-            src, pwr = f"v{tag}_{arc['related'].lower()}", f"v{tag}_{dut.primary_power.lower()}"
+            src, pwr = f"v{TRAN_TAG}_{arc['related'].lower()}", f"v{TRAN_TAG}_{dut.primary_power.lower()}"
             vh, v20, v80 = vdd * DELAY_TH, vdd * SLEW_LO, vdd * SLEW_HI
             for edge, start in (("r", t0), ("f", t1)):       # input rising, then falling
                 stop = start + half
-                meas += [
-                    f".meas tran d{edge}_{tag} trig v({x}) val={vh:.6g} td={start:.6g} cross=1 "
+                lines += [
+                    f"meas tran d{edge}_{tag} trig v({x}) val={vh:.6g} td={start:.6g} cross=1 "
                     f"targ v({y}) val={vh:.6g} td={start:.6g} cross=1",
-                    f".meas tran t{edge}_{tag} trig v({y}) val={v20:.6g} td={start:.6g} cross=1 "
+                    f"meas tran t{edge}_{tag} trig v({y}) val={v20:.6g} td={start:.6g} cross=1 "
                     f"targ v({y}) val={v80:.6g} td={start:.6g} cross=1",
-                    f".meas tran e{edge}_{tag} integ i({pwr}) from={start:.6g} to={stop:.6g}",
-                    f".meas tran q{edge}_{tag} integ i({src}) from={start:.6g} to={start + ramp:.6g}",
-                    f".meas tran y{edge}_{tag} find v({y}) at={stop - 1e-12:.6g}",
-                    f".meas tran z{edge}_{tag} find v({y}) at={start:.6g}",
+                    f"meas tran e{edge}_{tag} integ i({pwr}) from={start:.6g} to={stop:.6g}",
+                    f"meas tran q{edge}_{tag} integ i({src}) from={start:.6g} to={start + ramp:.6g}",
+                    f"meas tran y{edge}_{tag} find v({y}) at={stop - 1e-12:.6g}",
+                    f"meas tran z{edge}_{tag} find v({y}) at={start:.6g}",
                 ]
+            lines.append("destroy all")
             copies.append({"tag": tag, "arc": arc, "slew": slew, "load": load})
-    lines.append(f".option reltol={TRAN_RELTOL:g}")
-    lines.append(f".tran {fastest / TRAN_STEPS_PER_RAMP:.4g} {tstop:.6g} 0 "
-                 f"{fastest / TRAN_STEPS_PER_RAMP:.4g}")
-    return "\n".join(lines + meas + [".end", ""]), copies
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), copies
 
 
 def run_tran(corner: Corner, dut: Dut, arcs: list[dict], points, run: Path) -> tuple[list[dict], float]:
