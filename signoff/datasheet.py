@@ -40,14 +40,18 @@ def _figures(lib: dict, cell: str) -> dict[str, float]:
     for pin in signal_pins:
         if pin["simple"].get("direction") == "input":
             out[f"{pin['args'][0]} capacitance fF"] = float(pin["simple"]["capacitance"]) * 1e3
-        if pin["simple"].get("direction") == "output" and any(g["type"] == "timing" for g in pin["groups"]):
+        if pin["simple"].get("direction") == "output":
             name = pin["args"][0]
-            for kind in liberty.TABLES:
-                _, _, values = liberty.table(lib, cell, name, kind)
-                out[f"{kind} ps"] = values[MID][MID] * 1e3
-            for kind in liberty.POWER_TABLES:
-                _, _, values = liberty.table(lib, cell, name, kind)
-                out[f"{kind} fJ"] = values[MID][MID] * 1e3
+            related = [g["simple"]["related_pin"] for g in pin["groups"] if g["type"] == "timing"]
+            for rel in related:
+                # one arc: "cell_rise ps"; several: "A cell_rise ps", "B cell_rise ps"
+                head = f"{rel} " if len(related) > 1 else ""
+                for kind in liberty.TABLES:
+                    _, _, values = liberty.table(lib, cell, name, kind, rel)
+                    out[f"{head}{kind} ps"] = values[MID][MID] * 1e3
+                for kind in liberty.POWER_TABLES:
+                    _, _, values = liberty.table(lib, cell, name, kind, rel)
+                    out[f"{head}{kind} fJ"] = values[MID][MID] * 1e3
     return out
 
 
@@ -88,7 +92,7 @@ DC_REPORTS = ("same_bench.md", "decap_dc.md", "tie_levels.md", "noise_margins.md
 
 def report_rows(repo: Path, cell: str) -> list[str]:
     """Every markdown table of the DC reports, cut to the rows that name cell or its kit cell."""
-    names = {cell, cells.kit_equivalent(cell)}
+    names = {cell} | {kit for kit, _ in cells.kit_composition(cell)}
     lines: list[str] = []
     for name in DC_REPORTS:
         path = repo / "reports" / name
@@ -124,11 +128,14 @@ def picture_lines(cell: str) -> list[str]:
 
 
 def datasheet(cell: str, repo: Path, kit: dict[str, Path]) -> str:
-    kit_cell = cells.kit_equivalent(cell)
+    composition = [k for k, _ in cells.kit_composition(cell)]
+    # the kit's column: its cell of the same function, or the kit cells that compose the function
+    kit_cell = cells.kit_equivalent(cell) or " + ".join(composition)
     lef = cells.view(cell, "lef").read_text()
     kit_lef = kit["kit_lef"].read_text()
     w, h = lef_size(lef, cell)
-    kw, kh = lef_size(kit_lef, kit_cell)
+    sizes = [lef_size(kit_lef, k) for k in composition]
+    kw, kh = round(sum(sw for sw, _ in sizes), 3), max(sh for _, sh in sizes)
     module = cells.module(cell)
     summary = " ".join((module.__doc__ or "").strip().split("\n\n")[0].split())
     lines = [f"# {cell}", "", summary, "",
@@ -147,7 +154,7 @@ def datasheet(cell: str, repo: Path, kit: dict[str, Path]) -> str:
         kit_lib = liberty.read_liberty(kit_lib_path)
         mine = _figures(ours, cell)
         try:
-            theirs = _figures(kit_lib, kit_cell)
+            theirs = _figures(kit_lib, kit_cell) if len(composition) == 1 else {}
         except KeyError:
             theirs = {}
         lines += ["", f"## {corner.name} ({corner.process}, {corner.temp_c:g} C, {corner.vdd:g} V)", ""]
@@ -156,7 +163,9 @@ def datasheet(cell: str, repo: Path, kit: dict[str, Path]) -> str:
         lines += [f"| figure | {cell} | {kit_cell} | ratio |", "|---|---|---|---|"]
         for key, value in mine.items():
             other = theirs.get(key)
-            if other is None:
+            if other is None and len(composition) > 1:
+                lines.append(f"| {key} | {value:.4g} | no single kit cell: see the same bench below | |")
+            elif other is None:
                 lines.append(f"| {key} | {value:.4g} | not in the kit's Liberty | |")
             else:
                 ratio = f"{value / other:.3f}" if other else ""
