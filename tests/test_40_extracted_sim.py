@@ -1,9 +1,10 @@
 """The R+C extracted cells in ngspice, checked against the committed views.
 
-inv_2, at tt and at ss: for every input vector the DC output equals the function of the Verilog
-model (cells/inv/kontakt_sc__inv_2.v); one transient of its own (a PWL ramp, not the
-characterization bench) at the middle table point [3][3] gives both arcs' 50 % delays, each
-within 5 % or 2 ps (whichever larger) of the committed Liberty at that corner.
+Every logic cell, at every corner: for every input vector (all 2^n) the DC output equals the
+function of its Verilog model (cells/<family>/<cell>.v); then, for each input, one transient of its
+own (a PWL ramp, not the characterization bench; the other inputs at the model's first sensitizing
+state) at the middle table point [3][3] gives the arc's two 50 % delays, each within 5 % or 2 ps
+(whichever larger) of the committed Liberty at that corner.
 (The tap's DC test is in test_41_tap.py.)
 The gate itself (delay_agrees) at its edges, on committed Liberty figures: 5.1 % over or under
 fails, 4.9 % passes; for a figure whose 5 % is under 2 ps, 2.1 ps off fails, 1.9 ps passes.
@@ -28,11 +29,14 @@ INV = "kontakt_sc__inv_2"
 REL_TOL, ABS_TOL_NS = 0.05, 0.002
 
 
+LOGIC = tuple(c for c in cells.CELLS if cells.kind(c) == "logic")
+
+
 @pytest.fixture(scope="module")
 def netlists(built, run_dir):
     run = run_dir("sim40_extract")
     return {cell: extract_rc(built / f"{cell}.gds", cell, cells.view(cell, "spice"), run / cell)
-            for cell in (INV,)}
+            for cell in LOGIC}
 
 
 def model_function(vfile: Path, output: str):
@@ -69,57 +73,91 @@ def result(out: str, key: str) -> list[float]:
     return [float(v) for v in m.group(1).split()]
 
 
+def sensitizing(function, names: list[str], pin: str) -> dict[str, int] | None:
+    """The first state of the other inputs (binary order, first name most significant) in which
+    the model's output follows `pin`."""
+    others = [n for n in names if n != pin]
+    for bits in range(2 ** len(others)):
+        state = {n: (bits >> (len(others) - 1 - k)) & 1 for k, n in enumerate(others)}
+        if function(**state, **{pin: 0}) != function(**state, **{pin: 1}):
+            return state
+    return None
+
+
 @pytest.mark.parametrize("corner", tech.CORNERS, ids=lambda c: c.name)
-def test_inverter_extracted(kit, netlists, run_dir, corner):
-    run = run_dir(f"sim40_{corner.name}")
+@pytest.mark.parametrize("cell", LOGIC)
+def test_logic_cell_extracted(kit, netlists, run_dir, cell, corner):
+    """Every input vector at DC against the Verilog model's function, then each input's arc at
+    [3][3] (the others at the model's first sensitizing state) against the committed Liberty."""
+    run = run_dir(f"sim40_{cell}_{corner.name}")
     lib = liberty.read_liberty(REPO / "lib" / liberty.lib_name(corner))
-    i1, i2, rise = liberty.table(lib, INV, "Y", "cell_rise")
-    _, _, fall = liberty.table(lib, INV, "Y", "cell_fall")
+    names, function = model_function(cells.view(cell, "v"), "Y")
+    assert names == sorted(cells.signal_pins(cell, "input")), names
+    vdd = corner.vdd
+    vectors = [{n: (bits >> (len(names) - 1 - k)) & 1 for k, n in enumerate(names)} for bits in range(2 ** len(names))]
+    ports = " ".join(p.lower() for p in subckt_ports(netlists[cell], cell))
+    i1, i2, _ = liberty.table(lib, cell, "Y", "cell_rise")
     assert (i1, i2) == (list(INDEX[corner.name][0]), list(INDEX[corner.name][1]))
     slew_ns, load_pf = i1[MID], i2[MID]
-    vdd = corner.vdd
     ramp = slew_ns / 0.6            # the 20-80 % slew of a linear 0-100 % ramp
-    ports = " ".join(p.lower() for p in subckt_ports(netlists[INV], INV))
-    t_up, t_down, t_end = 0.2, 4.0, 8.0
-    deck = f"""* inv_2 check at {corner.name}
+    t_up, t_down, t_end = 0.2, 3.0, 6.0
+    control = []
+    for vec in vectors:
+        control += [f"alter v{n.lower()} dc = {vdd * b}" for n, b in vec.items()]
+        control += ["op", f'echo "DCOUT {"".join(map(str, vec.values()))} $&v(y)"', "destroy all"]
+    arcs = {}
+    for pin in names:
+        held = sensitizing(function, names, pin)
+        assert held is not None, f"{cell}: the model's Y does not depend on {pin}"
+        arcs[pin] = held
+        for n in names:
+            wave = (f"pwl(0 0 {t_up}n 0 {t_up + ramp}n {vdd} {t_down}n {vdd} {t_down + ramp}n 0)" if n == pin
+                    else f"pwl(0 {vdd * held[n]} {t_end}n {vdd * held[n]})")
+            control.append(f"alter @v{n.lower()}[pwl] = {wave[3:].replace('(', '[ ').replace(')', ' ]')}")
+        up, down = ("rise", "fall") if function(**held, **{pin: 1}) else ("fall", "rise")
+        control += [f"tran 0.2p {t_end}n",
+                    f"meas tran d_up trig v({pin.lower()}) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} {up}=1",
+                    f"meas tran d_down trig v({pin.lower()}) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} {down}=1",
+                    f'echo "DELAYS {pin} {up} $&d_up $&d_down"', "destroy all"]
+    sources = "\n".join(f"V{n.lower()} {n.lower()} 0 DC 0 PWL(0 0 {t_end}n 0)" for n in names)
+    newline = "\n"
+    deck = f"""* {cell} check at {corner.name}
 .lib "{kit['models']}" {corner.process}
-.include "{netlists[INV]}"
+.include "{netlists[cell]}"
 .temp {corner.temp_c}
 Vpwr vpwr 0 {vdd}
 Vpb vpb 0 {vdd}
 Vgnd vgnd 0 0
 Vnb vnb 0 0
-Vin a 0 PWL(0 0 {t_up}n 0 {t_up + ramp}n {vdd} {t_down}n {vdd} {t_down + ramp}n 0)
-Xdut {ports} {INV}
+{sources}
+Xdut {ports} {cell}
 Cl y 0 {load_pf}p
 .control
-dc vin 0 {vdd} {vdd}
-echo "DCOUT $&v(y)"
-destroy all
-tran 0.2p {t_end}n
-meas tran tphl trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1
-meas tran tplh trig v(a) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1
-echo "DELAYS $&tplh $&tphl"
+{newline.join(control)}
 echo "DONE"
 .endc
 .end
 """
     out = run_deck(run, deck)
 
-    names, function = model_function(cells.view(INV, "v"), "Y")
-    assert names == ["A"]
-    for a, vy in zip((0, 1), result(out, "DCOUT")):
-        want = function(A=a)
+    dc = dict(re.findall(r'^"?DCOUT (\d+) ([-+0-9.eE]+)"?$', out, re.M))
+    assert len(dc) == len(vectors), f"{len(dc)} of {len(vectors)} DC vectors"
+    for vec in vectors:
+        vy = float(dc["".join(map(str, vec.values()))])
+        want = function(**vec)
         level = 1 if vy > 0.9 * vdd else 0 if vy < 0.1 * vdd else None
-        assert level == want, f"{corner.name}: A={a} gives Y={vy:.3f} V, the model says {want}"
+        assert level == want, f"{cell} {corner.name}: {vec} gives Y={vy:.3f} V, the model says {want}"
 
-    tplh, tphl = (t * 1e9 for t in result(out, "DELAYS"))
-    for arc, got, want in (("cell_rise", tplh, rise[MID][MID]), ("cell_fall", tphl, fall[MID][MID])):
-        ok, tol = delay_agrees(got, want)
-        assert ok, (
-            f"{corner.name} {arc} at slew {slew_ns} ns, load {load_pf} pF: transient {got * 1e3:.2f} ps, "
-            f"Liberty {want * 1e3:.2f} ps (tolerance {tol * 1e3:.2f} ps)")
-
+    found = re.findall(r'^"?DELAYS (\w+) (rise|fall) ([-+0-9.eE]+) ([-+0-9.eE]+)"?$', out, re.M)
+    assert sorted(f[0] for f in found) == sorted(names)
+    for pin, up, d_up, d_down in found:
+        down = "fall" if up == "rise" else "rise"
+        for edge, got in ((up, float(d_up) * 1e9), (down, float(d_down) * 1e9)):
+            want = liberty.table(lib, cell, "Y", f"cell_{edge}", pin)[2][MID][MID]
+            ok, tol = delay_agrees(got, want)
+            assert ok, (
+                f"{cell} {corner.name} {pin} cell_{edge} at slew {slew_ns} ns, load {load_pf} pF (held "
+                f"{arcs[pin]}): transient {got * 1e3:.2f} ps, Liberty {want * 1e3:.2f} ps (tolerance {tol * 1e3:.2f} ps)")
 
 
 def test_delay_gate_values():
