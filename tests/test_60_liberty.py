@@ -21,6 +21,7 @@ from signoff.characterize import INDEX, characterize_library
 REPO = Path(__file__).resolve().parent.parent
 INV = "kontakt_sc__inv_2"
 KIT_INV = "sky130_fd_sc_hd__inv_2"
+LOGIC = [c for c in cells.CELLS if cells.kind(c) == "logic"]
 
 
 @pytest.fixture(scope="module")
@@ -44,11 +45,17 @@ def test_committed_liberty_matches_regenerated(regenerated, corner):
 def test_tables_are_plausible(regenerated, corner):
     """Delay and transition grow with the load; the library's header is the kit's convention."""
     lib = liberty.read_liberty(regenerated[corner.name])
-    for kind in liberty.TABLES:
-        _, _, values = liberty.table(lib, INV, "Y", kind)
-        for row in values:
-            assert all(b > a for a, b in zip(row, row[1:])), f"{kind} does not grow with load: {row}"
-            assert row[-1] > 0
+    for cell in LOGIC:
+        related = cells.signal_pins(cell, "input")
+        for pin in related:
+            for kind in liberty.TABLES:
+                _, _, values = liberty.table(lib, cell, "Y", kind, pin)
+                for row in values:
+                    assert all(b > a for a, b in zip(row, row[1:])), f"{cell} {pin} {kind} does not grow with load: {row}"
+                    assert row[-1] > 0
+        timing = [g for g in liberty.find_group(liberty.find_cell(lib, cell), "pin", "Y")["groups"]
+                  if g["type"] in ("timing", "internal_power")]
+        assert sorted(g["simple"]["related_pin"] for g in timing) == sorted(related * 2), cell
     assert lib["args"] == [f"{tech.LIBRARY}__{corner.name}"]
     op = liberty.find_group(lib, "operating_conditions", corner.name)["simple"]
     assert float(op["voltage"]) == corner.vdd and float(op["temperature"]) == corner.temp_c
@@ -105,6 +112,25 @@ def test_compare_notices_a_halved_delay(regenerated):
     pin_y = liberty.find_group(liberty.find_cell(bad, INV), "pin", "Y")
     pin_y["groups"] = [g for g in pin_y["groups"] if g["type"] != "timing"]
     assert any("timing" in d and "missing" in d for d in liberty.compare(good, bad))
+
+
+def test_compare_notices_swapped_arcs(regenerated):
+    """Control: a multi-input cell whose two first arcs trade their related_pin (A's tables filed
+    under B and B's under A) differs from the regenerated file."""
+    path = regenerated[tech.CORNERS[0].name]
+    good = liberty.read_liberty(path)
+    several = [c for c in LOGIC if len(cells.signal_pins(c, "input")) > 1]
+    assert several, "no multi-input cell in the library"
+    for cell in several:
+        bad = copy.deepcopy(good)
+        pin_y = liberty.find_group(liberty.find_cell(bad, cell), "pin", "Y")
+        first, second = cells.signal_pins(cell, "input")[:2]
+        for group in pin_y["groups"]:
+            if group["type"] in ("timing", "internal_power"):
+                swap = {first: second, second: first}
+                group["simple"]["related_pin"] = swap.get(group["simple"]["related_pin"], group["simple"]["related_pin"])
+        diffs = liberty.compare(good, bad)
+        assert any("cell_" in d or "transition" in d for d in diffs), f"{cell}: {diffs[:5]}"
 
 
 @pytest.mark.parametrize("corner", tech.CORNERS, ids=lambda c: c.name)

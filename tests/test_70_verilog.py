@@ -89,6 +89,75 @@ def test_inverter_function_and_delay(run_dir, power):
     assert delay_matches(got_rise, rise), f"Y rose {got_rise} ns after A, Liberty {rise} ns"
 
 
+LOGIC = sorted(c for c in cells.CELLS if cells.kind(c) == "logic")
+
+
+def function_of(cell: str):
+    """The cell source's FUNCTION (Liberty ! & |) as a Python function of 0/1 keywords: read here,
+    apart from the model and from signoff, so the model is judged against the source."""
+    (out, expr), = cells.function(cell).items()
+    py = expr.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return out, lambda **v: int(bool(eval(py, {"__builtins__": {}}, {k: bool(b) for k, b in v.items()})))
+
+
+def logic_testbench(cell: str, out: Path) -> tuple[Path, dict]:
+    """A testbench of the cell's model: every input vector, then each input toggled up and down
+    with the others at the first state (binary order) in which the output follows it; it prints
+    each state and each delay (ns). Returns the file and {pin: held state}."""
+    names = cells.signal_pins(cell, "input")
+    y, function = function_of(cell)
+    lines = ["`timescale 1ns / 1ps", "module tb;", f"    reg {', '.join(names)};", f"    wire {y};",
+             f"    {cell} dut ({', '.join(f'.{p}({p})' for p in names + [y])});",
+             "    real t0;", "    initial begin"]
+    for bits in range(2 ** len(names)):
+        vec = {n: (bits >> (len(names) - 1 - k)) & 1 for k, n in enumerate(names)}
+        lines.append("        " + " ".join(f"{n} = {b};" for n, b in vec.items()) + " #5;")
+        lines.append(f'        $display("STATE {"".join(map(str, vec.values()))} %b", {y});')
+    held = {}
+    for pin in names:
+        others = [n for n in names if n != pin]
+        for bits in range(2 ** len(others)):
+            state = {n: (bits >> (len(others) - 1 - k)) & 1 for k, n in enumerate(others)}
+            if function(**state, **{pin: 0}) != function(**state, **{pin: 1}):
+                held[pin] = state
+                break
+        sets = " ".join(f"{n} = {b};" for n, b in held[pin].items())
+        lines += [f"        {sets} {pin} = 0; #5;",
+                  f"        {pin} = 1; t0 = $realtime; @({y}); $display(\"UP {pin} %0.4f\", $realtime - t0); #5;",
+                  f"        {pin} = 0; t0 = $realtime; @({y}); $display(\"DOWN {pin} %0.4f\", $realtime - t0); #5;"]
+    lines += ["        $finish;", "    end", "    initial begin #10000; $display(\"TIMEOUT\"); $finish; end",
+              "endmodule", ""]
+    tb = out / f"{cell}_tb.v"
+    tb.write_text("\n".join(lines))
+    return tb, held
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_logic_model_function_and_delays(run_dir, cell):
+    """Every logic cell's model: all 2^n input vectors give the source's FUNCTION, and each input's
+    arc simulates the Liberty's cell_rise / cell_fall at [3][3] of that arc (specify on)."""
+    out = run_dir(f"verilog70_logic_{cell}")
+    tb, held = logic_testbench(cell, out)
+    run(["iverilog", "-g2005", "-gspecify", "-o", str(out / "tb.vvp"), str(tb), str(MODELS[cell])], out)
+    log = run(["vvp", "-n", str(out / "tb.vvp")], out)
+    assert "TIMEOUT" not in log, log
+    names = cells.signal_pins(cell, "input")
+    _, function = function_of(cell)
+    states = re.findall(r"STATE ([01]+) ([01xz])", log)
+    assert len(states) == 2 ** len(names), log
+    for bits, y in states:
+        assert y == str(function(**dict(zip(names, map(int, bits))))), f"{cell}: {bits} gives {y}"
+    lib = liberty.read_liberty(TT_LIB)
+    mid = verilog.MID
+    for pin in names:
+        rises_with_input = function(**held[pin], **{pin: 1}) == 1
+        for edge, got in (("UP", re.search(rf"UP {pin} ([\d.]+)", log)), ("DOWN", re.search(rf"DOWN {pin} ([\d.]+)", log))):
+            assert got, f"{cell}: no {edge} delay for {pin}"
+            kind = "cell_rise" if (edge == "UP") == rises_with_input else "cell_fall"
+            want = liberty.table(lib, cell, "Y", kind, pin)[2][mid][mid]
+            assert delay_matches(float(got.group(1)), want), f"{cell} {pin} {edge}: {got.group(1)} ns, Liberty {kind} {want} ns"
+
+
 # ---------------------------------------------------------------------------------------------
 # The two gates at their edges
 # ---------------------------------------------------------------------------------------------
