@@ -43,6 +43,7 @@ import subprocess
 import sys
 import time
 import tomllib
+from itertools import permutations
 from pathlib import Path
 
 import cells
@@ -166,11 +167,38 @@ def _liberty_cells(text: str) -> dict[str, str]:
             for i, (name, a) in enumerate(starts)}
 
 
+def _truth(function: str, inputs: list[str]) -> tuple[int, ...]:
+    """The output of a Liberty function at every input state (first input the most significant)."""
+    from signoff.verify import eval_function
+    return tuple(eval_function(function, {p: (n >> (len(inputs) - 1 - k)) & 1 for k, p in enumerate(inputs)})
+                 for n in range(2 ** len(inputs)))
+
+
+def same_function(fn_a: str, inputs_a: list[str], fn_b: str, inputs_b: list[str]) -> bool:
+    """Two one-output functions are the same up to the naming and order of their inputs."""
+    if len(inputs_a) != len(inputs_b):
+        return False
+    want = _truth(fn_a, inputs_a)
+    return any(_truth(fn_b, list(order)) == want for order in permutations(inputs_b))
+
+
+def our_logic_functions() -> list[tuple[str, list[str]]]:
+    """(function, inputs) of every one-output logic cell of ours."""
+    out = []
+    for cell in cells.of_kind("logic"):
+        fn = cells.function(cell)
+        if len(fn) == 1:
+            out.append((next(iter(fn.values())), cells.signal_pins(cell, "input")))
+    return out
+
+
 def kit_dont_use(liberty: Path) -> list[str]:
-    """The kit cells to keep out of the block, read from the platform's Liberty: every inverter (one
-    signal input, one output of FUNCTION !input, not three-state: inv_*, clkinv_*, clkinvlp_*,
-    bufinv_*, lpflow_clkinvkapwr_*) so that each inverter is ours, and every tie cell (an output of
-    constant FUNCTION: conb_1) so that each tie is ours."""
+    """The kit cells to keep out of the block, read from the platform's Liberty: every kit cell of
+    one output (not three-state) whose function is one of our logic cells' functions, up to the
+    names and order of the inputs (today the inverters inv_*, clkinv_*, clkinvlp_*, bufinv_*,
+    lpflow_clkinvkapwr_*, and nand2_*, nor2_*), so that ours carry those functions; and every tie
+    cell (an output of constant FUNCTION: conb_1) so that each tie is ours."""
+    ours = our_logic_functions()
     out = []
     for name, body in _liberty_cells(Path(liberty).read_text(errors="replace")).items():
         if not name.startswith(KIT_PREFIX):
@@ -182,9 +210,38 @@ def kit_dont_use(liberty: Path) -> list[str]:
         tristate = any("three_state" in b for b in outputs.values())
         if outputs and fns and all(f.strip() in ("0", "1") for f in fns.values()) and len(fns) == len(outputs):
             out.append(name)
-        elif not tristate and len(outputs) == 1 and _is_inverter(fns, inputs):
+        elif not tristate and len(outputs) == 1 and len(fns) == 1 and inputs and any(
+                same_function(fn, pins_ours, next(iter(fns.values())), inputs) for fn, pins_ours in ours):
             out.append(name)
     return sorted(out)
+
+
+# --------------------------------------------------------------------------------------------
+# Spare cells: one of each cell of ours that declares SPARE, inputs tied off, kept by the flow
+# --------------------------------------------------------------------------------------------
+SPARES_MODULE = "kontakt_spares"      # instantiated by kontakt_gcd.v as u_spares
+
+
+def spare_cells() -> list[str]:
+    spares = [c for c in cells.CELLS if cells.spare(c)]
+    bad = [c for c in spares if cells.kind(c) != "logic" or not cells.signal_pins(c, "input")]
+    if bad:
+        raise LibraryError(f"SPARE cells must be logic cells with inputs: {bad}")
+    return spares
+
+
+def spares_verilog() -> str:
+    """The spares module: one instance of each SPARE cell (spare_<n>), every input tied to 0 (hilomap
+    drives them from our tie-low cell), outputs open; (* keep *) keeps them through yosys, and
+    spares.tcl makes them dont_touch before the floorplan's dead-logic elimination."""
+    lines = [f"// {SPARES_MODULE}: written by signoff/block.py from the cell registry (SPARE cells); do not edit.",
+             f"module {SPARES_MODULE} ();"]
+    for n, cell in enumerate(spare_cells()):
+        ins = ", ".join(f".{p}(1'b0)" for p in cells.signal_pins(cell, "input"))
+        outs = ", ".join(f".{p}()" for p in cells.signal_pins(cell, "output"))
+        lines.append(f"  (* keep *) {cell} spare_{n} ({ins}, {outs});")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
 
 
 def platform_liberty() -> Path:
@@ -220,7 +277,7 @@ def library_views(repo: Path, gds_dir: Path) -> dict:
     return {"lefs": lefs, "gds": gds}
 
 
-def flow_env(repo: Path, gds_dir: Path) -> dict[str, str]:
+def flow_env(repo: Path, gds_dir: Path, spares_v: Path) -> dict[str, str]:
     """The environment config.mk reads (see its head): paths and our cells' roles."""
     r = roles()
     views = library_views(repo, gds_dir)
@@ -231,7 +288,7 @@ def flow_env(repo: Path, gds_dir: Path) -> dict[str, str]:
                     KONTAKT_TIEHI=" ".join(r["tiehi"]), KONTAKT_TIELO=" ".join(r["tielo"]),
                     KONTAKT_DONT_USE=" ".join(kit_dont_use(platform_liberty())),
                     KONTAKT_FLOW_LIBS=" ".join(flow_liberty(repo)),
-                    KONTAKT_KIT_GDS=tech.pdk_paths()["kit_gds"])
+                    KONTAKT_KIT_GDS=tech.pdk_paths()["kit_gds"], KONTAKT_SPARES_V=Path(spares_v).resolve())
 
 
 def flow_liberty(repo: Path) -> list[str]:
@@ -253,7 +310,9 @@ def _make_cmd(repo: Path, work: Path) -> list[str]:
 def run_flow(repo: Path, gds_dir: Path, flow: Path, num_cores: int) -> Path:
     """Plain `make` once in flow/ (WORK_HOME); return the routed, merged 6_final.gds."""
     flow.mkdir(parents=True, exist_ok=True)
-    env = flow_env(repo, gds_dir)
+    spares_v = flow / f"{SPARES_MODULE}.v"
+    spares_v.write_text(spares_verilog())
+    env = flow_env(repo, gds_dir, spares_v)
     (flow / "flow_env.json").write_text(json.dumps({k: v for k, v in env.items() if k.startswith("KONTAKT_")},
                                                    indent=1))
     cmd = _make_cmd(repo, flow) + [f"NUM_CORES={num_cores}"]
@@ -501,7 +560,9 @@ def flow_config(repo: Path, gds_dir: Path, run: Path, names: tuple[str, ...] = F
     run in run/ with WORK_HOME=run: nothing is built)."""
     run = Path(run).resolve()
     run.mkdir(parents=True, exist_ok=True)
-    env = flow_env(repo, gds_dir)
+    spares_v = run / f"{SPARES_MODULE}.v"
+    spares_v.write_text(spares_verilog())
+    env = flow_env(repo, gds_dir, spares_v)
     cmd = _make_cmd(repo, run)
     cmd.insert(1, "--no-print-directory")
     cmd += [f"print-{n}" for n in names]

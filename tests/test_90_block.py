@@ -75,13 +75,43 @@ def test_every_cell_of_ours_is_in_the_block(blk):
 
 
 def test_every_inverter_and_tie_is_ours(blk):
-    """The kit's inverters and tie cells are dont_use: none is left in the block."""
+    """The kit's cells of our logic functions (inverters, NAND2, NOR2) and its tie cells are
+    dont_use: none is left in the block."""
     paths, summary = blk
     _step_ok(summary, "odb")
     kit_banned = set(block.kit_dont_use(block.platform_liberty()))
     assert "sky130_fd_sc_hd__inv_2" in kit_banned and "sky130_fd_sc_hd__conb_1" in kit_banned
+    for cell in cells.of_kind("logic"):
+        kit = cells.kit_equivalent(cell)
+        assert kit is None or kit in kit_banned, f"{kit}, of {cell}'s function, is not dont_use"
     assert not kit_banned & set(summary["masters"]), sorted(kit_banned & set(summary["masters"]))
     assert summary["masters"][block.INV]["count"] >= 1
+
+
+def test_spare_cells_kept_and_tied_off(blk):
+    """Each SPARE cell of ours stands in the routed block as u_spares.spare_<n> (kept by the flow past
+    synthesis and the floorplan's dead-logic elimination), every input on a net that only our tie-low
+    cell drives; the power-aware netlist gives its supplies."""
+    paths, summary = blk
+    _step_ok(summary, "odb")
+    spares = block.spare_cells()
+    assert spares and any(len(cells.signal_pins(c, "input")) > 1 for c in spares), spares
+    text = paths["pwr_v"].read_text()
+    instances = {m.group(2): (m.group(1), m.group(3)) for m in
+                 re.finditer(r"^\s*(\w+)\s+(\\?u_spares\.\S+)\s*\((.*?)\);", text, re.M | re.S)}
+    tielo, tielo_pin = block.roles()["tielo"]
+    tie_nets = {net for m in re.finditer(rf"^\s*{tielo}\s+\S+\s*\((.*?)\);", text, re.M | re.S)
+                for pin, net in re.findall(r"\.(\w+)\(([^()]*)\)", m.group(1)) if pin == tielo_pin}
+    assert tie_nets, f"no {tielo} in the block"
+    for n, cell in enumerate(spares):
+        name = next((i for i in instances if i.lstrip("\\").startswith(f"u_spares.spare_{n}")), None)
+        assert name, f"spare {cell} (u_spares.spare_{n}) is not in the routed block: {sorted(instances)}"
+        master, body = instances[name]
+        assert master == cell, (name, master)
+        conn = dict(re.findall(r"\.(\w+)\(([^()]*)\)", body))
+        for pin in cells.signal_pins(cell, "input"):
+            assert conn.get(pin, "").strip() in tie_nets, f"{name}.{pin} on {conn.get(pin)!r}, not a tie-low output"
+        assert conn.get("VPWR", "").strip() and conn.get("VGND", "").strip(), (name, conn)
 
 
 def test_only_our_tap_cell(blk):

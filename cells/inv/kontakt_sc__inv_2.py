@@ -53,6 +53,7 @@ FUNCTION = {"Y": "!A"}
 LEF_CLASS = "CORE"
 FOOTPRINT = "kontakt_inv"
 KIT_EQUIVALENT = "sky130_fd_sc_hd__inv_2"
+SPARE = True            # the spare inverter: the block places one, input tied off
 
 
 def build(layout: db.Layout) -> db.Cell:

@@ -15,11 +15,12 @@
 #   KONTAKT_TAP_DISTANCE  kontaktlint.tech.tap_distance_um
 #   KONTAKT_FLOW_LIBS     the Liberty files of the spec's flow corner (block_spec.toml [flow], ours last)
 #   KONTAKT_KIT_GDS       the kit's GDS in the process kit (tech.pdk_paths()["kit_gds"])
+#   KONTAKT_SPARES_V      the spares module it writes (one instance of each SPARE cell, inputs tied off)
 # and calls `make -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=<this file> WORK_HOME=<run> NUM_CORES=<n>`.
 
 KONTAKT_NEEDS = KONTAKT_REPO KONTAKT_GDS KONTAKT_LEFS KONTAKT_TAP_CELL KONTAKT_FILL_CELLS \
                 KONTAKT_TIEHI KONTAKT_TIELO KONTAKT_DONT_USE KONTAKT_TAP_DISTANCE KONTAKT_FLOW_LIBS \
-                KONTAKT_KIT_GDS
+                KONTAKT_KIT_GDS KONTAKT_SPARES_V
 $(foreach v,$(KONTAKT_NEEDS),$(if $(strip $($(v))),,$(error $(v) is not set: run the block through signoff/block.py)))
 
 KONTAKT_ORFS = $(KONTAKT_REPO)/signoff/orfs
@@ -28,8 +29,10 @@ export DESIGN_NAME     = kontakt_gcd
 export DESIGN_NICKNAME = kontakt_gcd
 export PLATFORM        = sky130hd
 
-# gcd from the flow's own sources, under our wrapper (constant block_id: one tie of each kind)
-export VERILOG_FILES = $(FLOW_HOME)/designs/src/gcd/gcd.v $(KONTAKT_ORFS)/kontakt_gcd.v
+# gcd from the flow's own sources, under our wrapper (constant block_id: one tie of each kind), and
+# the spare cells (u_spares), kept through the floorplan's dead-logic elimination by spares.tcl
+export VERILOG_FILES = $(FLOW_HOME)/designs/src/gcd/gcd.v $(KONTAKT_ORFS)/kontakt_gcd.v $(KONTAKT_SPARES_V)
+export PRE_FLOORPLAN_TCL = $(KONTAKT_ORFS)/spares.tcl
 export SDC_FILE      = $(KONTAKT_ORFS)/constraint.sdc
 
 # As the reference gcd config: adders degrade gcd; utilization; repair every TNS endpoint.
@@ -51,8 +54,9 @@ export ADDITIONAL_GDS  = $(KONTAKT_GDS)/kontakt_sc.gds
 # licon.8a, which the flow's hold repair at ss places.
 override export GDS_FILES = $(KONTAKT_KIT_GDS) $(ADDITIONAL_GDS)
 
-# Every inverter is ours: the kit's inverters (inv_*, clkinv_*, clkinvlp_*, bufinv_*) and its tie
-# cell conb_1 are dont_use in synthesis (abc, hilomap), repair and CTS. CTS builds the clock tree of
+# Every inverter, NAND2 and NOR2 is ours: the kit's cells of our logic cells' functions (inv_*,
+# clkinv_*, clkinvlp_*, bufinv_*, nand2_*, nor2_*) and its tie cell conb_1 are dont_use in synthesis
+# (abc, hilomap), repair and CTS. CTS builds the clock tree of
 # clock buffers (clkbuf_*), which stay usable. The platform appends its own list (+=).
 export DONT_USE_CELLS = $(KONTAKT_DONT_USE)
 

@@ -5,6 +5,9 @@
 // (TIEHI_CELL_AND_PORT / TIELO_CELL_AND_PORT, our tie-high and tie-low cells) drives block_id[0] from
 // a tie-high and block_id[1] from a tie-low, so each tie cell of the library is used in the block.
 // gcd itself has no constant net.
+//
+// u_spares: the spare cells (module kontakt_spares, written by signoff/block.py from the cell
+// registry: one instance of each cell that declares SPARE, inputs tied off through our tie-low).
 module kontakt_gcd (
   input  wire        clk,
   input  wire        reset,
@@ -23,6 +26,8 @@ module kontakt_gcd (
     .req_msg(req_msg), .req_val(req_val), .req_rdy(req_rdy),
     .resp_msg(resp_msg), .resp_val(resp_val), .resp_rdy(resp_rdy)
   );
+
+  kontakt_spares u_spares ();
 
   assign block_id = BLOCK_ID;
 endmodule
