@@ -140,4 +140,6 @@ def write_block(library_gds: Path, out: Path, damage: str | None = None) -> tupl
                            "x": round(px * layout.dbu, 6), "y": round(py * layout.dbu, 6)})
             x += w
     top.insert(db.CellInstArray(group.cell_index(), db.Trans(group_dx, 0)))
+    for unused in [c for c in layout.top_cells() if c.cell_index() != top.cell_index()]:
+        unused.prune_cell()                     # library cells the rows do not use: one top cell
     return save(layout, out / f"{BLOCK_TOP}{'_' + damage if damage else ''}.gds"), placed
