@@ -290,7 +290,7 @@ def _arc_block(k: int, arc: dict, inputs: list[str], vdd: float) -> str:
 RAMP_STEPS = 400
 TMAX_FLOOR = 0.0
 SETTLE_S = 1e-10
-SETTLE_S_PER_F = 4e4
+SETTLE_S_PER_F = float(__import__("os").environ.get("KL_PER_F", 4e4))
 
 
 # DC operating points of the leakage states: from ngspice's defaults down to LEAK_GMIN, each point

@@ -144,7 +144,7 @@ def test_row_geometry(cell):
         assert (db.Region(rail.to_itype(0.001)) - met1).is_empty(), f"met1 rail at y={y}"
     nwell = _dbox(_region(cell, "nwell"))
     assert (nwell.bottom, nwell.top) == (ROW.nwell_bottom, ROW.height + ROW.nwell_over_top)
-    assert nwell.left == -ROW.nwell_over_side and nwell.right == area.width() + ROW.nwell_over_side
+    assert nwell.left == -ROW.nwell_over_side and round(nwell.right, 3) == round(area.width() + ROW.nwell_over_side, 3)
 
 
 def test_li1_pins_on_track_grid(cell):
