@@ -6,10 +6,12 @@ extracted netlist (signoff.magic.extract_rc) and the kit's model library (tech.p
 the corner's process section, temperature and supply from tech.CORNERS):
 
 - the Liberty is read with the PyPI package liberty-parser, not with our own reader;
-- stimulus: PWL sources, every table point its own copy of the cell (own supplies, own load) in ONE
-  transient per cell and corner; DC leakage and the truth table from one copy per input vector in ONE
-  DC deck per corner (our cells and the kit's cells of the same function side by side);
-- measurement: ngspice `.meas` statements inside the decks (no .control block, no Python
+- stimulus: PWL sources on one copy of the cell (own supplies, own load); every arc at every checked
+  table point its own transient, one after the other in ONE ngspice session per cell and corner;
+  DC leakage and the truth table: every input vector its own operating point of one copy, one after
+  the other in ONE ngspice session per cell and corner (our cells and what they are compared with:
+  the kit's cell of the same function, or the kit cells of a KIT_COMPOSITION wired into one circuit);
+- measurement: ngspice `meas` commands inside the decks, run in their .control block (no Python
   post-processing of waveforms); Python only multiplies by Vdd and subtracts 1/2 C Vdd^2;
 - timing_sense and function come from the simulated truth table (input vectors), never from the
   Liberty; which input slew and load a table point stands for comes from the Liberty's index and its
@@ -25,7 +27,7 @@ Definitions reproduced (Liberty units ns, pF, pJ, nW):
   [3][3] (rise: the input rising; fall: falling); `capacitance` is the mean of the two;
 - leakage: power delivered by every source (supplies, bias pins, inputs) at DC, per input vector, with
   LEAK_OPTIONS (ngspice's default gmin of 1e-12 S per node would be measured instead of the devices),
-  reached by continuation from ngspice's defaults (LEAK_CONTINUATION);
+  after the steps of LEAK_CONTINUATION from ngspice's defaults;
   a `when` state is the mean over the vectors that satisfy it, cell_leakage_power the mean over all
   vectors (equally likely);
 - well taps (LEF class CORE WELLTAP): Magic extracts no device in a tap, so the n-well/substrate
@@ -309,6 +311,59 @@ def nwell_geometry(gds: Path, cell: str) -> tuple[float, float]:
     return region.area() * layout.dbu ** 2, region.perimeter() * layout.dbu
 
 
+def dc_form(netlist: Path) -> Path:
+    """The DC form of an R+C extracted netlist, beside it (<name>.dc.spice): the parasitic resistors
+    taken as shorts (the nodes each joins are one node, named by the port among them if any; a
+    resistor that would join two ports is kept) and the capacitors left out (open at DC). At DC the
+    resistors carry the leakage (pA) across at most a few kOhm: nV, nothing a leakage figure shows;
+    but 0.04 Ohm beside pA-level device conductances leaves the operating point too ill-conditioned
+    for Newton at gmin 1e-30 (our a2o21oi_1: 186 R; source stepping and a transient op at tt)."""
+    netlist = Path(netlist)
+    lines = re.sub(r"\n\+", " ", netlist.read_text()).splitlines()
+    out, parent, ports = [], {}, set()
+
+    def find(x):
+        while parent.get(x, x) != x:
+            x = parent[x]
+        return x
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports |= {w for w in words[2:] if "=" not in w}
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Rr":
+            a, b = find(words[1]), find(words[2])
+            if a == b:
+                continue
+            port_a = any(find(q) == a for q in ports)
+            port_b = any(find(q) == b for q in ports)
+            if port_a and port_b:
+                kept.append(words)
+                continue
+            if port_b:
+                a, b = b, a
+            parent[b] = a
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] in "*Cc" or words[0][0] in "Rr":
+            continue
+        if words[0][0] in "Xx":
+            k = next((i for i, w in enumerate(words) if "=" in w), len(words))
+            out.append(" ".join([words[0]] + [find(n) for n in words[1:k - 1]] + words[k - 1:]))
+        elif words[0].startswith("."):
+            if words[0].lower() == ".ends":
+                out += [f"{w[0]} {find(w[1])} {find(w[2])} {w[3]}" for w in kept]
+            out.append(line)
+        else:
+            raise VerifyError(f"{netlist}: no DC form for the element {words[0]}")
+    path = netlist.with_name(netlist.name.replace(".spice", "") + ".dc.spice")
+    path.write_text(f"* DC form of {netlist.name} (signoff/verify.py dc_form: resistors shorted, "
+                    "capacitors open)\n" + "\n".join(out) + "\n")
+    return path
+
+
 @dataclass
 class Dut:
     """One cell on the bench: extracted netlist, port roles, optional n-well junction."""
@@ -320,6 +375,13 @@ class Dut:
     supplies: dict[str, str]          # port -> "power" | "ground"
     primary_power: str
     junction: tuple[str, str, float, float] | None = None   # (anode, cathode, area, perimeter)
+    subckt: str = ""                  # the subckt the bench instantiates, if not named `cell`
+    dc_netlist: Path | None = None    # the DC form of the netlist (dc_form): the DC deck's
+    parts: list[str] = field(default_factory=list)   # a kit composition: its kit cells
+
+    @property
+    def instance_of(self) -> str:
+        return self.subckt or self.cell
 
 
 def _roles(cell: str, ports: list[str], pins: dict[str, tuple[str, str]]) -> Dut:
@@ -343,7 +405,7 @@ def prepare_ours(cell: str, gds_dir: Path, run: Path) -> Dut:
     netlist = extract_rc(gds, cell, cells.view(cell, "spice"), run)
     ports = subckt_pins(netlist, cell)
     dut = _roles(cell, ports, cells.pins(cell))
-    dut.netlist = netlist
+    dut.netlist, dut.dc_netlist = netlist, dc_form(netlist)
     if is_well_tap(cell):
         dut.junction = ("VGND", "VPWR") + nwell_geometry(gds, cell)
     return dut
@@ -375,10 +437,92 @@ def prepare_kit(kit_cell: str, run: Path) -> Dut:
                 raise VerifyError(f"{kit_cell}: port {p} is neither a supply nor a Liberty pin")
             pins[p] = (_name(_attrs(found[0], "direction")[0]), "signal")
     dut = _roles(kit_cell, ports, pins)
-    dut.netlist = netlist
+    dut.netlist, dut.dc_netlist = netlist, dc_form(netlist)
     if is_well_tap(kit_cell):
         dut.junction = ("VGND", "VPWR") + nwell_geometry(gds, kit_cell)
     return dut
+
+
+# ---------------------------------------------------------------------------------------------
+# The kit's side of a comparison: the kit cell of the same function, or a composition of kit cells
+# ---------------------------------------------------------------------------------------------
+def kit_bench_name(cell: str) -> str:
+    """What our cell is compared with on the bench: its KIT_EQUIVALENT, or the kit cells of its
+    KIT_COMPOSITION joined by '+' (one circuit on the bench, e.g. 'sky130_fd_sc_hd__o21a_1+...')."""
+    return "+".join(kit for kit, _ in cells.kit_composition(cell))
+
+
+def _composition(name: str) -> tuple[str, list[tuple[str, dict[str, str]]]] | None:
+    """(our cell, its KIT_COMPOSITION) for a composition's bench name; None for a single kit cell."""
+    for cell in cells.CELLS:
+        if cells.kit_equivalent(cell) is None and kit_bench_name(cell) == name:
+            return cell, cells.kit_composition(cell)
+    return None
+
+
+def prepare_composition(cell: str, parts: dict[str, Dut], run: Path) -> Dut:
+    """Our cell's KIT_COMPOSITION as one circuit: a subckt with our cell's ports (its PINS order)
+    instantiating every kit cell (each cut from the kit GDS and extracted by prepare_kit) wired as
+    declared; a net that is none of our pins is internal to the subckt."""
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    composition = cells.kit_composition(cell)
+    name = kit_bench_name(cell)
+    pins = cells.pins(cell)
+    ports = list(pins)
+    subckt = f"kit_composition__{cell}"
+    lower = {p.lower(): p for p in ports}
+    body, includes, used = [], [], set()
+    for n, (kit, wiring) in enumerate(composition):
+        part = parts[kit]
+        if set(wiring) != set(part.ports):
+            raise VerifyError(f"{cell}: KIT_COMPOSITION wires {sorted(wiring)} of {kit}, its ports are "
+                              f"{sorted(part.ports)}")
+        nets = []
+        for port in part.ports:
+            net = wiring[port]
+            if net.lower() in lower and lower[net.lower()] != net:
+                raise VerifyError(f"{cell}: composition net {net!r} differs from pin {lower[net.lower()]!r} "
+                                  "only in case (SPICE names are not case-sensitive)")
+            used.add(net)
+            nets.append(net if net in pins else f"int_{net}")
+        body.append(f"x{n} {' '.join(nets)} {part.instance_of}")
+        includes.append(part)
+    unwired = [p for p in ports if p not in used]
+    if unwired:
+        raise VerifyError(f"{cell}: KIT_COMPOSITION leaves {unwired} unconnected")
+    written = {}
+    for form, suffix in (("netlist", ".spice"), ("dc_netlist", ".dc.spice")):
+        written[form] = run / f"{subckt}{suffix}"
+        written[form].write_text("\n".join(
+            [f"* {name}: the kit cells composing {cell}, wired as its KIT_COMPOSITION (signoff/verify.py)"]
+            + [f'.include "{getattr(part, form)}"' for part in includes]
+            + [f".subckt {subckt} {' '.join(ports)}", *body, f".ends {subckt}", ""]))
+    dut = _roles(name, ports, pins)
+    dut.netlist, dut.dc_netlist = written["netlist"], written["dc_netlist"]
+    dut.subckt, dut.parts = subckt, [kit for kit, _ in composition]
+    return dut
+
+
+def lef_area(lef: Path, macro: str) -> float:
+    """SIZE w BY h of a LEF macro, um2."""
+    text = Path(lef).read_text()
+    m = re.search(r"^\s*MACRO\s+%s\s*$(.*?)^\s*END\s+%s\s*$" % (re.escape(macro), re.escape(macro)),
+                  text, re.M | re.S)
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", m.group(1), re.M) if m else None
+    if not size:
+        raise VerifyError(f"{lef}: no SIZE of MACRO {macro}")
+    return float(size.group(1)) * float(size.group(2))
+
+
+def bench_area(name: str) -> float:
+    """Area (um2, LEF SIZE) of one of our cells, a kit cell, or a composition (the sum of its kit
+    cells' areas)."""
+    if name in cells.CELLS:
+        return lef_area(cells.view(name, "lef"), name)
+    comp = _composition(name)
+    kits = [kit for kit, _ in comp[1]] if comp else [name]
+    return sum(lef_area(tech.pdk_paths()["kit_lef"], kit) for kit in kits)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -410,10 +554,32 @@ def run_deck(deck: str, run: Path, name: str) -> tuple[dict[str, float], float]:
     return {k: float(v) for k, v in MEAS_RE.findall(proc.stdout)}, seconds
 
 
-def _header(title: str, corner: Corner, duts: list[Dut]) -> list[str]:
+def run_deck_log(deck: str, run: Path, name: str) -> tuple[str, float]:
+    """Run run/name.sp in batch mode (one ngspice session) with its output and messages written in
+    order to run/name.log (-o); the log, seconds. An error fails; last resorts are the caller's."""
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT.read_text())
+    (run / f"{name}.sp").write_text(deck)
+    log_path = run / f"{name}.log"
+    log_path.unlink(missing_ok=True)
+    env = dict(os.environ, TMPDIR="/tmp", OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    proc = subprocess.run(["ngspice", "-b", "-o", log_path.name, f"{name}.sp"], cwd=run, env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
+    seconds = time.monotonic() - start
+    log = (log_path.read_text(errors="replace") if log_path.exists() else "") + proc.stdout + proc.stderr
+    bad = [l for l in log.splitlines() if re.search(r"\berror\b", l, re.I)]
+    if proc.returncode != 0 or bad or "OP end" not in log:
+        raise VerifyError(f"ngspice {run / name}.sp (exit {proc.returncode}):\n" + "\n".join(bad[-20:]))
+    return log, seconds
+
+
+def _header(title: str, corner: Corner, duts: list[Dut], dc: bool = False) -> list[str]:
+    """Title, models, the duts' netlists (dc: their DC form), temperature."""
     lines = [f"* {title} (signoff/verify.py)",
              f'.lib "{tech.pdk_paths()["models"]}" {corner.process}']
-    lines += [f'.include "{d.netlist}"' for d in duts]
+    lines += [f'.include "{(d.dc_netlist or d.netlist) if dc else d.netlist}"' for d in duts]
     lines.append(f".temp {corner.temp_c:g}")
     return lines
 
@@ -427,7 +593,7 @@ def _copy(dut: Dut, tag: str, vdd: float, levels: dict[str, str]) -> tuple[list[
         lines.append(f"v{tag}_{p.lower()} {nodes[p]} 0 DC {vdd if use == 'power' else 0}")
     for p in dut.inputs:
         lines.append(f"v{tag}_{p.lower()} {nodes[p]} 0 {levels[p]}")
-    lines.append(f"x{tag} {' '.join(nodes[p] for p in dut.ports)} {dut.cell}")
+    lines.append(f"x{tag} {' '.join(nodes[p] for p in dut.ports)} {dut.instance_of}")
     if dut.junction:
         anode, cathode, area, perim = dut.junction
         lines.append(f"xj{tag} {nodes[anode]} {nodes[cathode]} {JUNCTION_MODEL} "
@@ -444,44 +610,59 @@ def vectors(dut: Dut) -> list[dict[str, int]]:
 # ---------------------------------------------------------------------------------------------
 # Every input vector is its own operating point of ONE copy of the cell, solved one after the other
 # in one ngspice session (the models load once): the inputs are altered, then the operating point is
-# reached by continuation, gmin and abstol stepping down from ngspice's defaults to LEAK_OPTIONS,
-# the same steps for every vector. Started cold at 1e-30, a latch-like cell (a tie's keeper and
-# inverter) leaves ngspice's own gmin and source stepping stranded and its transient op settling on
-# a point that is not the DC solution (nA through a crowbar); one copy per vector in one operating
-# point (32 copies of a 5-input cell) did not converge at all.
+# solved at gmin and abstol stepping down from ngspice's defaults to LEAK_OPTIONS (LEAK_CONTINUATION),
+# the same steps for every vector. One copy per vector in one operating point (32 copies of a 5-input
+# cell) did not converge at all. Note: ngspice starts every `op` from its own initial guess (two
+# identical `op` in a row took the same 17 Newton iterations each), so the steps carry no solution
+# from one to the next; what makes the 1e-30 point converge is the iteration limit DC_ITERATIONS.
+# Any operating point found only by source stepping or a transient op fails the deck (run_deck).
 LEAK_CONTINUATION = (1e-12, 1e-15, 1e-18, 1e-21, 1e-24, 1e-27)
 # Newton iterations an operating point may take (ngspice's itl1, default 100): at gmin and abstol
 # 1e-30 the R+C extracted 5-input cells need ~2500 (kit a221oi_1, tt); with 100 or 1000, ngspice
 # fell back to source stepping and a transient op that settled 4 orders of magnitude off (1e-8 A).
 DC_ITERATIONS = 10000
+# A vector's figures are read at the least gmin of the steps whose Newton solution agrees with the
+# step before's (3 decades of gmin up) within 1 % (or LEAK_AGREE_FLOOR_W, far below anything a check
+# resolves): at tt and ss that is LEAK_OPTIONS for every vector of every cell; at ff (-40 C) the
+# node between two off devices of a stack (nand2_1, nor2_1, the AOI, the kit's) carries aA, and
+# below gmin ~1e-15 S Newton finds no solution there for some vectors, whatever abstol, reltol,
+# iteration limit or solver (KLU); a gmin 3 decades down then moves the figure by < 0.001 %.
+LEAK_GMIN_AGREE = 0.01
+LEAK_AGREE_FLOOR_W = 1e-21
 DC_TAG = "dc"
 
 
+def dc_steps() -> list[dict[str, float]]:
+    """The options of the operating points of one vector, in order: LEAK_CONTINUATION, then
+    LEAK_OPTIONS."""
+    steps = [{"gmin": g, "abstol": g, "reltol": LEAK_OPTIONS["reltol"]} for g in LEAK_CONTINUATION]
+    return steps + [dict(LEAK_OPTIONS)]
+
+
 def dc_deck(corner: Corner, dut: Dut) -> tuple[str, list[tuple[dict, str]]]:
-    """The deck of one cell: one copy, every vector an operating point of its own (.control);
-    [(vector, its tag in the printed names)]."""
+    """The deck of one cell: one copy, every vector operating points of its own (.control), one at
+    every step of dc_steps(), each announced by an `OP <tag>` echo (the log, read in order, tells
+    which op needed a last resort); [(vector, its tag in the printed names)]."""
     vdd = corner.vdd
-    lines = _header(f"DC truth table and leakage of {dut.cell} at {corner.name}", corner, [dut])
+    lines = _header(f"DC truth table and leakage of {dut.cell} at {corner.name}", corner, [dut], dc=True)
     body, nodes = _copy(dut, DC_TAG, vdd, {p: "DC 0" for p in dut.inputs})
     lines += body
     lines.append(".control")
     vecs = []
     for m, vec in enumerate(vectors(dut)):
-        tag = f"v{m}"
-        vecs.append((vec, tag))
+        vecs.append((vec, f"v{m}"))
         lines.append(f"* vector {m}: " + " ".join(f"{p}={b}" for p, b in vec.items()))
         lines += [f"alter v{DC_TAG}_{p.lower()} dc = {vdd * b:g}" for p, b in vec.items()]
-        for step in LEAK_CONTINUATION:
-            lines += [f"option gmin={step:g} abstol={step:g} reltol={LEAK_OPTIONS['reltol']:g} "
-                      f"itl1={DC_ITERATIONS}", "op"]
-        lines += ["option " + " ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items())
-                  + f" itl1={DC_ITERATIONS}", "op"]
-        values = [(f"i_{tag}_{p.lower()}", f"i(v{DC_TAG}_{p.lower()})") for p in list(dut.supplies) + dut.inputs]
-        values += [(f"y_{tag}_{p.lower()}", f"v({nodes[p]})") for p in dut.outputs]
-        for name, expr in values:
-            lines += [f"let {name} = {expr}", f"print {name}"]
-        lines.append("destroy all")
-    lines += [".endc", ".end", ""]
+        for k, options in enumerate(dc_steps()):
+            tag = f"v{m}s{k}"
+            lines += ["option " + " ".join(f"{n}={v:g}" for n, v in options.items()) + f" itl1={DC_ITERATIONS}",
+                      f"echo OP {tag}", "op"]
+            values = [(f"i_{tag}_{p.lower()}", f"i(v{DC_TAG}_{p.lower()})") for p in list(dut.supplies) + dut.inputs]
+            values += [(f"y_{tag}_{p.lower()}", f"v({nodes[p]})") for p in dut.outputs]
+            for name, expr in values:
+                lines += [f"let {name} = {expr}", f"print {name}"]
+            lines.append("destroy all")
+    lines += ["echo OP end", ".endc", ".end", ""]
     return "\n".join(lines), vecs
 
 
@@ -491,42 +672,81 @@ class DcResult:
     leakage: dict[str, list[tuple[dict, float]]] = field(default_factory=dict)  # cell -> [(vec, nW)]
     seconds: float = 0.0
     cell_seconds: dict[str, float] = field(default_factory=dict)   # cell -> its deck's seconds
+    errors: dict[str, str] = field(default_factory=dict)         # cell -> why its deck failed
+    gmin: dict[str, list[tuple[dict, float]]] = field(default_factory=dict)  # cell -> [(vec, gmin read at)]
 
 
 def run_dc_each(corner: Corner, duts: list[Dut], run: Path, jobs: int = 1) -> DcResult:
     """run_dc for each dut in a deck (one ngspice session) of its own, at most `jobs` at a time,
-    merged into one DcResult."""
+    merged into one DcResult; a deck that fails is recorded in `errors` (the other cells go on)."""
+    def one(dut):
+        try:
+            return run_dc(corner, dut, Path(run) / dut.cell)
+        except VerifyError as exc:
+            return DcResult(cell_seconds={dut.cell: 0.0}, errors={dut.cell: str(exc)})
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        parts = list(pool.map(lambda d: run_dc(corner, d, Path(run) / d.cell), duts))
+        parts = list(pool.map(one, duts))
     res = DcResult(seconds=sum(p.seconds for p in parts))
     for part in parts:
         res.truth.update(part.truth)
         res.leakage.update(part.leakage)
         res.cell_seconds.update(part.cell_seconds)
+        res.errors.update(part.errors)
+        res.gmin.update(part.gmin)
     return res
 
 
 def run_dc(corner: Corner, dut: Dut, run: Path) -> DcResult:
+    """Truth table and leakage of every vector of dut: each read at the least gmin of dc_steps()
+    whose operating point is a Newton solution (no last resort of ngspice's) and agrees within
+    LEAK_GMIN_AGREE with the Newton solution of the step before (gmin no longer moves it)."""
     deck, vecs = dc_deck(corner, dut)
-    meas, seconds = run_deck(deck, run, "dc")
+    log, seconds = run_deck_log(deck, run, "dc")
+    # which ops needed a last resort: the resort's note follows the op's `OP <tag>` echo
+    resorted, current = set(), None
+    for line in log.splitlines():
+        words = line.split()
+        if words[:1] == ["OP"] and len(words) == 2:
+            current = None if words[1] == "end" else words[1]
+        elif re.search(r"source stepping failed|transient op started", line, re.I):
+            if current is None:
+                raise VerifyError(f"{run}/dc.sp: a last resort outside the operating points: {line}")
+            resorted.add(current)
+    meas = {k: float(v) for k, v in MEAS_RE.findall(log)}
     vdd = corner.vdd
     cell = dut.cell
+    steps = dc_steps()
     res = DcResult(seconds=seconds, cell_seconds={cell: seconds})
-    for vec, tag in vecs:
-        try:
-            power = -sum((vdd if use == "power" else 0.0) * meas[f"i_{tag}_{p.lower()}"]
-                         for p, use in dut.supplies.items())
-            power -= sum(vdd * b * meas[f"i_{tag}_{p.lower()}"] for p, b in vec.items())
-            outs = {}
-            for p in dut.outputs:
-                v = meas[f"y_{tag}_{p.lower()}"]
-                if 0.1 * vdd < v < 0.9 * vdd:
-                    raise VerifyError(f"{cell} {vec}: output {p} at {v:.3g} V, not a logic level")
-                outs[p] = int(v > 0.5 * vdd)
-        except KeyError as exc:
-            raise VerifyError(f"{run}: measurement {exc} missing") from None
+    for vec, vtag in vecs:
+        solutions = []          # (gmin, power W, {output: V}, Newton solution?)
+        for k, options in enumerate(steps):
+            tag = f"{vtag}s{k}"
+            try:
+                power = -sum((vdd if use == "power" else 0.0) * meas[f"i_{tag}_{p.lower()}"]
+                             for p, use in dut.supplies.items())
+                power -= sum(vdd * b * meas[f"i_{tag}_{p.lower()}"] for p, b in vec.items())
+                levels = {p: meas[f"y_{tag}_{p.lower()}"] for p in dut.outputs}
+            except KeyError as exc:
+                raise VerifyError(f"{run}: measurement {exc} missing") from None
+            solutions.append((options["gmin"], power, levels, tag not in resorted))
+        chosen = None
+        for (_, p_hi, _, ok_hi), low in zip(solutions, solutions[1:]):
+            if ok_hi and low[3] and abs(p_hi - low[1]) <= max(LEAK_GMIN_AGREE * max(abs(p_hi), abs(low[1])),
+                                                               LEAK_AGREE_FLOOR_W):
+                chosen = low
+        if chosen is None:
+            raise VerifyError(f"{cell} {corner.name} {vec}: no two Newton solutions of consecutive steps "
+                              "agree (" + ", ".join(f"gmin {g:g}: {p:.4g} W{'' if ok else ' last resort'}"
+                                                    for g, p, _, ok in solutions) + ")")
+        gmin, power, levels, _ = chosen
+        outs = {}
+        for p, v in levels.items():
+            if 0.1 * vdd < v < 0.9 * vdd:
+                raise VerifyError(f"{cell} {vec}: output {p} at {v:.3g} V, not a logic level")
+            outs[p] = int(v > 0.5 * vdd)
         res.truth.setdefault(cell, []).append((vec, outs))
         res.leakage.setdefault(cell, []).append((vec, power * 1e9))
+        res.gmin.setdefault(cell, []).append((vec, gmin))
     return res
 
 
@@ -560,9 +780,17 @@ TRAN_T0 = 1e-10              # the input starts its first edge here (s)
 TRAN_TAG = "t"
 
 
+# Settling after an input edge before the next: TRAN_SETTLE_S + TRAN_SETTLE_S_PER_PF * load. The output
+# must then sit within 0.5 % of its rail (run_tran), or the point fails. 0.3 ns + 60 ns/pF (inv_2's)
+# left the 1-drive cells short: our a2o21oi_1 at 0.5 fF (tt) 10.6 mV off its rail, nand2_1 (ss)
+# 8 mV; the kit cells of a composition add a stage.
+TRAN_SETTLE_S = 1e-9
+TRAN_SETTLE_S_PER_PF = 120e-9
+
+
 def _half(ramp: float, load_pf: float) -> float:
-    """Time from one input edge to the next (s): the ramp, then 0.3 ns + 60 ns/pF of settling."""
-    return ramp + 3e-10 + 60e-9 * load_pf
+    """Time from one input edge to the next (s): the ramp, then the settling."""
+    return ramp + TRAN_SETTLE_S + TRAN_SETTLE_S_PER_PF * load_pf
 
 
 def _pwl(points: list[tuple[float, float]]) -> str:
@@ -706,32 +934,43 @@ def simulate_corner(corner: Corner, duts: dict[str, Dut], lib, run: Path,
                     jobs: int = 1) -> dict[str, dict]:
     """Everything simulated at one corner: {cell: {...}} for our cells and the kit's cells."""
     dc = run_dc_each(corner, list(duts.values()), Path(run) / corner.name / "dc", jobs)
-    ours = [c for c in duts if c in cells.CELLS]
-    # the kit cell of each of our cells that has arcs, timed on this bench at our cell's table points
+    ours = [c for c in duts if c in cells.CELLS and c not in dc.errors]
+    # what each of our cells that has arcs is compared with, timed on this bench at our cell's points
     kit_points = {}
     for c in ours:
-        k = cells.kit_equivalent(c)
-        if k in duts and k not in kit_points and arcs_from_truth(duts[c], dc.truth[c]):
+        k = kit_bench_name(c)
+        if k in duts and k not in dc.errors and k not in kit_points and arcs_from_truth(duts[c], dc.truth[c]):
             kit_points[k] = c
     timed = [(c, None) for c in ours] + list(kit_points.items())
+
+    def one(t):
+        try:
+            return simulate_timing(corner, duts[t[0]], dc, lib, Path(run) / corner.name / t[0], t[1])
+        except VerifyError as exc:
+            return {"error": str(exc)}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        timing = dict(zip([c for c, _ in timed], pool.map(
-            lambda t: simulate_timing(corner, duts[t[0]], dc, lib, Path(run) / corner.name / t[0], t[1]),
-            timed)))
+        timing = dict(zip([c for c, _ in timed], pool.map(one, timed)))
     out = {}
     for cell, dut in duts.items():
-        leak = dc.leakage[cell]
-        out[cell] = {"truth": dc.truth[cell], "leakage": leak,
-                     "leakage_avg": sum(v for _, v in leak) / len(leak),
+        leak = dc.leakage.get(cell, [])
+        out[cell] = {"truth": dc.truth.get(cell, []), "leakage": leak,
+                     "leakage_avg": sum(v for _, v in leak) / len(leak) if leak else math.nan,
                      "outputs": dut.outputs, "inputs": dut.inputs,
-                     "junction": dut.junction, "dc_seconds": dc.seconds, **timing.get(cell, {})}
+                     "junction": dut.junction, "dc_seconds": dc.seconds,
+                     "dc_cell_seconds": dc.cell_seconds[cell], "leakage_gmin": dc.gmin.get(cell, []),
+                     **timing.get(cell, {})}
+        if cell in dc.errors:
+            out[cell]["error"] = dc.errors[cell]
     return out
 
 
-def prepare_all(gds_dir: Path, run: Path, cell_list=None, jobs: int = 1) -> dict[str, Dut]:
-    """Extract our cells and their kit equivalents (R+C) into run/extract/."""
+def prepare_all(gds_dir: Path, run: Path, cell_list=None, jobs: int = 1, kits: bool = True) -> dict[str, Dut]:
+    """Extract our cells and (kits) what each is compared with (R+C) into run/extract/: its kit
+    equivalent, or the kit cells of its KIT_COMPOSITION, joined into one circuit (named by
+    kit_bench_name; the composing cells alone are not benched)."""
     cell_list = list(cell_list or cells.CELLS)
-    kit_cells = list(dict.fromkeys(cells.kit_equivalent(c) for c in cell_list))   # one conb_1 for two ties
+    kit_cells = list(dict.fromkeys(kit for c in cell_list if kits
+                                   for kit, _ in cells.kit_composition(c)))   # one conb_1 for two ties
     tasks = [(c, True) for c in cell_list] + [(k, False) for k in kit_cells]
     run = Path(run) / "extract"
 
@@ -739,7 +978,13 @@ def prepare_all(gds_dir: Path, run: Path, cell_list=None, jobs: int = 1) -> dict
         cell, ours = task
         return prepare_ours(cell, gds_dir, run / cell) if ours else prepare_kit(cell, run / cell)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return {d.cell: d for d in pool.map(one, tasks)}
+        duts = {d.cell: d for d in pool.map(one, tasks)}
+    equivalents = {cells.kit_equivalent(c) for c in cell_list}
+    for cell in cell_list:
+        if kits and cells.kit_equivalent(cell) is None:
+            comp = prepare_composition(cell, duts, run / kit_bench_name(cell))
+            duts[comp.cell] = comp
+    return {name: d for name, d in duts.items() if name in cell_list or name in equivalents or d.parts}
 
 
 def simulate_all(gds_dir: Path, run: Path, lib_dir: Path = REPO / "lib", corners=tech.CORNERS,
@@ -799,9 +1044,11 @@ def compare(lib, cell: str, corner: str, sim: dict) -> list[Row]:
     """Rows of every checked figure of cell in lib (a liberty-parser Group) against sim."""
     rows: list[Row] = []
     base = (cell, corner)
+    if sim.get("error"):
+        rows.append(Row(*base, "bench", "ngspice", "", sim["error"].splitlines()[0], False, "no error"))
     found = _groups(lib, "cell", cell)
     if len(found) != 1:
-        return [Row(*base, "cell", "", f"{len(found)} cells", "one", False)]
+        return rows + [Row(*base, "cell", "", f"{len(found)} cells", "one", False)]
     lc = found[0]
     # function, from the DC truth table
     for out in sim["outputs"]:
@@ -810,7 +1057,8 @@ def compare(lib, cell: str, corner: str, sim: dict) -> list[Row]:
         if len(funcs) != 1:
             rows.append(Row(*base, f"function {out}", "", f"{len(funcs)} entries", "one", False))
             continue
-        ok = all(eval_function(str(funcs[0]), vec) == outs[out] for vec, outs in sim["truth"])
+        ok = bool(sim["truth"]) and all(eval_function(str(funcs[0]), vec) == outs[out]
+                                        for vec, outs in sim["truth"])
         truth = ", ".join("".join(str(v[p]) for p in sim["inputs"]) + f"->{o[out]}" for v, o in sim["truth"])
         rows.append(Row(*base, f"function {out}", "DC vectors", _name(funcs[0]), truth, ok, "equal"))
     # timing arcs
@@ -852,6 +1100,16 @@ def compare(lib, cell: str, corner: str, sim: dict) -> list[Row]:
                 else:
                     ok, tol = _within(libv, simv, TOL_POWER), f"{TOL_POWER:.0%}"
                 rows.append(Row(*base, f"{kind} {label}", where, libv, simv, ok, tol))
+    # every timing and internal_power group of an output stands for an arc of the truth table
+    arcs = {(a["output"], a["related"]) for a in sim.get("arcs", [])}
+    for out in sim["outputs"]:
+        for pin in _groups(lc, "pin", out)[:1]:
+            for kind in ("timing", "internal_power"):
+                for group in _groups(pin, kind):
+                    rel = _name((_attrs(group, "related_pin") or [""])[0])
+                    if (out, rel) not in arcs:
+                        rows.append(Row(*base, f"{kind} {rel}->{out}", "related_pin", rel,
+                                        "no such arc in the DC vectors", False, "an arc"))
     # pin capacitance
     for pin_name, caps in sim.get("pins", {}).items():
         pins = _single(_groups(lc, "pin", pin_name), f"pin {pin_name}", rows, base)
@@ -907,19 +1165,60 @@ def _fmt(value) -> str:
     return f"{value:.6g}" if isinstance(value, (int, float)) else str(value)
 
 
+def _kit_state_leakage(group, values: dict[str, int]) -> float:
+    """A kit cell's stated leakage (nW) in one input state: the leakage_power group whose `when`
+    holds, else its cell_leakage_power."""
+    for g in _groups(group, "leakage_power"):
+        whens = _attrs(g, "when")
+        if whens and eval_function(str(whens[0]), values):
+            return float(_attrs(g, "value")[0])
+    return float(_attrs(group, "cell_leakage_power")[0])
+
+
 def kit_stated_leakage(corner: Corner, kit_cell: str) -> float | None:
-    group = kit_cell_group(corner, kit_cell)
-    if group is None:
+    """The kit Liberty's cell_leakage_power of kit_cell; for a composition (kit_bench_name), the mean
+    over our cell's input vectors of the sum of its kit cells' stated leakage in the states the
+    vector puts them in (internal nets from the kit Liberty's functions). None if a cell is not in
+    the kit's Liberty."""
+    comp = _composition(kit_cell)
+    if comp is None:
+        group = kit_cell_group(corner, kit_cell)
+        if group is None:
+            return None
+        vals = _attrs(group, "cell_leakage_power")
+        return float(vals[0]) if vals else None
+    cell, parts = comp
+    groups = {kit: kit_cell_group(corner, kit) for kit, _ in parts}
+    if any(g is None for g in groups.values()):
         return None
-    vals = _attrs(group, "cell_leakage_power")
-    return float(vals[0]) if vals else None
+    inputs = cells.signal_pins(cell, "input")
+    total = 0.0
+    for bits in product((0, 1), repeat=len(inputs)):
+        nets = dict(zip(inputs, bits))
+        for kit, wiring in parts:
+            group = groups[kit]
+            values, outputs = {}, {}
+            for pin in _groups(group, "pin"):
+                name = _name(pin.args[0])
+                direction = _name(_attrs(pin, "direction")[0])
+                if direction == "input":
+                    if wiring[name] not in nets:
+                        raise VerifyError(f"{cell}: KIT_COMPOSITION uses net {wiring[name]} before a "
+                                          "kit cell drives it")
+                    values[name] = nets[wiring[name]]
+                elif direction == "output":
+                    outputs[name] = str(_attrs(pin, "function")[0])
+            total += _kit_state_leakage(group, values)
+            nets.update({wiring[o]: eval_function(f, values) for o, f in outputs.items()})
+    return total / 2 ** len(inputs)
 
 
 def leakage_table(results: dict[str, dict[str, dict]]) -> list[tuple[str, str, float, str, float, float | None]]:
-    """(cell, corner, ours simulated, kit cell, kit simulated, kit Liberty stated) per cell and corner."""
+    """(cell, corner, ours simulated, kit cell, kit simulated, kit Liberty stated) per cell and corner;
+    the kit cell is what kit_bench_name names (a composition: its cells joined by '+')."""
     out = []
     for cell in cells.CELLS:
-        kit_cell = cells.kit_equivalent(cell)
+        kit_cell = kit_bench_name(cell)
         for corner in tech.CORNERS:
             r = results[corner.name]
             out.append((cell, corner.name, r[cell]["leakage_avg"], kit_cell,
@@ -933,16 +1232,22 @@ SAME_BENCH_NAME = "same_bench.md"
 
 def same_bench_rows(results: dict[str, dict[str, dict]]) -> list[tuple[str, str, str, str, float, str, float]]:
     """(cell, corner, figure, point, ours, kit cell, kit) at the middle table point, for each of our
-    cells with arcs whose kit cell was timed on this bench: delays, transitions, internal energy, and
-    each input's capacitance."""
-    out = []
+    cells with arcs whose kit cell (or kit composition, kit_bench_name) was timed on this bench:
+    the area (once, corner 'any'), and per corner delays, transitions, internal energy of every arc,
+    and each input's capacitance."""
+    out, areas = [], set()
     for corner in (k.name for k in tech.CORNERS if k.name in results):
         res = results[corner]
         for cell in (c for c in res if c in cells.CELLS):
-            kit_cell = cells.kit_equivalent(cell)
+            kit_cell = kit_bench_name(cell)
             ours, kit = res[cell], res.get(kit_cell, {})
             if not ours.get("arcs") or not kit.get("arcs"):
                 continue
+            if cell not in areas:
+                areas.add(cell)
+                out.append((cell, "any", "area um2", "LEF SIZE" + (", the sum of the kit cells'" if "+" in kit_cell
+                                                                   else ""), bench_area(cell), kit_cell,
+                            bench_area(kit_cell)))
             for arc in ours["arcs"]:
                 other = next((a for a in kit["arcs"] if (a["output"], a["related"]) == (arc["output"], arc["related"])), None)
                 if other is None:
@@ -966,7 +1271,10 @@ def write_same_bench(out_dir: Path, results: dict[str, dict[str, dict]]) -> Path
              "Written by `python3 -m signoff.verify report reports/` (signoff/verify.py): each of our cells "
              "with timing arcs and the kit's cell of the same function (cut from the kit GDS, extracted "
              "the same way), simulated on the independent bench in the same run, at the middle point of "
-             "our Liberty's tables. Internal energy per output edge, the load's 1/2 C Vdd^2 taken off.", "",
+             "our Liberty's tables. Where the kit has no single cell of the function, the kit cells of "
+             "the cell's KIT_COMPOSITION (joined by +), each cut and extracted the same way, wired as "
+             "declared into one circuit; its area is the sum of theirs. Internal energy per output edge, "
+             "the load's 1/2 C Vdd^2 taken off.", "",
              "| cell | corner | figure | point | ours | kit cell | kit | ours / kit |",
              "|---|---|---|---|---|---|---|---|"]
     for cell, corner, figure, where, ours, kit_cell, kit in same_bench_rows(results):
@@ -993,12 +1301,15 @@ def write_report(out_dir: Path, results: dict[str, dict[str, dict]], rows: list[
         "# Independent verification of the committed Liberty", "",
         "Written by `python3 -m signoff.verify report reports/` (signoff/verify.py): a second ngspice "
         "bench that shares only the Magic R+C extracted netlist and the kit's model library with the "
-        "characterizer; PWL stimulus, one copy of the cell per table point, `.meas` in the deck; the "
+        "characterizer; PWL stimulus, `meas` in the deck; the "
         "Liberty read with liberty-parser. Leakage DC options: "
         + ", ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items())
-        + " (reached by continuation, each operating point from the one before: gmin and abstol "
-        + ", ".join(f"{v:g}" for v in LEAK_CONTINUATION) + "); transient reltol "
-        f"{TRAN_RELTOL:g}, largest step 1/{TRAN_STEPS_PER_RAMP} of the fastest input ramp.", "",
+        + " (each operating point after steps of gmin and abstol "
+        + ", ".join(f"{v:g}" for v in LEAK_CONTINUATION) + f", at most {DC_ITERATIONS} Newton iterations "
+        "an operating point; every input vector its own operating point of one copy, one session a cell); "
+        f"transient reltol {TRAN_RELTOL:g}, every table point its own transient of one copy (one session a "
+        f"cell), largest step 1/{TRAN_STEPS_PER_RAMP} of (the fastest input ramp + "
+        f"{TRAN_STEP_OHMS:g} Ohm x the load).", "",
         f"Tolerances: delays and transitions {TOL_TIME_REL:.0%} or {TOL_TIME_ABS * 1e3:g} ps "
         f"(whichever larger), pin capacitance {TOL_CAP:.0%}, internal power {TOL_POWER:.0%}, "
         f"leakage {TOL_LEAK:.0%} (a published 0 must simulate below {LEAK_ZERO_NW:g} nW); "
@@ -1009,7 +1320,9 @@ def write_report(out_dir: Path, results: dict[str, dict[str, dict]], rows: list[
     lines += ["", "## Leakage, ours beside the kit's cell of the same function", "",
               "Both simulated on this bench in the same DC pass, one deck a cell with the same options "
               "(the kit cell cut out of the kit GDS and extracted the same way); mean over the input "
-              "states.", "",
+              "states. Where the kit has no single cell of the function, its KIT_COMPOSITION (kit cells "
+              "joined by +, wired as declared, one circuit); its kit Liberty figure is the mean over our "
+              "input vectors of the sum of its cells' stated `when` states.", "",
               LEAK_HEADER, "|---|---|---|---|---|---|"]
     for cell, corner, ours, kit_cell, kit_sim, kit_lib in leakage_table(results):
         lines.append(f"| {cell} | {corner} | {ours:.4g} | {kit_cell} | {kit_sim:.4g} | "
@@ -1055,6 +1368,10 @@ def report(out_dir: Path, gds_dir: Path = REPO / "build" / "gds", run: Path | No
     start = time.monotonic()
     run = Path(run) if run else REPO / "build" / "run" / "verify"
     results = simulate_all(gds_dir, run, jobs=jobs)
+    for corner, by_cell in results.items():
+        for cell, sim in by_cell.items():
+            print(f"verify: {cell} {corner}: DC {sim['dc_cell_seconds']:.1f} s"
+                  + (f", transient {sim['seconds']:.1f} s" if sim.get("arcs") else ""), file=sys.stderr)
     libs = {k.name: read_liberty(REPO / "lib" / f"{tech.LIBRARY}__{k.name}.lib") for k in tech.CORNERS}
     rows = compare_all(libs, results)
     write_same_bench(out_dir, results)
@@ -1080,7 +1397,7 @@ def decap_charge(dut: Dut, corner: Corner, run: Path) -> dict[str, float]:
     vdd = corner.vdd
     t0, t1 = 5.0, 5.0 + DECAP_STEP_NS
     nodes = {p: ("rail_p" if dut.supplies.get(p) == "power" else "rail_g") for p in dut.ports}
-    dut_lines = ["vgnd rail_g 0 DC 0", f"x1 {' '.join(nodes[p] for p in dut.ports)} {dut.cell}"]
+    dut_lines = ["vgnd rail_g 0 DC 0", f"x1 {' '.join(nodes[p] for p in dut.ports)} {dut.instance_of}"]
     tran = _header(f"decap charge step at {corner.name}", corner, [dut]) + dut_lines + [
         f"vstep rail_p 0 PWL(0 {vdd} {t0}n {vdd} {t1}n {vdd + DECAP_STEP_V})",
         f".option reltol={LEAK_OPTIONS['reltol']:g} abstol=1e-15",

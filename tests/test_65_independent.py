@@ -28,6 +28,7 @@ from cases import liberty_damage as dmg
 
 REPO = Path(__file__).resolve().parent.parent
 CORNERS = {c.name: c for c in tech.CORNERS}
+CORNERS_LIST = list(CORNERS)
 
 
 def committed_path(corner: str) -> Path:
@@ -84,6 +85,7 @@ def test_every_cell_has_its_arcs_and_states(simulated):
     for corner, by_cell in simulated.items():
         for cell in cells.CELLS:
             sim = by_cell[cell]
+            assert not sim.get("error"), f"{cell} {corner}: {sim.get('error')}"
             assert len(sim["leakage"]) == 2 ** len(sim["inputs"])
             assert all(v > 0 for _, v in sim["leakage"]) or not sim["inputs"], (cell, corner, sim["leakage"])
             if sim["inputs"] and sim["outputs"]:
@@ -117,6 +119,25 @@ def damages() -> list[tuple[str, str, object, set[str]]]:
                                   "capacitance", "function"):
             candidates.append((f"duplicate_{kind}", lambda t, c=cell, k=kind: dmg.duplicate_entry(t, c, k),
                                {kind}))
+        # one arc of a multi-input cell (its arcs by related_pin, sorted: the second is B's, A2's)
+        timing, power = set(dmg.TIMING_TABLES), set(dmg.POWER_TABLES)
+        candidates += [
+            ("swap_related_pin_first_second", lambda t, c=cell: dmg.swap_related_pins(t, c, 0, 1), timing),
+            ("halve_delay_second_arc", lambda t, c=cell: dmg.scale_arc(t, c, 1, ("cell_rise", "cell_fall"), 0.5),
+             {"cell_rise", "cell_fall"}),
+            ("halve_transition_last_arc",
+             lambda t, c=cell: dmg.scale_arc(t, c, -1, ("rise_transition", "fall_transition"), 0.5),
+             {"rise_transition", "fall_transition"}),
+            ("double_power_second_arc", lambda t, c=cell: dmg.scale_arc(t, c, 1, dmg.POWER_TABLES, 2.0), power),
+            ("drop_timing_second_arc", lambda t, c=cell: dmg.drop_arc(t, c, 1), {"timing"}),
+            ("drop_internal_power_second_arc", lambda t, c=cell: dmg.drop_arc(t, c, 1, "internal_power"), power),
+        ]
+        if dmg.arc_count(text, cell) > 2:
+            candidates.append(("swap_related_pin_first_last",
+                               lambda t, c=cell: dmg.swap_related_pins(t, c, 0, -1), timing))
+        for kind in dmg.TIMING_TABLES:
+            candidates.append((f"row_min_{kind}_second_arc",
+                               lambda t, c=cell, k=kind: dmg.row_min_arc(t, c, 1, k), {kind}))
         for name, func, kinds in candidates:
             try:
                 func(text)
@@ -169,7 +190,8 @@ def test_bench_is_converged(simulated, built, run_dir, monkeypatch):
     the 2 % / 5 % tolerances. At the first corner, every cell with arcs."""
     corner = tech.CORNERS[0]
     run = run_dir("verify65_converged")
-    duts = verify.prepare_all(built, run, [c for c in cells.CELLS if simulated[corner.name][c].get("arcs")])
+    duts = verify.prepare_all(built, run, [c for c in cells.CELLS if simulated[corner.name][c].get("arcs")],
+                              kits=False)
     lib = verify.read_liberty(committed_path(corner.name))
     monkeypatch.setattr(verify, "TRAN_STEPS_PER_RAMP", 2 * verify.TRAN_STEPS_PER_RAMP)
     monkeypatch.setattr(verify, "TRAN_RELTOL", 0.5 * verify.TRAN_RELTOL)
@@ -194,19 +216,56 @@ def test_bench_is_converged(simulated, built, run_dir, monkeypatch):
 
 
 def test_kit_cells_on_the_same_bench(simulated):
-    """The kit's cell of the same function was simulated in the same DC pass as ours (one deck a cell,
-    the same options and continuation), with the same input vectors and, on each of our outputs,
-    the same truth table (the kit's conb_1 has both constants where each tie of ours has one)."""
+    """The kit's cell of the same function (or, for a cell without one, its KIT_COMPOSITION wired into
+    one circuit) was simulated in the same DC pass as ours (one deck a cell, the same options and
+    continuation), with the same input vectors and, on each of our outputs, the same truth table (the
+    kit's conb_1 has both constants where each tie of ours has one); a cell with arcs had the kit side
+    timed on the same arcs at the same table points."""
     for corner, by_cell in simulated.items():
         for cell in cells.CELLS:
-            kit_cell = cells.kit_equivalent(cell)
+            kit_cell = verify.kit_bench_name(cell)
             ours, kit = by_cell[cell], by_cell[kit_cell]
+            assert not ours.get("error") and not kit.get("error"), (cell, kit_cell, corner)
             assert ours["dc_seconds"] == kit["dc_seconds"], "not the same DC pass"
             assert [v for v, _ in ours["truth"]] == [v for v, _ in kit["truth"]], (cell, corner)
             assert [o for _, o in ours["truth"]] == [{p: k[p] for p in o} for (_, o), (_, k) in
                                                      zip(ours["truth"], kit["truth"])], (cell, corner)
             assert len(kit["leakage"]) == len(ours["leakage"])
             assert bool(ours["junction"]) == bool(kit["junction"]), (cell, kit_cell)
+            if cells.kit_equivalent(cell) is None:
+                assert kit_cell == "+".join(k for k, _ in cells.kit_composition(cell)), kit_cell
+            if ours.get("arcs"):
+                arcs = [(a["output"], a["related"], a["points"]) for a in ours["arcs"]]
+                assert [(a["output"], a["related"], a["points"]) for a in kit.get("arcs", [])] == arcs, \
+                    f"{kit_cell} not timed on {cell}'s arcs and points at {corner}"
+
+
+def test_same_bench_report(simulated, run_dir):
+    """reports/same_bench.md: every cell with arcs beside its kit cell or composition, every arc at
+    every corner (delays, transitions, internal energy), each input's capacitance, and the areas
+    from the LEF SIZE (a composition's the sum of its kit cells')."""
+    path = verify.write_same_bench(run_dir("verify65_same_bench"), simulated)
+    rows = [[c.strip() for c in line.strip("|").split("|")] for line in path.read_text().splitlines()
+            if line.startswith("| kontakt")]
+    kit_lef = verify.tech.pdk_paths()["kit_lef"]
+    for cell in cells.CELLS:
+        if not simulated[CORNERS_LIST[0]][cell].get("arcs"):
+            continue
+        kit_cell = verify.kit_bench_name(cell)
+        mine = [r for r in rows if r[0] == cell]
+        assert all(r[5] == kit_cell for r in mine), (cell, {r[5] for r in mine})
+        area = [r for r in mine if r[2] == "area um2"]
+        assert len(area) == 1, (cell, area)
+        kit_area = sum(verify.lef_area(kit_lef, k) for k, _ in cells.kit_composition(cell))
+        assert float(area[0][4]) == pytest.approx(verify.lef_area(cells.view(cell, "lef"), cell), rel=1e-3)
+        assert float(area[0][6]) == pytest.approx(kit_area, rel=1e-3), (cell, area[0])
+        for corner in CORNERS:
+            for arc in simulated[corner][cell]["arcs"]:
+                label = f"{arc['related']}->{arc['output']} "
+                figures = {r[2] for r in mine if r[1] == corner and r[3].startswith(label)}
+                assert figures == {f"{k} ps" for k in verify.TIMING_KINDS} | {f"{k} fJ" for k in verify.POWER_KINDS}, \
+                    (cell, corner, label, figures)
+                assert [r for r in mine if r[1] == corner and r[2] == f"{arc['related']} capacitance fF"]
 
 
 def test_report_reads_back(simulated, run_dir):

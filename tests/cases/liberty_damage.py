@@ -186,3 +186,93 @@ def scale_leakage(text: str, cell: str, factor: float = 10.0) -> str:
                     a.value = factor * float(a.value)
     return _edit(text, change)
 
+
+
+# ---------------------------------------------------------------------------------------------
+# Damages to one arc of a multi-input cell (an output pin has a timing and an internal_power group
+# per related_pin); arcs are numbered by their related_pin in sorted order (A, B; A1, A2, B1, ...)
+# ---------------------------------------------------------------------------------------------
+def _arc_groups(lib, cell: str, kind: str) -> list:
+    """The `kind` groups (timing, internal_power) of cell's output pins, sorted by related_pin."""
+    groups = [g for p in _cell(lib, cell).groups if p.group_name == "pin"
+              for g in p.groups if g.group_name == kind]
+    return sorted(groups, key=lambda g: _name(_related(g)))
+
+
+def _related(group):
+    found = [a for a in group.attributes if a.name == "related_pin"]
+    if not found:
+        raise NotApplicable(f"a {group.group_name} group without related_pin")
+    return found[0].value
+
+
+def _arc(lib, cell: str, kind: str, index: int):
+    groups = _arc_groups(lib, cell, kind)
+    if len(groups) < 2 or not -len(groups) <= index < len(groups):
+        raise NotApplicable(f"{cell} has {len(groups)} {kind} arcs, no arc {index} of a multi-input cell")
+    return groups[index]
+
+
+def arc_count(text: str, cell: str) -> int:
+    """How many timing arcs (related pins) cell's output pins have."""
+    try:
+        return len(_arc_groups(parse_liberty(text), cell, "timing"))
+    except NotApplicable:
+        return 0
+
+
+def arc_pin(text: str, cell: str, index: int) -> str:
+    """The related_pin of cell's index-th timing arc (sorted), e.g. 'B' for index 1 of a nand2."""
+    return _name(_related(_arc(parse_liberty(text), cell, "timing", index)))
+
+
+def swap_related_pins(text: str, cell: str, first: int = 0, second: int = 1) -> str:
+    """The related_pin of two timing arcs exchanged: each input's tables stand for the other's."""
+    def change(lib):
+        a, b = _arc(lib, cell, "timing", first), _arc(lib, cell, "timing", second)
+        if a is b:
+            raise NotApplicable(f"{cell}: arcs {first} and {second} are one arc")
+        ra = [x for x in a.attributes if x.name == "related_pin"][0]
+        rb = [x for x in b.attributes if x.name == "related_pin"][0]
+        ra.value, rb.value = rb.value, ra.value
+    return _edit(text, change)
+
+
+def scale_arc(text: str, cell: str, index: int, kinds, factor: float) -> str:
+    """Every table of `kinds` in the index-th arc's timing or internal_power group scaled by factor
+    (e.g. the second input's delays halved)."""
+    def change(lib):
+        hit = 0
+        for group_kind in ("timing", "internal_power"):
+            if not set(kinds) & set(TIMING_TABLES if group_kind == "timing" else POWER_TABLES):
+                continue
+            for t in _arc(lib, cell, group_kind, index).groups:
+                if t.group_name in kinds:
+                    _set_rows(t, "values", [[factor * v for v in row] for row in _rows(t, "values")])
+                    hit += 1
+        if not hit:
+            raise NotApplicable(f"{cell} arc {index} has no {', '.join(kinds)} table")
+    return _edit(text, change)
+
+
+def row_min_arc(text: str, cell: str, index: int, kind: str) -> str:
+    """In the index-th arc only, a max table replaced by the min over each table row."""
+    def change(lib):
+        tables = [t for t in _arc(lib, cell, "timing", index).groups if t.group_name == kind]
+        if not tables:
+            raise NotApplicable(f"{cell} arc {index} has no {kind}")
+        for t in tables:
+            _set_rows(t, "values", [[min(row)] * len(row) for row in _rows(t, "values")])
+    return _edit(text, change)
+
+
+def drop_arc(text: str, cell: str, index: int, kind: str = "timing") -> str:
+    """The index-th arc's timing (or internal_power) group removed."""
+    def change(lib):
+        group = _arc(lib, cell, kind, index)
+        for p in _cell(lib, cell).groups:
+            for i, g in enumerate(p.groups):
+                if g is group:
+                    del p.groups[i]
+                    return
+    return _edit(text, change)
