@@ -77,9 +77,12 @@ DELAY_TH = 0.5
 SLEW_LO, SLEW_HI = 0.2, 0.8
 NOMINAL_VDD = 1.8             # tap leakage is also reported here, whatever the corner
 # DC leakage points run with these simulator settings (S, A): the default gmin of 1e-12 S on every
-# node was measured instead of the devices (up to 17x the devices' leakage at tt).
+# node was measured instead of the devices (up to 17x the devices' leakage at tt). The current
+# tolerance stops at 1e-18 A, 1e-3 of the least leakage we publish (inv_2 at ff, 6 fA): below it the
+# R+C netlist of a large cell (the AOI, 190 R) finds no Newton solution at some states, only
+# ngspice's last resort.
 LEAK_GMIN = 1e-24
-LEAK_ABSTOL = 1e-24
+LEAK_ABSTOL = 1e-18
 # A cell without inputs whose DC power is below this is published with 0 leakage: the decaps' DC
 # current (the models have no gate tunnelling) comes out as a few aA that changes sign between
 # corners and with the solver's tolerances, i.e. below what the bench resolves. 1 fW is ~0.6 fA at 1.8 V.
@@ -123,24 +126,43 @@ def _fill_text(text: str, values: dict[str, object]) -> str:
 
 
 def _run_ngspice(deck_text: str, run: Path) -> tuple[list[list[str]], float]:
-    """Write run/bench.sp and .spiceinit, run ngspice once; the echoed result lines, seconds."""
+    """Write run/bench.sp and .spiceinit, run ngspice once; the echoed result lines, seconds.
+
+    ngspice writes its output and its messages in order into run/ngspice.out (-o). An error, or an
+    operating point ngspice found only by its last resorts (failed source stepping, a transient op,
+    which can settle off the DC point), fails the run; gmin stepping that fails before another
+    method completes is no error. The one exception: the ops of a leakage continuation (between a
+    bench's CONTINUATION and END echoes), each followed by its LEAK line; there a last resort is
+    returned as a row ["RESORT"] before that op's LEAK row, and the caller reads no figure from that
+    op (a Newton solution at a gmin is a DC point wherever it started; a transient op's is not)."""
     run = Path(run)
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text((BENCHES / ".spiceinit").read_text())
     (run / "bench.sp").write_text(deck_text)
     env = dict(os.environ, TMPDIR="/tmp", OMP_NUM_THREADS="1")
+    out = run / "ngspice.out"
+    out.unlink(missing_ok=True)
     start = time.monotonic()
-    proc = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run, env=env, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, errors="replace")
+    proc = subprocess.run(["ngspice", "-b", "-o", out.name, "bench.sp"], cwd=run, env=env,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
     seconds = time.monotonic() - start
-    log = proc.stdout + proc.stderr
-    (run / "ngspice.out").write_text(log)
-    rows = [line.split() for line in proc.stdout.splitlines()
-            if line.split() and line.split()[0] in ("POINT", "LEAK", "DONE")]
-    # an error, or an operating point ngspice found only by its last resort, a transient op (it can
-    # settle off the DC point): gmin stepping that fails before another method completes is no error
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")
-              or re.search(r"source stepping failed|transient op", line, re.I)]
+    log = (out.read_text(errors="replace") if out.exists() else "") + proc.stdout + proc.stderr
+    rows, errors, stepping = [], [], False
+    for line in log.splitlines():
+        words = line.strip().strip('"').split()
+        if words and words[0] in ("POINT", "LEAK", "DONE"):
+            rows.append(words)
+        if words[:1] == ["CONTINUATION"]:
+            stepping = True
+        elif words[:1] == ["END"]:
+            stepping = False
+        elif line.lower().startswith("error"):
+            errors.append(line)
+        elif re.search(r"source stepping failed|transient op started", line, re.I):
+            if stepping:
+                rows.append(["RESORT"])
+            else:
+                errors.append(line)
     if proc.returncode != 0 or errors or not rows or rows[-1] != ["DONE"]:
         tail = "\n".join((errors or log.splitlines())[-20:])
         raise CharError(f"ngspice failed in {run} (exit {proc.returncode}):\n{tail}")
@@ -286,27 +308,48 @@ def _arc_block(k: int, arc: dict, inputs: list[str], vdd: float) -> str:
 
 
 # Transient settings (s, s per F of load): each half of a run lasts the input ramp plus the settling
-# time; the largest time step is ramp / RAMP_STEPS + TMAX_FLOOR + 125 ns per nF of load.
+# time, long enough for a 3-deep pull-up (the AOI) at ss to come within 0.5 % of its rail; the
+# largest time step is ramp / RAMP_STEPS + TMAX_FLOOR + 125 ns per nF of load. Against RAMP_STEPS
+# 1600 without the floor (nand2_1 at ss), every figure is within 0.1 % or 0.1 ps (energies 0.3 %
+# of a figure of 1 fJ), at half the run time.
 RAMP_STEPS = 400
-TMAX_FLOOR = 0.0
-SETTLE_S = 1e-10
-SETTLE_S_PER_F = float(__import__("os").environ.get("KL_PER_F", 4e4))
+TMAX_FLOOR = 1e-12
+SETTLE_S = 1e-9
+SETTLE_S_PER_F = 1.2e5
 
 
-# DC operating points of the leakage states: from ngspice's defaults down to LEAK_GMIN, each point
-# starting from the one before
-LEAK_STEPS = (1e-12, 1e-15, 1e-18, 1e-21)
+# DC operating points of a leakage state: from ngspice's default gmin down to LEAK_GMIN a decade at a
+# time, each point starting from the one before. A state's leakage is read at the least gmin whose
+# point is a Newton solution (no last resort) and agrees within LEAK_GMIN_AGREE with the point a
+# decade above it, also a Newton solution: gmin no longer moves it. (At ff -40 C the internal node
+# between two off pfets of nor2_1 and the AOI carries aA: below ~1e-17 S no Newton solution is found.)
+LEAK_STEPS = tuple(float(f"1e-{k}") for k in range(12, 25))
+LEAK_GMIN_AGREE = 0.01
 
 
 def _leak_block(state: dict[str, int], out: str, inputs: list[str], vdd: float) -> str:
     lines = [f"alter v{p.lower()} dc = {vdd * v}" for p, v in state.items()]
-    for step in LEAK_STEPS:
-        lines += [f"option gmin={step:g} abstol={step:g}", "op"]
-    lines += ["option gmin=@LEAK_GMIN@ abstol=@LEAK_ABSTOL@", "op"]
     bits = "".join(str(v) for v in state.values())
     currents = " ".join(f"$&i(v{p.lower()})" for p in inputs)
-    lines += [f'echo "LEAK {bits} $&v({out.lower()}) $&i(vpwr) $&i(vpb) {currents}"', "destroy all"]
+    lines.append('echo "CONTINUATION"')
+    for step in LEAK_STEPS:
+        lines += [f"option gmin={step:g} abstol={max(step, LEAK_ABSTOL):g}", "op",
+                  f'echo "LEAK {bits} {step:g} $&v({out.lower()}) $&i(vpwr) $&i(vpb) {currents}"', "destroy all"]
+    lines.append('echo "END"')
     return "\n".join(lines)
+
+
+def leak_at_floor(points: list[tuple[float, float, float, bool]], what: str) -> tuple[float, float, float]:
+    """(gmin, power W, output V) of a state from its continuation [(gmin, power, output, Newton
+    solution?)], gmin falling: at the least gmin whose Newton solution's power agrees within
+    LEAK_GMIN_AGREE with the Newton solution's a decade above it."""
+    best = None
+    for (g_hi, p_hi, _, ok_hi), (g_lo, p_lo, v_lo, ok_lo) in zip(points, points[1:]):
+        if ok_hi and ok_lo and abs(p_hi - p_lo) <= LEAK_GMIN_AGREE * max(abs(p_hi), abs(p_lo)):
+            best = (g_lo, p_lo, v_lo)
+    if best is None:
+        raise CharError(f"{what}: no two Newton solutions a decade of gmin apart agree")
+    return best
 
 
 def characterize_combinational(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
@@ -336,7 +379,6 @@ def characterize_combinational(cell: str, netlist: Path, corner: Corner, run: Pa
         # figure within 0.1 % or 0.5 ps of these)
         "RAMP_STEPS": RAMP_STEPS, "TMAX_FLOOR": TMAX_FLOOR,
         "SETTLE": SETTLE_S, "SETTLE_PER_F": SETTLE_S_PER_F,
-        "LEAK_GMIN": LEAK_GMIN, "LEAK_ABSTOL": LEAK_ABSTOL,
     })
     # the arc and leakage blocks carry placeholders of their own, filled after them (dict order)
     rows, seconds = _run_ngspice(_fill("comb_bench.sp", values), run)
@@ -347,7 +389,7 @@ def characterize_combinational(cell: str, netlist: Path, corner: Corner, run: Pa
     charge, seen = {}, set()
     slew_key = {f"{s:g}e-9": i for i, s in enumerate(slews)}
     load_key = {f"{c:g}e-12": j for j, c in enumerate(loads)}
-    leak = {}
+    leak, floors, continuation, resort = {}, {}, {}, False
     for row in rows:
         if row[0] == "POINT":
             k, i, j = int(row[1]), slew_key[row[2]], load_key[row[3]]
@@ -368,16 +410,24 @@ def characterize_combinational(cell: str, netlist: Path, corner: Corner, run: Pa
             t[f"{second}_power"][i][j] = (-e_f * vdd - switching) * 1e12
             charge[(k, i, j)] = (-q_r, q_f)     # C into the pin while it rises, out while it falls
             seen.add((k, i, j))
+        elif row[0] == "RESORT":
+            resort = True
         elif row[0] == "LEAK":
-            bits = row[1]
-            numbers = _floats(row[2:], 3 + len(inputs), run)
-            vy, ipwr, ipb, iin = numbers[0], numbers[1], numbers[2], numbers[3:]
-            state = {p: int(b) for p, b in zip(inputs, bits)}
-            if (vy > 0.5 * vdd) != bool(logic_value(function, state)) or 0.1 * vdd < vy < 0.9 * vdd:
-                raise CharError(f"{run}: {out} at {vy:.4g} V in state {when_text(state)}, "
-                                f"its function {function} says {logic_value(function, state)}")
-            power = vdd * ipwr + vdd * ipb + sum(vdd * state[p] * i for p, i in zip(inputs, iin))
-            leak[when_text(state)] = -power * 1e9                              # nW
+            state = {p: int(b) for p, b in zip(inputs, row[1])}
+            gmin, vy, ipwr, ipb, *iin = _floats(row[2:], 4 + len(inputs), run)
+            # power delivered by VPWR, VPB and the inputs held high (currents flow out of a source
+            # that delivers: negative)
+            power = -(vdd * ipwr + vdd * ipb + sum(vdd * state[p] * i for p, i in zip(inputs, iin)))
+            continuation.setdefault(row[1], []).append((gmin, power, vy, not resort))
+            resort = False
+    for bits, points in continuation.items():
+        state = {p: int(b) for p, b in zip(inputs, bits)}
+        gmin, power, vy = leak_at_floor(points, f"{run}: state {when_text(state)}")
+        if (vy > 0.5 * vdd) != bool(logic_value(function, state)) or 0.1 * vdd < vy < 0.9 * vdd:
+            raise CharError(f"{run}: {out} at {vy:.4g} V in state {when_text(state)}, "
+                            f"its function {function} says {logic_value(function, state)}")
+        leak[when_text(state)] = power * 1e9                               # nW
+        floors[when_text(state)] = gmin
     if len(seen) != len(cell_arcs) * n * n or len(leak) != len(states):
         raise CharError(f"{run}: {len(seen)} of {len(cell_arcs) * n * n} table points, "
                         f"{len(leak)} of {len(states)} leakage states")
@@ -392,7 +442,7 @@ def characterize_combinational(cell: str, netlist: Path, corner: Corner, run: Pa
         "netlist": str(netlist), "index_1": list(slews), "index_2": list(loads),
         "arcs": [dict(a, tables=tables[k]) for k, a in enumerate(cell_arcs)],
         "pins": pins, "function": {out: function},
-        "leakage": leak, "leakage_avg": sum(leak.values()) / len(leak),
+        "leakage": leak, "leakage_avg": sum(leak.values()) / len(leak), "leakage_gmin": floors,
         "ngspice_seconds": seconds,
     }
 
