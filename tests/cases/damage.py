@@ -131,3 +131,56 @@ def one_rail_mcon_removed(gds: Path, out: Path, rail: str = "VPWR") -> Path:
     assert len(row) >= 2, f"{rail} rail should hold two or more mcons, holds {len(row)}"
     min(row, key=lambda s: s.bbox().left).delete()
     return save(layout, out / gds.name)
+
+
+# ---------------------------------------------------------------------------------------------
+# Logic cells: schematic and layout damages (tests/test_93_logic_damage.py)
+# ---------------------------------------------------------------------------------------------
+def schematic_edit(spice: Path, out: Path, element: str, gate: str | None = None,
+                   width_um: float | None = None, remove: bool = False) -> Path:
+    """A copy of a hand-written schematic with one element changed: its gate moved to net `gate`,
+    its w= set to `width_um`, or the element removed."""
+    pattern = re.compile(rf"^{re.escape(element)}\s+(\S+)\s+(\S+)\s+(.*?\bw=)([\d.]+)(.*)$", re.M)
+    text = Path(spice).read_text()
+    m = pattern.search(text)
+    assert m, f"{spice}: no element {element}"
+    if remove:
+        new = text[:m.start()] + f"* {element} removed (damage)" + text[m.end():]
+    else:
+        g = gate if gate is not None else m.group(2)
+        w = f"{width_um:g}" if width_um is not None else m.group(4)
+        new = text[:m.start()] + f"{element} {m.group(1)} {g} {m.group(3)}{w}{m.group(5)}" + text[m.end():]
+    assert new != text
+    path = out / Path(spice).name
+    path.write_text(new)
+    return path
+
+
+def labels_swapped(gds: Path, out: Path, a: str, b: str) -> Path:
+    """The cell with the texts of pins a and b exchanged (li1 and met1 label purposes): the
+    extraction gives each port the other's net."""
+    layout, cell = load(gds)
+    seen = set()
+    for name in ("li1_label", "met1_label"):
+        shapes = cell.shapes(layout.layer(*LAYERS[name]))
+        for shape in list(shapes.each(db.Shapes.STexts)):
+            text = shape.text
+            if text.string in (a, b):
+                seen.add(text.string)
+                shape.text = db.Text(b if text.string == a else a, text.trans)
+    assert seen == {a, b}, f"labels {a}, {b} not both found: {seen}"
+    return save(layout, out / gds.name)
+
+
+def met1_cut(gds: Path, out: Path, box_um: tuple[float, float, float, float]) -> Path:
+    """The cell with a slot box_um (x0, y0, x1, y1) cut out of its met1: where the slot crosses a
+    wire, the wire's net is cut in two (the damage asserts that a polygon was split)."""
+    layout, cell = load(gds)
+    layer = layout.layer(*LAYERS["met1"])
+    before = db.Region(cell.shapes(layer)).merged()
+    slot = db.Region(db.DBox(*box_um).to_itype(layout.dbu))
+    after = before - slot
+    assert after.count() > before.count(), f"the slot {box_um} cuts no met1 wire in two"
+    cell.shapes(layer).clear()
+    cell.shapes(layer).insert(after)
+    return save(layout, out / gds.name)
