@@ -175,8 +175,12 @@ def _truth(function: str, inputs: list[str]) -> tuple[int, ...]:
 
 
 def same_function(fn_a: str, inputs_a: list[str], fn_b: str, inputs_b: list[str]) -> bool:
-    """Two one-output functions are the same up to the naming and order of their inputs."""
+    """Two one-output functions are the same up to the naming and order of their inputs (a function
+    of anything but its inputs, a flip-flop's or latch's state IQ, is no combinational function)."""
     if len(inputs_a) != len(inputs_b):
+        return False
+    names = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
+    if not set(names.findall(fn_a)) <= set(inputs_a) or not set(names.findall(fn_b)) <= set(inputs_b):
         return False
     want = _truth(fn_a, inputs_a)
     return any(_truth(fn_b, list(order)) == want for order in permutations(inputs_b))
