@@ -11,3 +11,5 @@ One row a figure the library does not meet yet. CI prints this list; no release 
 | decap_4 capacitance density | reports/decap_dc.md | 2.60 fF/um2 at tt, 0.92x the kit's decap_4 (2.83): the cross-coupling (no gate on a rail) needs two staggered gate pads between the diffusions | the kit's 2.83 fF/um2 with no gate on a rail |
 | tie area | cells/tie/ | tiehi_1 and tielo_1 5 sites each (6.256 um2 a constant): a diode, a keeper, an inverter and the output device on one 4-gate diffusion | the kit's conb_1 gives both constants in 3 sites (3.7536 um2) through poly resistors, with no device between a rail and its output |
 | QA kit speed over the kit (`python3 -m kontaktlint kit --bench --jobs 2`) | the bench's output (`make` prints it) | 300x to 410x one read of the kit GDS, as the machine is loaded (9.5 s against a 32 ms read; 9.1 s against 22 ms; 2 workers, the read the fastest of 5, warm). CPU per part: extraction 3.2-4.7 s, abutment (each cell beside itself, 5 ways) 3.5-5.3 s, contact count 3.3-5.1 s, LEF against GDS 0.6-0.9 s, pin access 0.4-0.7 s, the rest under 0.4 s each; reading the kit's LEF and Liberty alone takes 0.64 s, 20x the read | at most 20x one read |
+| nand2_1 and nor2_1 area | cells/nand/kontakt_sc__nand2_1.py, cells/nor/kontakt_sc__nor2_1.py | 6 sites each (7.5072 um2): the stack's devices scaled by the notes' rule take two fingers each, four gates on one diffusion; the three signal columns side by side need li1 0.08 um past their licons sideways (li.5; below them the rail's li1 leaves no room), a 0.505 um column pitch, so four gates take 2.26 um or more of diffusion, past 5 sites (2.03 um) | the kit's nand2_1 / nor2_1: 3 sites (3.7536 um2), with unscaled stacks |
+| AOI area | cells/aoi/kontakt_sc__a2o21oi_1.py | 16 sites (20.0192 um2): 14 pfet and 10 nfet fingers at the notes' scaling (pA1, pA2, pB1, pB2 3 x 0.985 um, pC1 2 x, every nfet 2 x 0.64 um); signal-signal columns at 0.51 um pitch for li.5 | the kit's o21a_1 + a21oi_1 composing the function: 10 sites (12.512 um2) |
