@@ -92,6 +92,13 @@ FUNCTION = {"Y": "!((A1&A2) | ((B1|B2)&C1))"}
 LEF_CLASS = "CORE"
 FOOTPRINT = "kontakt_a2o21oi"
 KIT_EQUIVALENT = None
+# The kit has no cell of this function; its smallest cells composing it: X = (B1|B2)&C1 (o21a_1),
+# Y = !((A1&A2)|X) (a21oi_1), 6 + 4 sites.
+_SUPPLIES = {"VGND": "VGND", "VNB": "VNB", "VPB": "VPB", "VPWR": "VPWR"}
+KIT_COMPOSITION = (
+    ("sky130_fd_sc_hd__o21a_1", {"A1": "B1", "A2": "B2", "B1": "C1", "X": "x", **_SUPPLIES}),
+    ("sky130_fd_sc_hd__a21oi_1", {"A1": "A1", "A2": "A2", "B1": "x", "Y": "Y", **_SUPPLIES}),
+)
 SPARE = True
 
 L = 0.15

@@ -78,7 +78,7 @@ FUNCTION = {"Y": "!(A&B)"}
 LEF_CLASS = "CORE"
 FOOTPRINT = "kontakt_nand2"
 KIT_EQUIVALENT = "sky130_fd_sc_hd__nand2_1"
-SPARE = False
+SPARE = True            # a spare gate: the block places one, inputs tied off
 
 
 def _check(ok: bool, what: str) -> None:

@@ -84,7 +84,7 @@ FUNCTION = {"Y": "!(A|B)"}
 LEF_CLASS = "CORE"
 FOOTPRINT = "kontakt_nor2"
 KIT_EQUIVALENT = "sky130_fd_sc_hd__nor2_1"
-SPARE = False
+SPARE = True            # a spare gate: the block places one, inputs tied off
 
 
 def _mirror(box: Box, w: float) -> Box:
