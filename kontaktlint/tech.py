@@ -181,8 +181,9 @@ UNIT_W_P = 0.985
 # Static current: the DC supply current any input vector of a cell may draw (A), per corner
 # --------------------------------------------------------------------------------------------
 # 100 x the largest per-vector current our library's cells drew when it was set (the AOI
-# kontakt_sc__a2o21oi_1 at A1=0 A2=0 B1=1 B2=1 C1=1, its output low under 2.955 um pull-up stacks:
-# 7.56 pA at tt, 14.1 pA at ss, 25.1 pA at ff; before it, inv_2's 3.02 / 5.68 / 10.0 pA);
+# kontakt_sc__a2o21oi_1, its output low under 2.955 um pull-up stacks: 7.56 pA at tt, 14.1 pA at
+# ss, 25.1 pA at ff, reports/kit_static_current.md gives the vectors; before it, inv_2's 3.02 /
+# 5.68 / 10.0 pA);
 # kontaktlint/checks/static_current.py says why 100, and tests/test_68_static_current.py holds it to
 # the library's currents as measured in each run. A stated number, so that a cell that leaks cannot
 # raise its own bound.

@@ -8,19 +8,22 @@ MULTIPLE (100) x the largest per-vector current of our cells (their schematics, 
 
 | corner | our largest | cell | vector | bound |
 |---|---|---|---|---|
-| tt_025C_1v80 | 3.02e-12 A | kontakt_sc__inv_2 | A=1 | 3.02e-10 A |
-| ss_100C_1v60 | 5.68e-12 A | kontakt_sc__inv_2 | A=0 | 5.68e-10 A |
-| ff_n40C_1v95 | 1e-11 A | kontakt_sc__inv_2 | A=1 | 1e-09 A |
+| tt_025C_1v80 | 7.56e-12 A | kontakt_sc__a2o21oi_1 | A1=0 A2=0 B1=0 B2=1 C1=1 | 7.56e-10 A |
+| ss_100C_1v60 | 1.41e-11 A | kontakt_sc__a2o21oi_1 | A1=0 A2=1 B1=0 B2=0 C1=1 | 1.41e-09 A |
+| ff_n40C_1v95 | 2.51e-11 A | kontakt_sc__a2o21oi_1 | A1=0 A2=0 B1=1 B2=1 C1=1 | 2.51e-09 A |
 
-Why 100: the kit cell that leaks most without a finding, lpflow_isobufsrc_16 (cdl, ss_100C_1v60, A=1 SLEEP=0), draws 16.4x our largest (the last table); a DC path through on devices draws tens of uA, more than 10^4 x the bound (the notes' pseudo-nMOS inverter and a NAND2 with a pull-up gate on VGND, tests/test_68_static_current.py).
+Why 100: the kit cell that leaks most without a finding, lpflow_isobufsrc_16 (cdl, ss_100C_1v60, A=1 SLEEP=0), draws 6.6x our largest (the last table); a DC path through on devices draws tens of uA, more than 10^4 x the bound (the notes' pseudo-nMOS inverter and a NAND2 with a pull-up gate on VGND, tests/test_68_static_current.py).
 
 Our cells, largest current per corner (A):
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|---|
-| kontakt_sc__decap_4 | -1.13e-17 | 2.08e-17 | 2.52e-17 |
+| kontakt_sc__a2o21oi_1 | 7.56e-12 | 1.41e-11 | 2.51e-11 |
+| kontakt_sc__decap_4 | -6.94e-18 | 2.08e-17 | 1.39e-17 |
 | kontakt_sc__fill_1 | 0 | 0 | 0 |
 | kontakt_sc__inv_2 | 3.02e-12 | 5.68e-12 | 1e-11 |
+| kontakt_sc__nand2_1 | 7.12e-12 | 5.68e-12 | 1.38e-11 |
+| kontakt_sc__nor2_1 | 3.02e-12 | 5.68e-12 | 1e-11 |
 | kontakt_sc__tap_1 | 0 | 0 | 0 |
 | kontakt_sc__tiehi_1 | 1.51e-12 | 7.12e-13 | 5.02e-12 |
 | kontakt_sc__tielo_1 | 1.21e-13 | 2.84e-12 | 1.49e-14 |
@@ -28,10 +31,10 @@ Our cells, largest current per corner (A):
 ## The run
 
 - cells: 347 combinational cells of sky130_fd_sc_hd__tt_025C_1v80.lib; corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; views: spice, cdl
-- ngspice sessions: 24 (8 batches x 3 corners, 0 split); our cells' bound: one more a corner; vectors run (both views): tt_025C_1v80 9056, ss_100C_1v60 9056, ff_n40C_1v95 9056
+- ngspice sessions: 12 (4 batches x 3 corners, 0 split); our cells' bound: one more a corner; vectors run (both views): tt_025C_1v80 9056, ss_100C_1v60 9056, ff_n40C_1v95 9056
 - cells not run: 0
 - findings: 4 in 1 cells (spice view 2, cdl view 2)
-- time: 107 s wall on 8 workers, 360 s CPU (every process, ngspice and Python), ngspice 652 s wall summed over the sessions
+- time: 1075 s wall on 4 workers, 1980 s CPU (every process, ngspice and Python), ngspice 2752 s wall summed over the sessions
 
 | kind | findings | cells | what it means | kit at fault, or a rule the check lacks |
 |---|---|---|---|---|
@@ -41,10 +44,10 @@ Our cells, largest current per corner (A):
 
 | cell | view | corner | vector | current A | x bound |
 |---|---|---|---|---|---|
-| dlygate4sd3_1 | cdl | ss_100C_1v60 | A=1 | 4.29e-07 | 755 |
-| dlygate4sd3_1 | spice | ss_100C_1v60 | A=1 | 4.29e-07 | 755 |
-| dlygate4sd3_1 | cdl | ss_100C_1v60 | A=0 | 4.29e-07 | 755 |
-| dlygate4sd3_1 | spice | ss_100C_1v60 | A=0 | 4.29e-07 | 755 |
+| dlygate4sd3_1 | cdl | ss_100C_1v60 | A=1 | 4.29e-07 | 304 |
+| dlygate4sd3_1 | spice | ss_100C_1v60 | A=1 | 4.29e-07 | 304 |
+| dlygate4sd3_1 | cdl | ss_100C_1v60 | A=0 | 4.29e-07 | 304 |
+| dlygate4sd3_1 | spice | ss_100C_1v60 | A=0 | 4.29e-07 | 304 |
 
 ## Outputs off the rails (reported, not judged)
 
@@ -63,11 +66,11 @@ Reading: a fault of the kit's SPICE netlist, not of the cell as the CDL draws it
 
 | cell | view | corner | vector | current A | x bound | x our largest |
 |---|---|---|---|---|---|---|
-| lpflow_isobufsrc_16 | cdl | ss_100C_1v60 | A=1 SLEEP=0 | 9.33e-11 | 0.164 | 16.4 |
-| lpflow_isobufsrc_16 | spice | ss_100C_1v60 | A=1 SLEEP=0 | 9.33e-11 | 0.164 | 16.4 |
-| clkinv_16 | spice | tt_025C_1v80 | A=1 | 3.64e-11 | 0.12 | 12 |
-| lpflow_clkinvkapwr_16 | spice | tt_025C_1v80 | A=1 | 3.64e-11 | 0.12 | 12 |
-| lpflow_clkinvkapwr_16 | cdl | tt_025C_1v80 | A=1 | 3.64e-11 | 0.12 | 12 |
-| clkinv_16 | cdl | tt_025C_1v80 | A=1 | 3.64e-11 | 0.12 | 12 |
-| clkinv_16 | cdl | ff_n40C_1v95 | A=1 | 1.17e-10 | 0.117 | 11.6 |
-| lpflow_clkinvkapwr_16 | cdl | ff_n40C_1v95 | A=1 | 1.17e-10 | 0.117 | 11.6 |
+| lpflow_isobufsrc_16 | cdl | ss_100C_1v60 | A=1 SLEEP=0 | 9.33e-11 | 0.0662 | 6.6 |
+| lpflow_isobufsrc_16 | spice | ss_100C_1v60 | A=1 SLEEP=0 | 9.33e-11 | 0.0662 | 6.6 |
+| lpflow_clkinvkapwr_16 | spice | tt_025C_1v80 | A=1 | 3.64e-11 | 0.0481 | 4.81 |
+| clkinv_16 | spice | tt_025C_1v80 | A=1 | 3.64e-11 | 0.0481 | 4.81 |
+| lpflow_clkinvkapwr_16 | cdl | tt_025C_1v80 | A=1 | 3.64e-11 | 0.0481 | 4.81 |
+| clkinv_16 | cdl | tt_025C_1v80 | A=1 | 3.64e-11 | 0.0481 | 4.81 |
+| clkinv_16 | cdl | ff_n40C_1v95 | A=1 | 1.17e-10 | 0.0464 | 4.64 |
+| lpflow_clkinvkapwr_16 | cdl | ff_n40C_1v95 | A=1 | 1.17e-10 | 0.0464 | 4.64 |
