@@ -54,17 +54,24 @@ Floor plan (um, origin at the lower-left corner; fets from our fet PCell, li1 dr
        2.095-2.335, x 0.68-7.19.
     B  p2 on c3, c5, c7: pads 1.81-2.05; c3 to c5 along 1.91-2.05 (0.145 under A), c5 to c7 along
        1.81-1.95 (under A's pad on c6).
-    C  Y on c0, c2, c4: 1.445-1.665, pads to 1.685, x 0.145-2.51 (0.145 under B's pads).
+    C  Y on c0, c2, c4: 1.465-1.665, pads to 1.705, x 0.145-2.605 (0.145 under B's pads); its
+       bottom is set by the inputs' via stacks (below), its mcons 1.50-1.67 sit 0.025 above the
+       PMOS li1's bottom. A via landing x 2.455-2.605, y 1.455-1.665 at its right end (track 2.53,
+       1.53; its pad 0.15 from B's pad on c5, 0.16 from B2's pin pad at 2.07).
     N1 n2 on 0.235..3.805 and n1 on 4.755..6.655: body 0.385-0.525 (0.145 over the VGND rail), pads
        0.385-0.625.
     N2 Y on the NMOS Y columns 0.745 and 6.145: pads 0.67-0.91, body 0.77-0.91, x 0.145-6.38.
-    Y riser 0.145-0.315 x 0.77-1.685 (track x 0.23) joins N2 and C along the left edge, clear of
-    every island: the gap holds only the input islands.
+    Y riser 0.145-0.315 x 0.77-1.945 (track x 0.23) joins N2 and C along the left edge, clear of
+    every island (the gap holds only the input islands), on up to hold a via at (0.23, 1.87) 0.365
+    left of A's pad on c1.
     The bodies of A, B's links, N1 and N2 are 0.14 wide (met1.1, at the rule): each lies between two
     yield spacings (0.145) in a stack that leaves no more.
   Pins: inputs on li1 at track y 1.19: C1 x 0.69, 1.15; B2 1.61, 2.07; B1 3.45, 3.91; A2 4.83, 5.29;
-    A1 6.21, 6.67 (their mcon pads keep 0.14, the rule, from C above and 0.165 from N2 below). Y on
-    met1 (its top layer) at (0.23, 1.19) and (0.23, 1.53); a via also lands at x 0.69..2.07 on C.
+    A1 6.21, 6.67. Each takes the router's whole stack, mcon + via1: the via1's met1 pad
+    (0.15 + 2 x 0.085 by 0.15 + 2 x 0.055 = 0.32 x 0.26, it covers the mcon's 0.29 x 0.23) at
+    y 1.06-1.32 keeps 0.145 from C above and 0.15 from N2 below (the builder checks every point).
+    Y on met1 (its top layer), labels at (0.23, 1.19) and (0.23, 1.53); vias (their pads 0.145
+    clear of other nets) land at (0.23, 1.19), (0.23, 1.53), (0.23, 1.87) and (2.53, 1.53).
 Spacings at the rule: met1 width (above); licon to gate, enclosures and edge distances are one grid
 step above their rules (0.06 / 0.045 / 0.19 >= 0.135), li1 and met1 spacings 0.175 / 0.145 or more,
 poly 0.215 or more; the poly licons' npc enclosure is inv_2's (0.095 above, the row's band).
@@ -118,6 +125,9 @@ ISLAND_TOP = 1.30       # input islands 1.08-1.30: 0.175 below the PMOS li1, 0.1
 ENC_M = yield_space(RULES.met1_mcon_enc)          # 0.035 met1 past an mcon across a line
 ENC_M_DIR = yield_space(RULES.met1_mcon_enc_dir)  # 0.065 along it
 M1S = yield_space(RULES.met1_space)               # 0.145
+# the met1 pad of a via1 (met1-met2) dropped by the router on a pin's mcon: 0.32 x 0.26
+VIA_PAD_W = snap(RULES.via_size + 2 * RULES.met1_via_enc_dir)
+VIA_PAD_H = snap(RULES.via_size + 2 * RULES.met1_via_enc)
 
 # Source/drain nets of the PMOS columns c0..c14 and the inputs of its gates g0..g13, left to right.
 P_NETS = ("Y", "p1", "Y", "p2", "Y", "p2", "p1", "p2", "p1", "VPWR", "p1", "VPWR", "p1", "VPWR", "p1")
@@ -153,10 +163,14 @@ def col0(gs: float) -> float:
     return fet_geometry(1.0, L, 1, gate_space=gs).sd_regions[0].x0
 
 
-def check_gap(a: Box, b: Box, space: float, what: str) -> None:
+def _gap(a: Box, b: Box) -> float:
     dx = max(a.x0 - b.x1, b.x0 - a.x1)
     dy = max(a.y0 - b.y1, b.y0 - a.y1)
-    gap = (dx * dx + dy * dy) ** 0.5 if dx > 0 and dy > 0 else max(dx, dy)
+    return (dx * dx + dy * dy) ** 0.5 if dx > 0 and dy > 0 else max(dx, dy)
+
+
+def check_gap(a: Box, b: Box, space: float, what: str) -> None:
+    gap = _gap(a, b)
     if gap < space - 1e-6:
         raise RuntimeError(f"{NAME}: {what}: {gap:.3f} < {space}")
 
@@ -289,14 +303,21 @@ def build(layout: db.Layout) -> db.Cell:
         m1("p2", b)
     m1("p2", Box(b_pads[0].x0, snap(b_y1 - RULES.met1_width), b_pads[1].x1, b_y1))
     m1("p2", Box(b_pads[1].x0, b_pads[1].y0, b_pads[2].x1, snap(b_pads[1].y0 + RULES.met1_width)))
-    # PMOS line C (Y): mcons just above the PMOS li1's bottom, the line 0.145 under B's pads.
-    c_mcon_y0 = snap(pc[0].y0 - ENC_LI + 0.005)             # 1.48
-    c_y0 = snap(c_mcon_y0 - ENC_M)                          # 1.445
+    # PMOS line C (Y): its bottom 0.145 above the via1 pad of an input's pin point (track y 1.19),
+    # the mcons on the PMOS li1 0.035 above it, the line 0.145 under B's pads.
+    c_y0 = snap(track_y(3) + VIA_PAD_H / 2 + M1S)           # 1.465
+    c_mcon_y0 = snap(c_y0 + ENC_M)                          # 1.50
+    if c_mcon_y0 < pc[0].y0 - ENC_LI - 1e-9:
+        raise RuntimeError(f"{NAME}: C's mcons below the PMOS li1")
     c_pads = [pad_of(mcon_at(c, c_mcon_y0)) for c, n in zip(pc, P_NETS) if n == "Y"]
     y_x0 = snap(track_x(0) - 0.085)                         # the Y riser at the left edge, 0.145-0.315
     c_body = Box(y_x0, c_y0, c_pads[-1].x1, snap(b_pads[0].y0 - M1S))
     for b in c_pads + [c_body]:
         m1("Y", b)
+    # a via landing for Y at the line's right end (track 5, y 1.53): the via1 (0.15) inside Y's met1,
+    # its pad 0.145 clear of B2's pin pads and of B's pad on c5
+    vh = RULES.via_size / 2
+    m1("Y", Box(snap(track_x(5) - vh), snap(track_y(4) - vh), snap(track_x(5) + vh), c_body.y1))
     # NMOS line N1 (n2 | n1): 0.145 above the VGND rail.
     n1_y0 = snap(rail_top + M1S)                            # 0.385
     n1_mcon_y0 = snap(n1_y0 + ENC_M)                        # 0.42
@@ -314,7 +335,17 @@ def build(layout: db.Layout) -> db.Cell:
     for b in n2_pads + [n2_body]:
         m1("Y", b)
     # The Y riser: N2 up to C along the left edge (track x 0.23).
-    m1("Y", Box(y_x0, n2_body.y0, snap(track_x(0) + 0.085), c_pads[0].y1))
+    # It runs on up to hold a via at (0.23, 1.87) (its pad 0.145 clear of A's pad on c1).
+    m1("Y", Box(y_x0, n2_body.y0, snap(track_x(0) + 0.085), snap(track_y(5) + vh)))
+    # Y's via points need their pad (either orientation) 0.145 from every other net's met1
+    for (tx, ty) in ((0, 3), (0, 4), (0, 5), (5, 4)):
+        for hw, hh in ((VIA_PAD_W / 2, VIA_PAD_H / 2), (VIA_PAD_H / 2, VIA_PAD_W / 2)):
+            padp = Box(snap(track_x(tx) - hw), snap(track_y(ty) - hh), snap(track_x(tx) + hw),
+                       snap(track_y(ty) + hh))
+            if all(net == "Y" or _gap(padp, b) >= M1S - 1e-6 for net, b in met1):
+                break
+        else:
+            raise RuntimeError(f"{NAME}: Y's via point ({tx}, {ty}) boxed in")
     # spacing of every met1 box to every other net's met1 and the rails
     rails = [("VGND", Box(0.0, -rail_top, w, rail_top)), ("VPWR", Box(0.0, rail_bot, w, ROW.height + rail_top))]
     allm = met1 + rails
@@ -322,13 +353,14 @@ def build(layout: db.Layout) -> db.Cell:
         for nb_, bb in allm[i + 1:]:
             if na_ != nb_:
                 check_gap(ba, bb, M1S, f"met1 {na_}/{nb_} {ba} {bb}")
-    # the gap's pin points need their pad (mcon + 0.03 / 0.06) 0.14 from any met1
+    # every input pin point takes a via stack: mcon, via1 and the via1's met1 pad (0.32 x 0.26, it
+    # covers the mcon's 0.29 x 0.23) 0.145 from any met1
     for name, (t0, t1) in PIN_TRACKS.items():
         for t in (t0, t1):
-            padp = Box(snap(track_x(t) - 0.145), snap(track_y(3) - 0.115), snap(track_x(t) + 0.145),
-                       snap(track_y(3) + 0.115))
+            padp = Box(snap(track_x(t) - VIA_PAD_W / 2), snap(track_y(3) - VIA_PAD_H / 2),
+                       snap(track_x(t) + VIA_PAD_W / 2), snap(track_y(3) + VIA_PAD_H / 2))
             for net, b in allm:
-                check_gap(padp, b, RULES.met1_space, f"{name} pin point {t} / {net}")
+                check_gap(padp, b, M1S, f"{name} pin point {t} / {net}")
 
     power_pins(cell, SITES, wells=True)
     for name, tracks in PIN_TRACKS.items():
