@@ -35,9 +35,12 @@ export VERILOG_FILES = $(FLOW_HOME)/designs/src/gcd/gcd.v $(KONTAKT_ORFS)/kontak
 export PRE_FLOORPLAN_TCL = $(KONTAKT_ORFS)/spares.tcl
 export SDC_FILE      = $(KONTAKT_ORFS)/constraint.sdc
 
-# As the reference gcd config: adders degrade gcd; utilization; repair every TNS endpoint.
+# As the reference gcd config: adders degrade gcd; repair every TNS endpoint. Utilization 41 %, not
+# the reference's 40: with our spare gates the 40 % core came out 81.42 um wide, 2 x 13.57 + 2 x 27.14,
+# so the power grid put a met4 stripe on the core's right edge whose met3 via pads came 0.025 um
+# from two I/O pins (met3 spacing the router could not clear); at 41 % the core is 80.5 um wide.
 export ADDER_MAP_FILE :=
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 41
 export TNS_END_PERCENT = 100
 # The reference's OPENROAD_HIERARCHICAL = 1 and SWAP_ARITH_OPERATORS = 1 (which needs it) are left out:
 # the sign-off (pwr.v, LVS, timing) reads a flat netlist.
