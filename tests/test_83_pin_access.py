@@ -130,16 +130,19 @@ def test_other_met1_beside_a_via(run_dir, step, reachable):
 # another net's met1 and mcon next to a point
 # --------------------------------------------------------------------------------------------
 def pad_top(y):
-    """Top of the met1 pad of an mcon at y, short side up (0.03 enclosure)."""
-    return y + HM + R.met1_mcon_enc
+    """Top of the met1 pad of the via the router stacks on an li1 pin's mcon at y, short side up
+    (0.055 enclosure): it reaches past the mcon's own pad (0.03), so it is the pad that binds."""
+    assert R.via_size / 2 + R.met1_via_enc > HM + R.met1_mcon_enc
+    return y + HV + R.met1_via_enc
 
 
 @pytest.mark.parametrize("step, reachable", [(0, 2), (-1, 1)])
 def test_other_met1_above_a_point(run_dir, step, reachable):
-    """Another net's met1 0.14 above the pad of the mcon at y = 0.85 passes; one grid step nearer,
-    the point is lost."""
+    """Another net's met1 0.14 above the via pad on the mcon at y = 0.85 passes; one grid step nearer,
+    the point is lost (the mcon's own pad, 0.015 lower, would still fit: the way up to met2 is
+    what is lost)."""
     out = run_dir(f"pa_block_{step}")
-    bottom = pad_top(Y2) + R.met1_space + step * G           # 1.105 (passes), 1.100 (fails)
+    bottom = pad_top(Y2) + R.met1_space + step * G           # 1.120 (passes), 1.115 (fails)
     shapes, labels = li1_strip()
     shapes.append(("met1", (0.05, bottom, 0.8, bottom + 0.3)))
     nets = nets_of(write_case(out / "b.gds", "b", shapes, labels), "b")
@@ -154,13 +157,13 @@ def test_other_met1_above_a_point(run_dir, step, reachable):
 
 @pytest.mark.parametrize("step, reachable", [(0, 2), (-1, 1)])
 def test_other_met1_off_a_pad_corner_is_measured_euclidean(run_dir, step, reachable):
-    """Another net's met1 off the upper right corner of the pads at (0.23, 0.85). Pad long in y:
-    corner (0.345, 0.995); long in x: (0.375, 0.965). The met1's corner at (0.46, 1.08) is
+    """Another net's met1 off the upper right corner of the via pads at (0.23, 0.85). Pad long in y:
+    corner (0.36, 1.01); long in x: (0.39, 0.98). The met1's corner at (0.475, 1.095) is
     (0.115, 0.085) from the first and (0.085, 0.115) from the second: sqrt(0.02045) = 0.143 >= 0.14,
     clear (a square-cornered test, 0.115 < 0.14, would wrongly block it). One grid step nearer in x
     and y, (0.11, 0.08) and (0.08, 0.11): 0.136 < 0.14 for both pads, blocked."""
     out = run_dir(f"pa_corner_{step}")
-    long_y = (X0 + HM + R.met1_mcon_enc, Y2 + HM + R.met1_mcon_enc_dir)      # (0.345, 0.995)
+    long_y = (X0 + HV + R.met1_via_enc, Y2 + HV + R.met1_via_enc_dir)        # (0.36, 1.01)
     x = round(long_y[0] + 0.115 + step * G, 3)
     y = round(long_y[1] + 0.085 + step * G, 3)
     shapes, labels = li1_strip()

@@ -81,8 +81,9 @@ KIT_VERDICT: dict[str, str] = {
                         "0.46 x 0.34 track grid is our library's rule (its pins are drawn for it); the "
                         "kit draws its pins for off-track access (OpenROAD's pin access also tries half "
                         "tracks and shape centres), and every short pin holds a cut with a clear pad "
-                        "off the grid. 538 of 540 have no room for the cut on two grid points (a211o_2 "
-                        "B1: li1 x 2.62..3.07 misses x = 2.99 by 0.005); 5 met1 ones are bulk/power "
+                        "off the grid. 538 of 542 have no room for the cut on two grid points (a211o_2 "
+                        "B1: li1 x 2.62..3.07 misses x = 2.99 by 0.005); 2 (sdfbbn_1 D, sdfrtn_1 SCE) "
+                        "take an mcon on a second point but no via above it; 5 met1 ones are bulk/power "
                         "pins (VPB of the taps, KAPWR) whose met1 does not run edge to edge, so the "
                         "check takes them for signal pins: that is the check's gap (the LEF's USE is "
                         "not read), left in the report",
@@ -218,6 +219,9 @@ def reachable(nets: layout_nets.CellNets, node: layout_nets.Node) -> tuple[str, 
         other_mcon = nets.layers["mcon"] if own_mcon is None else nets.layers["mcon"] - own_mcon
         points = _clear(points, half, 0, 0, tech.um(R.mcon_space), other_mcon)
         points = _clear(points, half, tech.um(R.met1_mcon_enc), tech.um(R.met1_mcon_enc_dir),
+                        tech.um(R.met1_space), other_met1)
+        # the way up: a via on the mcon's pad, its own pad clear of other nets' met1 (rule 3, via1)
+        points = _clear(points, _half(R.via_size), tech.um(R.met1_via_enc), tech.um(R.met1_via_enc_dir),
                         tech.um(R.met1_space), other_met1)
     else:
         points = _clear(points, half, tech.um(R.met1_via_enc), tech.um(R.met1_via_enc_dir),
