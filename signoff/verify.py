@@ -25,11 +25,13 @@ Definitions reproduced (Liberty units ns, pF, pJ, nW):
   input edge until the next input edge (the output has settled), minus 1/2 C_load Vdd^2;
 - pin capacitance: charge delivered by the input source during its own ramp / Vdd at table point
   [3][3] (rise: the input rising; fall: falling); `capacitance` is the mean of the two;
-- leakage: power delivered by every source (supplies, bias pins, inputs) at DC, per input vector, with
-  LEAK_OPTIONS (ngspice's default gmin of 1e-12 S per node would be measured instead of the devices),
-  after the steps of LEAK_CONTINUATION from ngspice's defaults;
-  a `when` state is the mean over the vectors that satisfy it, cell_leakage_power the mean over all
-  vectors (equally likely);
+- leakage: power delivered by every source (supplies, bias pins, inputs) at DC, per input vector, on
+  the DC form of the extracted netlist (dc_form: parasitic resistors shorted, capacitors open), read
+  at the least gmin of the ladder LEAK_CONTINUATION + LEAK_OPTIONS (ngspice's default gmin of 1e-12 S
+  per node would be measured instead of the devices) whose operating point is a Newton solution
+  agreeing within LEAK_GMIN_AGREE with the one at the next larger gmin; a vector without such a pair
+  is `not resolved` and every figure using it fails; a `when` state is the mean over the vectors
+  that satisfy it, cell_leakage_power the mean over all vectors (equally likely);
 - well taps (LEF class CORE WELLTAP): Magic extracts no device in a tap, so the n-well/substrate
   junction is added from the layout's merged nwell area and perimeter (um2, um) as the kit's nwell
   junction model of the combined library (JUNCTION_MODEL), anode on the substrate tie (VGND), cathode
@@ -316,8 +318,9 @@ def dc_form(netlist: Path) -> Path:
     taken as shorts (the nodes each joins are one node, named by the port among them if any; a
     resistor that would join two ports is kept) and the capacitors left out (open at DC). At DC the
     resistors carry the leakage (pA) across at most a few kOhm: nV, nothing a leakage figure shows;
-    but 0.04 Ohm beside pA-level device conductances leaves the operating point too ill-conditioned
-    for Newton at gmin 1e-30 (our a2o21oi_1: 186 R; source stepping and a transient op at tt)."""
+    but with them the supply currents carry the rounding of 0.04 Ohm (25 S) x Vdd: nand2_1 at ff,
+    inputs low, R+C: VPWR delivers 1.1e-14 A while 2e-16 A returns (KCL off by 1e-14 A); DC form:
+    both 2e-16 A. And our a2o21oi_1's R+C (186 R) found no Newton solution at gmin 1e-18 at tt."""
     netlist = Path(netlist)
     lines = re.sub(r"\n\+", " ", netlist.read_text()).splitlines()
     out, parent, ports = [], {}, set()
@@ -556,7 +559,8 @@ def run_deck(deck: str, run: Path, name: str) -> tuple[dict[str, float], float]:
 
 def run_deck_log(deck: str, run: Path, name: str) -> tuple[str, float]:
     """Run run/name.sp in batch mode (one ngspice session) with its output and messages written in
-    order to run/name.log (-o); the log, seconds. An error fails; last resorts are the caller's."""
+    order to run/name.log (-o); the log, seconds. The deck echoes `OP end` last: a run that does
+    not get there fails; errors and last resorts on the way are the caller's to judge."""
     run = Path(run)
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT.read_text())
@@ -569,9 +573,9 @@ def run_deck_log(deck: str, run: Path, name: str) -> tuple[str, float]:
                           stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace")
     seconds = time.monotonic() - start
     log = (log_path.read_text(errors="replace") if log_path.exists() else "") + proc.stdout + proc.stderr
-    bad = [l for l in log.splitlines() if re.search(r"\berror\b", l, re.I)]
-    if proc.returncode != 0 or bad or "OP end" not in log:
-        raise VerifyError(f"ngspice {run / name}.sp (exit {proc.returncode}):\n" + "\n".join(bad[-20:]))
+    if proc.returncode != 0 or "OP end" not in log:
+        raise VerifyError(f"ngspice {run / name}.sp (exit {proc.returncode}) did not run to its end:\n"
+                          + "\n".join(log.splitlines()[-20:]))
     return log, seconds
 
 
@@ -608,26 +612,28 @@ def vectors(dut: Dut) -> list[dict[str, int]]:
 # ---------------------------------------------------------------------------------------------
 # DC deck: truth table and leakage of one cell (ours or the kit's) at one corner
 # ---------------------------------------------------------------------------------------------
-# Every input vector is its own operating point of ONE copy of the cell, solved one after the other
-# in one ngspice session (the models load once): the inputs are altered, then the operating point is
-# solved at gmin and abstol stepping down from ngspice's defaults to LEAK_OPTIONS (LEAK_CONTINUATION),
-# the same steps for every vector. One copy per vector in one operating point (32 copies of a 5-input
-# cell) did not converge at all. Note: ngspice starts every `op` from its own initial guess (two
-# identical `op` in a row took the same 17 Newton iterations each), so the steps carry no solution
-# from one to the next; what makes the 1e-30 point converge is the iteration limit DC_ITERATIONS.
-# Any operating point found only by source stepping or a transient op fails the deck (run_deck).
-LEAK_CONTINUATION = (1e-12, 1e-15, 1e-18, 1e-21, 1e-24, 1e-27)
-# Newton iterations an operating point may take (ngspice's itl1, default 100): at gmin and abstol
-# 1e-30 the R+C extracted 5-input cells need ~2500 (kit a221oi_1, tt); with 100 or 1000, ngspice
-# fell back to source stepping and a transient op that settled 4 orders of magnitude off (1e-8 A).
-DC_ITERATIONS = 10000
-# A vector's figures are read at the least gmin of the steps whose Newton solution agrees with the
-# step before's (3 decades of gmin up) within 1 % (or LEAK_AGREE_FLOOR_W, far below anything a check
-# resolves): at tt and ss that is LEAK_OPTIONS for every vector of every cell; at ff (-40 C) the
-# node between two off devices of a stack (nand2_1, nor2_1, the AOI, the kit's) carries aA, and
-# below gmin ~1e-15 S Newton finds no solution there for some vectors, whatever abstol, reltol,
-# iteration limit or solver (KLU); a gmin 3 decades down then moves the figure by < 0.001 %.
-LEAK_GMIN_AGREE = 0.01
+# Every input vector is its own operating points of ONE copy of the cell, solved one after the other
+# in one ngspice session (the models load once): the inputs are altered, then an operating point is
+# solved at every gmin and abstol from ngspice's defaults down to LEAK_OPTIONS (LEAK_CONTINUATION, a
+# decade a step down to 1e-21), the same steps for every vector. One copy per vector in one operating point (32
+# copies of a 5-input cell) did not converge at all. ngspice starts every `op` from its own initial
+# guess (two identical `op` in a row took the same 17 Newton iterations each): the steps are not a
+# continuation of one solution but the ladder LEAK_GMIN_AGREE reads a vector's figures from.
+# 1e-12 .. 1e-21 a decade a step (where the ff stacks find their last Newton solutions), then
+# 1e-24, 1e-27 (and LEAK_OPTIONS' 1e-30)
+LEAK_CONTINUATION = tuple(float(f"1e-{k}") for k in list(range(12, 22)) + [24, 27])
+# Newton iterations an operating point may take (ngspice's itl1, default 100) before ngspice's own
+# gmin stepping: at gmin 1e-30 the R+C extracted 5-input cells need up to thousands; an op that does
+# not converge costs ~itl1 x 40 (ngspice's fallbacks), so not more.
+DC_ITERATIONS = 1000
+# A vector's figures are read at the least gmin whose operating point is a Newton solution (not one
+# of ngspice's last resorts: source stepping, transient op) and agrees within LEAK_GMIN_AGREE (or
+# LEAK_AGREE_FLOOR_W) with the Newton solution at the next larger gmin of the steps: gmin no longer
+# moves it. At tt and ss that is gmin 1e-30 or a few decades above. At ff (-40 C) the node between
+# two off devices of a stack (nand2_1, nor2_1, the AOI, the kit's) carries aA and its junctions
+# ~nothing: below gmin ~1e-19 S the Newton iteration goes to NaN there at some vectors (measured:
+# `Last Node Voltages` nan), whatever abstol, reltol, iteration limit or solver (KLU).
+LEAK_GMIN_AGREE = 0.02
 LEAK_AGREE_FLOOR_W = 1e-21
 DC_TAG = "dc"
 
@@ -674,6 +680,7 @@ class DcResult:
     cell_seconds: dict[str, float] = field(default_factory=dict)   # cell -> its deck's seconds
     errors: dict[str, str] = field(default_factory=dict)         # cell -> why its deck failed
     gmin: dict[str, list[tuple[dict, float]]] = field(default_factory=dict)  # cell -> [(vec, gmin read at)]
+    unresolved: dict[str, list[str]] = field(default_factory=dict)  # cell -> vectors whose leakage is None
 
 
 def run_dc_each(corner: Corner, duts: list[Dut], run: Path, jobs: int = 1) -> DcResult:
@@ -693,6 +700,7 @@ def run_dc_each(corner: Corner, duts: list[Dut], run: Path, jobs: int = 1) -> Dc
         res.cell_seconds.update(part.cell_seconds)
         res.errors.update(part.errors)
         res.gmin.update(part.gmin)
+        res.unresolved.update(part.unresolved)
     return res
 
 
@@ -702,15 +710,16 @@ def run_dc(corner: Corner, dut: Dut, run: Path) -> DcResult:
     LEAK_GMIN_AGREE with the Newton solution of the step before (gmin no longer moves it)."""
     deck, vecs = dc_deck(corner, dut)
     log, seconds = run_deck_log(deck, run, "dc")
-    # which ops needed a last resort: the resort's note follows the op's `OP <tag>` echo
+    # which ops needed a last resort or failed: the note follows the op's `OP <tag>` echo; an error
+    # or a last resort outside an op fails the deck
     resorted, current = set(), None
     for line in log.splitlines():
         words = line.split()
         if words[:1] == ["OP"] and len(words) == 2:
             current = None if words[1] == "end" else words[1]
-        elif re.search(r"source stepping failed|transient op started", line, re.I):
+        elif re.search(r"source stepping failed|transient op started|^\s*error\b", line, re.I):
             if current is None:
-                raise VerifyError(f"{run}/dc.sp: a last resort outside the operating points: {line}")
+                raise VerifyError(f"{run}/dc.sp: outside the operating points: {line}")
             resorted.add(current)
     meas = {k: float(v) for k, v in MEAS_RE.findall(log)}
     vdd = corner.vdd
@@ -718,9 +727,11 @@ def run_dc(corner: Corner, dut: Dut, run: Path) -> DcResult:
     steps = dc_steps()
     res = DcResult(seconds=seconds, cell_seconds={cell: seconds})
     for vec, vtag in vecs:
-        solutions = []          # (gmin, power W, {output: V}, Newton solution?)
+        solutions = []          # (gmin, power W, {output: V}), Newton solutions only
         for k, options in enumerate(steps):
             tag = f"{vtag}s{k}"
+            if tag in resorted:
+                continue
             try:
                 power = -sum((vdd if use == "power" else 0.0) * meas[f"i_{tag}_{p.lower()}"]
                              for p, use in dut.supplies.items())
@@ -728,24 +739,28 @@ def run_dc(corner: Corner, dut: Dut, run: Path) -> DcResult:
                 levels = {p: meas[f"y_{tag}_{p.lower()}"] for p in dut.outputs}
             except KeyError as exc:
                 raise VerifyError(f"{run}: measurement {exc} missing") from None
-            solutions.append((options["gmin"], power, levels, tag not in resorted))
+            solutions.append((options["gmin"], power, levels))
+        if not solutions:
+            raise VerifyError(f"{cell} {corner.name} {vec}: no Newton solution at any gmin")
         chosen = None
-        for (_, p_hi, _, ok_hi), low in zip(solutions, solutions[1:]):
-            if ok_hi and low[3] and abs(p_hi - low[1]) <= max(LEAK_GMIN_AGREE * max(abs(p_hi), abs(low[1])),
-                                                               LEAK_AGREE_FLOOR_W):
+        for (_, p_hi, _), low in zip(solutions, solutions[1:]):
+            if abs(p_hi - low[1]) <= max(LEAK_GMIN_AGREE * max(abs(p_hi), abs(low[1])), LEAK_AGREE_FLOOR_W):
                 chosen = low
+        # the output's logic level is the same at every gmin: the deepest Newton solution's; its
+        # leakage only from an agreeing pair, else unresolved (None: every figure using it fails)
+        gmin, power, levels = chosen or (solutions[-1][0], None, solutions[-1][2])
         if chosen is None:
-            raise VerifyError(f"{cell} {corner.name} {vec}: no two Newton solutions of consecutive steps "
-                              "agree (" + ", ".join(f"gmin {g:g}: {p:.4g} W{'' if ok else ' last resort'}"
-                                                    for g, p, _, ok in solutions) + ")")
-        gmin, power, levels, _ = chosen
+            res.unresolved.setdefault(cell, []).append(
+                f"{vec}: no Newton solution agrees with the one at the next larger gmin ("
+                + ", ".join(f"gmin {g:g}: {p:.4g} W" for g, p, _ in solutions)
+                + f"; last resorts at {len(steps) - len(solutions)} steps)")
         outs = {}
         for p, v in levels.items():
             if 0.1 * vdd < v < 0.9 * vdd:
                 raise VerifyError(f"{cell} {vec}: output {p} at {v:.3g} V, not a logic level")
             outs[p] = int(v > 0.5 * vdd)
         res.truth.setdefault(cell, []).append((vec, outs))
-        res.leakage.setdefault(cell, []).append((vec, power * 1e9))
+        res.leakage.setdefault(cell, []).append((vec, None if power is None else power * 1e9))
         res.gmin.setdefault(cell, []).append((vec, gmin))
     return res
 
@@ -811,7 +826,9 @@ def tran_deck(corner: Corner, dut: Dut, arcs: list[dict],
     lines += body
     loads = {p: f"cl{TRAN_TAG}_{p.lower()}" for p in dut.outputs}
     lines += [f"{loads[p]} {nodes[p]} 0 1e-15" for p in dut.outputs]
-    lines += [f".option reltol={TRAN_RELTOL:g}", ".control"]
+    # KLU: the same figures as ngspice's default sparse solver (within 1e-6) in 15 % less time on the
+    # AOI's R+C netlist (~200 nodes)
+    lines += [f".option reltol={TRAN_RELTOL:g} klu", ".control"]
     copies = []
     fastest = min(s for pts in points.values() for s, _ in pts) * 1e-9 / (SLEW_HI - SLEW_LO)
     for a, arc in enumerate(arcs):
@@ -954,7 +971,9 @@ def simulate_corner(corner: Corner, duts: dict[str, Dut], lib, run: Path,
     for cell, dut in duts.items():
         leak = dc.leakage.get(cell, [])
         out[cell] = {"truth": dc.truth.get(cell, []), "leakage": leak,
-                     "leakage_avg": sum(v for _, v in leak) / len(leak) if leak else math.nan,
+                     "leakage_avg": (sum(v for _, v in leak) / len(leak)
+                                     if leak and all(v is not None for _, v in leak) else math.nan),
+                     "leakage_unresolved": dc.unresolved.get(cell, []),
                      "outputs": dut.outputs, "inputs": dut.inputs,
                      "junction": dut.junction, "dc_seconds": dc.seconds,
                      "dc_cell_seconds": dc.cell_seconds[cell], "leakage_gmin": dc.gmin.get(cell, []),
@@ -1136,6 +1155,10 @@ def compare(lib, cell: str, corner: str, sim: dict) -> list[Row]:
             rows.append(Row(*base, f"leakage_power when {when}", "DC", vals[0] if vals else "missing",
                             "no such state", False))
             continue
+        if any(h is None for h in hits):
+            rows.append(Row(*base, f"leakage_power when {when}", "DC", float(vals[0]),
+                            "not resolved (no gmin-independent Newton solution)", False))
+            continue
         simv = sum(hits) / len(hits)
         rows.append(Row(*base, f"leakage_power when {when}", "DC", float(vals[0]), simv,
                         _leak_ok(float(vals[0]), simv), f"{TOL_LEAK:.0%}, 0: < {LEAK_ZERO_NW:g} nW"))
@@ -1267,6 +1290,7 @@ def same_bench_rows(results: dict[str, dict[str, dict]]) -> list[tuple[str, str,
 
 
 def write_same_bench(out_dir: Path, results: dict[str, dict[str, dict]]) -> Path:
+    Path(out_dir).mkdir(parents=True, exist_ok=True)
     lines = ["# Ours beside the kit's cell on the same bench", "",
              "Written by `python3 -m signoff.verify report reports/` (signoff/verify.py): each of our cells "
              "with timing arcs and the kit's cell of the same function (cut from the kit GDS, extracted "
@@ -1304,12 +1328,15 @@ def write_report(out_dir: Path, results: dict[str, dict[str, dict]], rows: list[
         "characterizer; PWL stimulus, `meas` in the deck; the "
         "Liberty read with liberty-parser. Leakage DC options: "
         + ", ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items())
-        + " (each operating point after steps of gmin and abstol "
-        + ", ".join(f"{v:g}" for v in LEAK_CONTINUATION) + f", at most {DC_ITERATIONS} Newton iterations "
-        "an operating point; every input vector its own operating point of one copy, one session a cell); "
+        + " (each input vector of one copy solved on the ladder gmin = abstol = "
+        + ", ".join(f"{v:g}" for v in LEAK_CONTINUATION) + f" and these, at most {DC_ITERATIONS} Newton "
+        "iterations an operating point, one session a cell and corner); "
         f"transient reltol {TRAN_RELTOL:g}, every table point its own transient of one copy (one session a "
         f"cell), largest step 1/{TRAN_STEPS_PER_RAMP} of (the fastest input ramp + "
         f"{TRAN_STEP_OHMS:g} Ohm x the load).", "",
+        "DC on the netlist's DC form (parasitic resistors shorted, capacitors open); every vector's "
+        "figures read at the least gmin whose Newton solution agrees within "
+        f"{LEAK_GMIN_AGREE:.0%} with the one at the next larger gmin (else `not resolved`, a failing row).", "",
         f"Tolerances: delays and transitions {TOL_TIME_REL:.0%} or {TOL_TIME_ABS * 1e3:g} ps "
         f"(whichever larger), pin capacitance {TOL_CAP:.0%}, internal power {TOL_POWER:.0%}, "
         f"leakage {TOL_LEAK:.0%} (a published 0 must simulate below {LEAK_ZERO_NW:g} nW); "

@@ -87,7 +87,8 @@ def test_every_cell_has_its_arcs_and_states(simulated):
             sim = by_cell[cell]
             assert not sim.get("error"), f"{cell} {corner}: {sim.get('error')}"
             assert len(sim["leakage"]) == 2 ** len(sim["inputs"])
-            assert all(v > 0 for _, v in sim["leakage"]) or not sim["inputs"], (cell, corner, sim["leakage"])
+            assert all(v is not None and v > 0 for _, v in sim["leakage"]) or not sim["inputs"], \
+                (cell, corner, sim["leakage"], sim.get("leakage_unresolved"))
             if sim["inputs"] and sim["outputs"]:
                 related = {a["related"] for a in sim["arcs"]}
                 assert related == set(sim["inputs"]), f"{cell} {corner}: arcs only from {related}"
@@ -279,8 +280,9 @@ def test_report_reads_back(simulated, run_dir):
     assert {(t["cell"], t["corner"]) for t in table} == {(c, k) for c in cells.CELLS for k in CORNERS}
     for t in table:
         sim = simulated[t["corner"]]
-        assert t["ours"] == pytest.approx(sim[t["cell"]]["leakage_avg"], rel=1e-3)
-        assert t["kit_sim"] == pytest.approx(sim[t["kit_cell"]]["leakage_avg"], rel=1e-3)
+        # nan where a vector's leakage is not resolved on the bench (its rows fail in the comparison)
+        assert t["ours"] == pytest.approx(sim[t["cell"]]["leakage_avg"], rel=1e-3, nan_ok=True)
+        assert t["kit_sim"] == pytest.approx(sim[t["kit_cell"]]["leakage_avg"], rel=1e-3, nan_ok=True)
         stated = verify.kit_stated_leakage(CORNERS[t["corner"]], t["kit_cell"])
         assert t["kit_lib"] == (None if stated is None else pytest.approx(stated, rel=1e-3))
     assert path.read_text().count("| FAIL |") == sum(not r.ok for r in rows)
