@@ -149,6 +149,7 @@ def damages() -> list[tuple[str, str, object, set[str]]]:
 
 
 DAMAGES = damages()
+_BEFORE: dict[tuple[str, str], set] = {}     # (corner, cell) -> failing (figure, point) of the committed Liberty
 
 
 def _kind(row: verify.Row) -> str:
@@ -160,7 +161,9 @@ def _kind(row: verify.Row) -> str:
 def test_damaged_liberty_is_caught(simulated, corner, cell, name, damage, kinds):
     text = committed_path(corner).read_text()
     damaged = damage(text)                   # raises NotApplicable if it changes nothing here
-    before = {(r.figure, r.point) for r in _rows(text, corner, cell, simulated) if not r.ok}
+    if (corner, cell) not in _BEFORE:
+        _BEFORE[(corner, cell)] = {(r.figure, r.point) for r in _rows(text, corner, cell, simulated) if not r.ok}
+    before = _BEFORE[(corner, cell)]
     after = [r for r in _rows(damaged, corner, cell, simulated) if not r.ok]
     new = [r for r in after if (r.figure, r.point) not in before]
     caught = [r for r in new if _kind(r) in kinds]

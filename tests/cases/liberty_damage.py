@@ -8,6 +8,7 @@ written back with liberty-parser, so the copy is a well-formed Liberty a reader 
 from __future__ import annotations
 
 import copy
+import functools
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
@@ -70,11 +71,17 @@ def _template_index(lib, group, name: str):
     raise NotApplicable(f"no {name} for template {template}")
 
 
+@functools.lru_cache(maxsize=8)
+def _written(text: str) -> str:
+    """The Liberty text as liberty-parser writes it back (what a damaged copy is compared with)."""
+    return str(parse_liberty(text))
+
+
 def _edit(text: str, change) -> str:
     lib = parse_liberty(text)
     change(lib)
     out = str(lib)
-    if out == str(parse_liberty(text)):
+    if out == _written(text):
         raise NotApplicable("the damage changed nothing")
     return out
 
