@@ -612,15 +612,14 @@ def vectors(dut: Dut) -> list[dict[str, int]]:
 # ---------------------------------------------------------------------------------------------
 # DC deck: truth table and leakage of one cell (ours or the kit's) at one corner
 # ---------------------------------------------------------------------------------------------
-# Every input vector is its own operating points of ONE copy of the cell, solved one after the other
-# in one ngspice session (the models load once): the inputs are altered, then an operating point is
-# solved at every gmin and abstol from ngspice's defaults down to LEAK_OPTIONS (LEAK_CONTINUATION, a
-# decade a step down to 1e-21), the same steps for every vector. One copy per vector in one operating point (32
-# copies of a 5-input cell) did not converge at all. ngspice starts every `op` from its own initial
-# guess (two identical `op` in a row took the same 17 Newton iterations each): the steps are not a
-# continuation of one solution but the ladder LEAK_GMIN_AGREE reads a vector's figures from.
-# 1e-12 .. 1e-21 a decade a step (where the ff stacks find their last Newton solutions), then
-# 1e-24, 1e-27 (and LEAK_OPTIONS' 1e-30)
+# Every input vector gets operating points of its own on ONE copy of the cell, one after the other in
+# one ngspice session (the models load once): the inputs are altered, then an operating point is
+# solved at every gmin (= abstol) of LEAK_CONTINUATION and at LEAK_OPTIONS, the same steps for every
+# vector. (One copy per vector in one operating point, 32 copies of a 5-input cell, did not converge
+# at all.) ngspice starts every `op` from its own initial guess (two identical `op` in a row took the
+# same 17 Newton iterations each): the steps are no continuation of one solution but the ladder a
+# vector's figures are read from (LEAK_GMIN_AGREE). A decade a step down to 1e-21 (where the stacks
+# at ff find their last Newton solutions), then 1e-24 and 1e-27.
 LEAK_CONTINUATION = tuple(float(f"1e-{k}") for k in list(range(12, 22)) + [24, 27])
 # Newton iterations an operating point may take (ngspice's itl1, default 100) before ngspice's own
 # gmin stepping: at gmin 1e-30 the R+C extracted 5-input cells need up to thousands; an op that does
