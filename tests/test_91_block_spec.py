@@ -158,7 +158,8 @@ def test_spef_extracted_and_annotated(observed):
     pwr_v = shared_block_pwr_v(observed)
     for inst_pin in pins:
         inst, pin = inst_pin.rsplit("/", 1)
-        body = re.search(rf"\s{re.escape(inst)} \((.*?)\);", pwr_v, re.S)
+        # an escaped name (our spares, u_spares.spare_<n>) is written \name followed by a space
+        body = re.search(rf"\s\\?{re.escape(inst)}\s+\((.*?)\);", pwr_v, re.S)
         assert body and f".{pin}(" not in body[1], f"{inst_pin} drives a net but has no parasitics"
     assert "Found 0 partially unannotated drivers." in timed["annotation"], timed["annotation"]
 

@@ -61,7 +61,7 @@ def test_cut_wire_fails_lvs(intact, run_dir):
 
 def test_swapped_pins_fail_lvs(intact, run_dir):
     run = run_dir("block_damage_swap")
-    instance, pins = damage.first_instance_of(intact["pwr_v"], block.INV), SWAP_PINS
+    instance, pins = damage.first_instance_of(intact["pwr_v"], block.INV, SWAP_PINS), SWAP_PINS
     bad = run / "pwr_swapped.v"
     info = damage.swap_instance_pins(intact["pwr_v"], instance, pins, bad)
     assert bad.read_text() != intact["pwr_v"].read_text()

@@ -41,6 +41,10 @@ export SDC_FILE      = $(KONTAKT_ORFS)/constraint.sdc
 # from two I/O pins (met3 spacing the router could not clear); at 41 % the core is 80.5 um wide.
 export ADDER_MAP_FILE :=
 export CORE_UTILIZATION = 41
+# The flow's timing repair overfixes setup by 0.1 ns: it estimates wires before routing, and the
+# sign-off timing of the routed block (OpenRCX, every corner of the spec) came out 7 ps short at ss
+# on a path through our AOI, which has one drive and cannot be upsized. The spec is not changed.
+export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 # The reference's OPENROAD_HIERARCHICAL = 1 and SWAP_ARITH_OPERATORS = 1 (which needs it) are left out:
 # the sign-off (pwr.v, LVS, timing) reads a flat netlist.

@@ -85,11 +85,14 @@ def cut_routed_wire(gds: Path, top: str, out: Path) -> dict:
     raise ValueError(f"no top-level met2 wire of {top} long enough to cut")
 
 
-def first_instance_of(pwr_v: Path, master: str) -> str:
-    """The first instance (by name) of master in a structural Verilog netlist."""
-    names = sorted(re.findall(rf"^\s*{re.escape(master)}\s+(\S+)\s*\(", Path(pwr_v).read_text(), re.M))
+def first_instance_of(pwr_v: Path, master: str, pins: tuple[str, ...] = ()) -> str:
+    """The first instance (by name) of master in a structural Verilog netlist that has every pin of
+    `pins` connected (a spare cell's output is open)."""
+    text = Path(pwr_v).read_text()
+    found = sorted(re.findall(rf"^\s*{re.escape(master)}\s+(\S+)\s*\((.*?)\);", text, re.M | re.S))
+    names = [name for name, body in found if all(re.search(rf"\.{p}\([^()]+\)", body) for p in pins)]
     if not names:
-        raise ValueError(f"no instance of {master} in {pwr_v}")
+        raise ValueError(f"no instance of {master} with {', '.join(pins) or 'any pin'} connected in {pwr_v}")
     return names[0]
 
 
