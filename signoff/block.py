@@ -49,7 +49,7 @@ from pathlib import Path
 import cells
 
 from kontaktlint import tech
-from signoff import klayout_drc, magic
+from signoff import klayout_drc, magic, netgen
 from signoff.magic import ToolError, run_tool, tool_env
 
 TOP = "kontakt_gcd"
@@ -383,7 +383,9 @@ def lvs(layout_spice: Path, spice: list[Path], pwr_v: Path, run: Path) -> tuple[
     text = report.read_text(errors="replace")
     if "Final result" not in text:
         raise ToolError(f"netgen wrote no final result into {report}")
-    return bool(MATCH.search(text)), report
+    # a unique match with property errors (a device's W or L off by more than the setup's
+    # tolerance) is no match (signoff.netgen.lvs)
+    return bool(MATCH.search(text)) and not netgen.PROPERTY_ERRORS.search(text), report
 
 
 def flow_done(flow: Path) -> bool:

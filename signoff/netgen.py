@@ -10,9 +10,13 @@ from signoff.magic import ToolError, run_tool, tool_env
 MATCH = re.compile(r"^Final result: Circuits match uniquely\.\s*$", re.M)
 
 
+PROPERTY_ERRORS = re.compile(r"^Property errors were found\.", re.M)
+
+
 def lvs(layout_spice: Path, top: str, schematic_spice: Path, run: Path) -> tuple[bool, Path]:
     """Compare subckt top of both netlists; True only on `Final result: Circuits match uniquely.`
-    (netgen exits 0 on a mismatch too). The report is run/lvs.out."""
+    with no `Property errors were found.` (a device of the wrong width or area: netgen still calls the
+    circuits a unique match, and exits 0 on a mismatch too). The report is run/lvs.out."""
     run = Path(run).resolve()
     report = run / "lvs.out"
     cmd = ["netgen", "-batch", "lvs",
@@ -22,7 +26,7 @@ def lvs(layout_spice: Path, top: str, schematic_spice: Path, run: Path) -> tuple
     text = report.read_text()
     if "Final result" not in text:
         raise ToolError(f"netgen wrote no final result into {report}")
-    return bool(MATCH.search(text)), report
+    return bool(MATCH.search(text)) and not PROPERTY_ERRORS.search(text), report
 
 
 def subckt(spice: Path, top: str) -> tuple[list[str], list[str]]:

@@ -55,6 +55,25 @@ def test_lvs_sees_a_swapped_connection(built, run_dir):
     assert not match
 
 
+@pytest.mark.parametrize("width, caught", [("0.655", True), ("0.625", True), ("0.65", False), ("0.63", False)])
+def test_lvs_sees_a_device_width_off(built, run_dir, width, caught):
+    """The width gate: netgen merges the inverter's two parallel nfet fingers (0.64 um each, 1.28)
+    and compares W within the kit setup's 1 %. One finger in the schematic 0.015 wider or narrower
+    (1.295 / 1.265: 1.2 % off) matches the topology but is a property error, which fails LVS (netgen
+    still prints "Circuits match uniquely"); 0.01 (0.8 %) passes."""
+    run = run_dir(f"lvs_width_{width}")
+    cell = "kontakt_sc__inv_2"
+    wrong = run / "wrong.spice"
+    text = SCHEMATICS[cell].read_text()
+    wrong.write_text(re.sub(r"^(XMN0 .*?\bw=)0\.64\b", rf"\g<1>{width}", text, count=1, flags=re.M))
+    assert wrong.read_text() != text
+    layout = magic.extract_lvs(built / f"{cell}.gds", cell, SCHEMATICS[cell], run)
+    match, report = netgen.lvs(layout, cell, wrong, run)
+    text = report.read_text()
+    assert netgen.MATCH.search(text), report
+    assert match is not caught and bool(netgen.PROPERTY_ERRORS.search(text)) is caught, report
+
+
 def test_rc_netlist_simulates(kit, built, run_dir):
     """The R+C extracted inverter, ports in schematic order, inverts at the tt corner (two .op)."""
     run = run_dir("rc_op")
