@@ -11,10 +11,7 @@ from __future__ import annotations
 
 import klayout.db as db
 
-from cells.row import cell_width, draw_frame, flatten, power_pins
-from kontaktlint.tech import ROW
-from pcells.draw import paint
-from pcells.geometry import Box
+from cells.fill.filler import build_filler
 
 NAME = "kontakt_sc__fill_1"
 SITES = 1
@@ -29,11 +26,4 @@ KIT_EQUIVALENT = "sky130_fd_sc_hd__fill_1"
 
 
 def build(layout: db.Layout) -> db.Cell:
-    cell = layout.create_cell(NAME)
-    w = cell_width(SITES)
-    draw_frame(cell, SITES, rail_li=False)
-    # the implant bands of the logic cells (no npc: there is no poly contact to enclose)
-    paint(cell, "nsdm", Box(0.0, ROW.nsdm_bottom, w, ROW.nsdm_top))
-    paint(cell, "psdm", Box(0.0, ROW.psdm_bottom, w, ROW.psdm_top))
-    power_pins(cell, SITES, wells=True)
-    return flatten(cell)
+    return build_filler(layout, NAME, SITES)
