@@ -8,7 +8,7 @@ One row a figure the library does not meet yet. CI prints this list; no release 
 | inv_2 A capacitance | reports/same_bench.md | 5.04 fF at tt, 1.10x the kit's inv_2 on the same bench (4.57 fF): A's second poly licon sits right of Y and joins the first through a met1 bridge over Y, whose coupling adds the rest | the kit cell's 4.57 fF with two contacts on A |
 | inv_2 leakage against the kit Liberty, ss_100C_1v60 | reports/independent_verification.md | 0.006875 nW; the kit's own inv_2, cut from the kit GDS and extracted the same way, gives 0.006787 nW on the same bench (ours/kit 1.01) | the kit Liberty's 4.57 nW, 670x what the kit's own cell draws with the kit's models; tt and ff are within 1.6x of that cell, so only the ss figure is out: the row stays until a model or condition reproduces it |
 | tap_1 p-tap contacts | cells/tap/kontakt_sc__tap_1.py | one licon: 0.525 um between the implant bands holds one with licon.7's 0.12 um | two, as on the n tap |
-| decap_4 capacitance density | reports/decap_dc.md | 2.60 fF/um2 at tt, 0.92x the kit's decap_4 (2.83): the cross-coupling (no gate on a rail) needs two staggered gate pads between the diffusions | the kit's 2.83 fF/um2 with no gate on a rail |
+| decap capacitance density | reports/decap_dc.md | at tt: decap_3 1.71 fF/um2 (0.75x the kit's decap_3, 2.27), decap_4 2.60 (0.92x, 2.83), decap_8 3.41 (0.94x, 3.65), decap_12 3.68 (0.94x, 3.93): the cross-coupling (no gate on a rail) needs two staggered gate pads between the diffusions; in 3 sites they do not fit side by side, so decap_3 stacks them and its pfet is 0.49 um wide, not 0.775 | the kit's density at each width with no gate on a rail |
 | tie area | cells/tie/ | tiehi_1 and tielo_1 5 sites each (6.256 um2 a constant): a diode, a keeper, an inverter and the output device on one 4-gate diffusion | the kit's conb_1 gives both constants in 3 sites (3.7536 um2) through poly resistors, with no device between a rail and its output |
 | QA kit speed over the kit (`python3 -m kontaktlint kit --bench --jobs 2`) | the bench's output (`make` prints it) | 300x to 410x one read of the kit GDS, as the machine is loaded (9.5 s against a 32 ms read; 9.1 s against 22 ms; 2 workers, the read the fastest of 5, warm). CPU per part: extraction 3.2-4.7 s, abutment (each cell beside itself, 5 ways) 3.5-5.3 s, contact count 3.3-5.1 s, LEF against GDS 0.6-0.9 s, pin access 0.4-0.7 s, the rest under 0.4 s each; reading the kit's LEF and Liberty alone takes 0.64 s, 20x the read | at most 20x one read |
 | nand2_1 and nor2_1 area | cells/nand/kontakt_sc__nand2_1.py, cells/nor/kontakt_sc__nor2_1.py | 6 sites each (7.5072 um2): the stack's devices scaled by the notes' rule take two fingers each, four gates on one diffusion; the three signal columns side by side need li1 0.08 um past their licons sideways (li.5; below them the rail's li1 leaves no room), a 0.505 um column pitch, so four gates take 2.26 um or more of diffusion, past 5 sites (2.03 um) | the kit's nand2_1 / nor2_1: 3 sites (3.7536 um2), with unscaled stacks |
