@@ -1,4 +1,0 @@
-* kontakt_sc__fill_4: hand-written schematic. A filler has no devices; its VPB and VNB pins are
-* the n-well and the substrate, joined to VPWR and VGND only by the row's taps.
-.subckt kontakt_sc__fill_4 VPWR VGND VPB VNB
-.ends kontakt_sc__fill_4
