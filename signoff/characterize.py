@@ -169,6 +169,46 @@ def _run_ngspice(deck_text: str, run: Path) -> tuple[list[list[str]], float]:
     return rows[:-1], seconds
 
 
+def dc_netlist(netlist: Path, cell: str, out: Path) -> Path:
+    """The extracted subckt `cell` for DC: each parasitic resistor a short (its nodes one node, named
+    by a port where one is among them), each capacitor dropped, the devices as extracted. On the R+C
+    netlist the supply currents of the leakage points carry ~1e-14 A of rounding through 0.04 ohm
+    resistors, more than a stack's leakage at ff; at DC the resistors drop nothing measurable."""
+    from signoff.netgen import subckt
+    ports, elements = subckt(netlist, cell)
+    parent: dict[str, str] = {}
+
+    def root(n: str) -> str:
+        while parent.get(n, n) != n:
+            n = parent[n]
+        return n
+
+    for line in elements:
+        words = line.split()
+        if words[0][0] in "Rr":
+            a, b = root(words[1]), root(words[2])
+            if a != b:
+                if b in ports and a in ports:
+                    raise CharError(f"{netlist}: ports {a} and {b} joined by a resistor")
+                keep, drop = (b, a) if b in ports else (a, b)
+                parent[drop] = keep
+    body = []
+    for line in elements:
+        words = line.split()
+        kind = words[0][0].upper()
+        if kind in "RC":
+            continue
+        if kind not in "XMD":
+            raise CharError(f"{netlist}: element {words[0]} is neither a device nor a parasitic")
+        nodes = 4 if kind in "XM" else 2
+        body.append(" ".join([words[0]] + [root(n) for n in words[1:1 + nodes]] + words[1 + nodes:]))
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join([f"* {cell}: the DC form of {Path(netlist).name} (signoff/characterize.py)",
+                              f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}", ""]))
+    return out
+
+
 def _floats(row: list[str], n: int, run: Path) -> list[float]:
     try:
         values = [float(v) for v in row]
@@ -325,6 +365,8 @@ SETTLE_S_PER_F = 1.2e5
 # between two off pfets of nor2_1 and the AOI carries aA: below ~1e-17 S no Newton solution is found.)
 LEAK_STEPS = tuple(float(f"1e-{k}") for k in range(12, 25))
 LEAK_GMIN_AGREE = 0.01
+LEAK_RESOLUTION_W = 1e-16   # or within 0.1 fW: the bench's resolution (the DC form's supply currents
+                            # carry a few 1e-17 A of rounding), 10x below what the Liberty comparison sees
 
 
 def _leak_block(state: dict[str, int], out: str, inputs: list[str], vdd: float) -> str:
@@ -342,10 +384,11 @@ def _leak_block(state: dict[str, int], out: str, inputs: list[str], vdd: float) 
 def leak_at_floor(points: list[tuple[float, float, float, bool]], what: str) -> tuple[float, float, float]:
     """(gmin, power W, output V) of a state from its continuation [(gmin, power, output, Newton
     solution?)], gmin falling: at the least gmin whose Newton solution's power agrees within
-    LEAK_GMIN_AGREE with the Newton solution's a decade above it."""
+    LEAK_GMIN_AGREE (or LEAK_RESOLUTION_W) with the Newton solution's a decade above it."""
     best = None
     for (g_hi, p_hi, _, ok_hi), (g_lo, p_lo, v_lo, ok_lo) in zip(points, points[1:]):
-        if ok_hi and ok_lo and abs(p_hi - p_lo) <= LEAK_GMIN_AGREE * max(abs(p_hi), abs(p_lo)):
+        if ok_hi and ok_lo and abs(p_hi - p_lo) <= max(LEAK_GMIN_AGREE * max(abs(p_hi), abs(p_lo)),
+                                                       LEAK_RESOLUTION_W):
             best = (g_lo, p_lo, v_lo)
     if best is None:
         raise CharError(f"{what}: no two Newton solutions a decade of gmin apart agree")
@@ -380,8 +423,17 @@ def characterize_combinational(cell: str, netlist: Path, corner: Corner, run: Pa
         "RAMP_STEPS": RAMP_STEPS, "TMAX_FLOOR": TMAX_FLOOR,
         "SETTLE": SETTLE_S, "SETTLE_PER_F": SETTLE_S_PER_F,
     })
-    # the arc and leakage blocks carry placeholders of their own, filled after them (dict order)
-    rows, seconds = _run_ngspice(_fill("comb_bench.sp", values), run)
+    # the arc and leakage blocks carry placeholders of their own, filled after them (dict order).
+    # Two sessions: the arcs on the R+C netlist, the leakage on its DC form (dc_netlist)
+    arcs_text, leak_text = values.pop("ARCS"), values.pop("LEAKAGE")
+    rows, seconds = _run_ngspice(_fill("comb_bench.sp", {"ARCS": arcs_text, "LEAKAGE": "", **values}),
+                                 Path(run) / "arcs")
+    dc = dc_netlist(netlist, cell, Path(run) / "leakage" / f"{cell}.dc.spice")
+    leak_rows, leak_seconds = _run_ngspice(_fill("comb_bench.sp", {"ARCS": "", "LEAKAGE": leak_text,
+                                                                   **dict(values, NETLIST=dc.resolve())}),
+                                           Path(run) / "leakage")
+    rows += leak_rows
+    seconds += leak_seconds
 
     n = len(slews)
     kinds = ("cell_fall", "cell_rise", "fall_transition", "rise_transition", "fall_power", "rise_power")

@@ -1,8 +1,9 @@
 * Combinational cell characterization bench (signoff/ngspice/comb_bench.sp, filled in by
-* signoff/characterize.py): one output, every input a source of its own. One session: for each arc
-* (an input switching, the others held at its sensitizing state) a .control loop over every input
-* slew and output load; one transient per table point carries a rising and a falling input edge.
-* Then the leakage at every input state (DC operating points).
+* signoff/characterize.py): one output, every input a source of its own. Filled twice, each a session
+* of its own: the arcs on the R+C netlist (for each arc, an input switching while the others hold its
+* sensitizing state, a .control loop over every input slew and output load; one transient per table
+* point carries a rising and a falling input edge), and the leakage at every input state (DC
+* operating points) on the netlist's DC form.
 .lib "@MODELS@" @PROCESS@
 .include "@NETLIST@"
 .temp @TEMP@
