@@ -16,8 +16,8 @@ family folder under `cells/`:
 | `kontakt_sc__nor2_1` | logic | 6 | 2-input NOR: series pfets scaled by their stack (2 x 0.985 um, two fingers each) |
 | `kontakt_sc__a2o21oi_1` | logic | 16 | the spare AOI of the reference notes' worked example, Y = !((A1&A2) \| ((B1\|B2)&C1)), every device at unit x its deepest series path; compared with the kit's o21a_1 + a21oi_1 |
 | `kontakt_sc__tap_1` | tap | 1 | well tap, LEF CLASS CORE WELLTAP |
-| `kontakt_sc__fill_1` | fill | 1 | filler, no devices, CORE SPACER |
-| `kontakt_sc__decap_4` | decap | 4 | cross-coupled MOS capacitors, no gate on a rail, CORE SPACER |
+| `kontakt_sc__fill_1`, `fill_2` | fill | 1, 2 | filler, no devices, CORE SPACER (one construction, `cells/fill/filler.py`) |
+| `kontakt_sc__decap_3`, `decap_4`, `decap_8`, `decap_12` | decap | 3, 4, 8, 12 | cross-coupled MOS capacitors, no gate on a rail, CORE SPACER (one construction, `cells/decap/moscap_pair.py`; decap_3 stacks its gate pads) |
 | `kontakt_sc__tiehi_1` | tie | 5 | tie-high: output pfet driven by an inverter whose input a keeper and a diode hold, CORE TIEHIGH |
 | `kontakt_sc__tielo_1` | tie | 5 | tie-low, the mirror, CORE TIELOW |
 
@@ -54,7 +54,7 @@ installs the Debian packages the project uses if missing, then runs `make test`.
 | `signoff/noise_margin.py` | DC transfer curves of every inverter and every tie's internal stage, VIL/VIH/VOL/VOH and both margins at every corner, beside the reference notes' closed forms |
 | `signoff/pictures.py` | the datasheets' small PNG pictures: each cell's layout, and the transfer curves |
 | `signoff/orfs/` | the block: OpenROAD-flow-scripts' gcd (read from `$FLOW_HOME`) under `kontakt_gcd.v`, built with our inverters, NAND2, NOR2, tap, fill, decap and tie cells (taken from the registry by role; the kit's cells of our logic functions dont_use) and one of each spare cell (inputs tied off, kept dont_touch); `block_spec.toml` states its spec (clock, I/O delays, uncertainty, derates, limits, flow corner, corner-RC pairs), tested against the SDC, the flow config and OpenSTA |
-| `kontaktlint/checks/` | QA checks, one module each: `grid_site` (site, grid, boundary, pins on tracks; a block's placement), `wells` (nwell and implant bands; a block's rows), `pin_access` (two track points per signal pin), `contact_count` (redundant contacts, and the rails' mcon rows), `lef_vs_gds`, `abutment` (two cells edge to edge: rails, wells, rules across the edge; every pair side by side in a block), `tie_topology`, `kit_xor`; on netlists: `sizing_lint` (series devices scaled by their stack, the notes' rule), `static_current` (every input vector at DC against a stated bound) |
+| `kontaktlint/checks/` | QA checks, one module each: `grid_site` (site, grid, boundary, pins on tracks; a block's placement), `wells` (nwell and implant bands; a block's rows), `pin_access` (two track points per signal pin, each taking the router's mcon and via stack), `contact_count` (redundant contacts, and the rails' mcon rows), `lef_vs_gds`, `abutment` (two cells edge to edge: rails, wells, rules across the edge; every pair side by side in a block), `tie_topology`, `kit_xor`; on netlists: `sizing_lint` (series devices scaled by their stack, the notes' rule), `static_current` (every input vector at DC against a stated bound) |
 | `kontaktlint/layout_nets.py`, `kontaktlint/kit.py` | the one extraction a cell every check shares; the runner: every check over a library on worker processes, one report per check, the bench |
 | `tests/` | one pytest module a sign-off step, numbered by level; `tests/cases/` holds inputs the project writes |
 | `reports/` | short reports: the QA kit over sky130_fd_sc_hd (`kit_<check>.md`), over the routed block (`block_qa.md`), our cells beside the kit's, the independent verification, decap and tie DC figures, noise margins, the block's timing per corner |
