@@ -370,7 +370,11 @@ LEAK_RESOLUTION_W = 1e-16   # or within 0.1 fW: the bench's resolution (the DC f
 
 
 def _leak_block(state: dict[str, int], out: str, inputs: list[str], vdd: float) -> str:
-    lines = [f"alter v{p.lower()} dc = {vdd * v}" for p, v in state.items()]
+    # reset first: an op starts from the solution before it, and a floating node of a stack at ff
+    # (aA through it) left where the state before put it passes ngspice's convergence test at every
+    # gmin with a supply current 10x to 100x off (the AOI at ff, A2 alone high: 1.6e-13 A against
+    # 6.2e-15 A from a clean start)
+    lines = ["reset"] + [f"alter v{p.lower()} dc = {vdd * v}" for p, v in state.items()]
     bits = "".join(str(v) for v in state.values())
     currents = " ".join(f"$&i(v{p.lower()})" for p in inputs)
     lines.append('echo "CONTINUATION"')
