@@ -633,15 +633,23 @@ DC_ITERATIONS = 1000
 # ~nothing: below gmin ~1e-19 S the Newton iteration goes to NaN there at some vectors (measured:
 # `Last Node Voltages` nan), whatever abstol, reltol, iteration limit or solver (KLU).
 LEAK_GMIN_AGREE = 0.02
-LEAK_AGREE_FLOOR_W = 1e-21
+LEAK_AGREE_FLOOR_W = 1e-16     # 0.1 fW: the resolution of this bench (a few aA at 1.8 V), 10x below LEAK_ZERO_NW
 DC_TAG = "dc"
+# The ladder's current tolerance stops at DC_ABSTOL_FLOOR and its reltol is DC_RELTOL, and every
+# vector starts from a reset circuit (an op starts from the solution before it). With abstol = gmin
+# down to 1e-30 and reltol 1e-6, three states of the AOI at ff (a stack's node between two off
+# devices, aA through it) found no Newton solution below gmin 1e-15..1e-17 and stayed unresolved;
+# with these every vector of every cell resolves, and the figures are 1e-4 accurate, far inside
+# TOL_LEAK. (The characterizer stops its abstol at 1e-18 too; its reltol is its own.)
+DC_ABSTOL_FLOOR = 1e-18
+DC_RELTOL = 1e-4
 
 
 def dc_steps() -> list[dict[str, float]]:
     """The options of the operating points of one vector, in order: LEAK_CONTINUATION, then
     LEAK_OPTIONS."""
-    steps = [{"gmin": g, "abstol": g, "reltol": LEAK_OPTIONS["reltol"]} for g in LEAK_CONTINUATION]
-    return steps + [dict(LEAK_OPTIONS)]
+    steps = [{"gmin": g, "abstol": max(g, DC_ABSTOL_FLOOR), "reltol": DC_RELTOL} for g in LEAK_CONTINUATION]
+    return steps + [dict(LEAK_OPTIONS, abstol=max(LEAK_OPTIONS["abstol"], DC_ABSTOL_FLOOR), reltol=DC_RELTOL)]
 
 
 def dc_deck(corner: Corner, dut: Dut) -> tuple[str, list[tuple[dict, str]]]:
@@ -657,6 +665,7 @@ def dc_deck(corner: Corner, dut: Dut) -> tuple[str, list[tuple[dict, str]]]:
     for m, vec in enumerate(vectors(dut)):
         vecs.append((vec, f"v{m}"))
         lines.append(f"* vector {m}: " + " ".join(f"{p}={b}" for p, b in vec.items()))
+        lines.append("reset")
         lines += [f"alter v{DC_TAG}_{p.lower()} dc = {vdd * b:g}" for p, b in vec.items()]
         for k, options in enumerate(dc_steps()):
             tag = f"v{m}s{k}"

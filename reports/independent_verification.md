@@ -6,7 +6,7 @@ DC on the netlist's DC form (parasitic resistors shorted, capacitors open); ever
 
 Tolerances: delays and transitions 2% or 1 ps (whichever larger), pin capacitance 5%, internal power 5%, leakage 10% (a published 0 must simulate below 1e-06 nW); ratio = Liberty / simulated.
 
-Result: 951 of 963 checks pass, 12 fail.
+Result: 963 of 963 checks pass, 0 fail.
 
 ## Worst ratio per figure kind
 
@@ -19,7 +19,7 @@ Result: 951 of 963 checks pass, 12 fail.
 | fall_capacitance | 0.9992 |
 | fall_power | 0.9999 |
 | fall_transition | 1.0052 |
-| leakage_power | 22.4256 |
+| leakage_power | 1.0747 |
 | rise_capacitance | 0.9996 |
 | rise_power | 0.9999 |
 | rise_transition | 1.0007 |
@@ -32,18 +32,18 @@ Both simulated on this bench in the same DC pass, one deck a cell with the same 
 |---|---|---|---|---|---|
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | 0.005183 | sky130_fd_sc_hd__o21a_1+sky130_fd_sc_hd__a21oi_1 | 0.004798 | 0.003718 |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | 0.0187 | sky130_fd_sc_hd__o21a_1+sky130_fd_sc_hd__a21oi_1 | 0.01788 | 5.014 |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | nan | sky130_fd_sc_hd__o21a_1+sky130_fd_sc_hd__a21oi_1 | 0.01551 | 0.01032 |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | 0.01747 | sky130_fd_sc_hd__o21a_1+sky130_fd_sc_hd__a21oi_1 | 0.01547 | 0.01032 |
 | kontakt_sc__decap_12 | tt_025C_1v80 | -1.093e-08 | sky130_fd_sc_hd__decap_12 | 1.561e-09 | 0.00324 |
-| kontakt_sc__decap_12 | ss_100C_1v60 | 2.359e-08 | sky130_fd_sc_hd__decap_12 | 2.22e-08 | 0.003755 |
-| kontakt_sc__decap_12 | ff_n40C_1v95 | 3.89e-08 | sky130_fd_sc_hd__decap_12 | 4.228e-08 | 0.003802 |
+| kontakt_sc__decap_12 | ss_100C_1v60 | 2.082e-08 | sky130_fd_sc_hd__decap_12 | 2.22e-08 | 0.003755 |
+| kontakt_sc__decap_12 | ff_n40C_1v95 | 4.059e-08 | sky130_fd_sc_hd__decap_12 | 4.059e-08 | 0.003802 |
 | kontakt_sc__decap_3 | tt_025C_1v80 | -2.498e-08 | sky130_fd_sc_hd__decap_3 | 3.747e-08 | 0.00324 |
-| kontakt_sc__decap_3 | ss_100C_1v60 | 1.318e-08 | sky130_fd_sc_hd__decap_3 | 2.22e-08 | 0.003033 |
+| kontakt_sc__decap_3 | ss_100C_1v60 | 1.18e-08 | sky130_fd_sc_hd__decap_3 | 2.22e-08 | 0.003033 |
 | kontakt_sc__decap_3 | ff_n40C_1v95 | 4.059e-08 | sky130_fd_sc_hd__decap_3 | 3.89e-08 | 0.003802 |
-| kontakt_sc__decap_4 | tt_025C_1v80 | -1.093e-08 | sky130_fd_sc_hd__decap_4 | 3.903e-08 | 0.00324 |
+| kontakt_sc__decap_4 | tt_025C_1v80 | -1.249e-08 | sky130_fd_sc_hd__decap_4 | 3.903e-08 | 0.00324 |
 | kontakt_sc__decap_4 | ss_100C_1v60 | 2.359e-08 | sky130_fd_sc_hd__decap_4 | 2.082e-08 | 0.003113 |
-| kontakt_sc__decap_4 | ff_n40C_1v95 | 3.89e-08 | sky130_fd_sc_hd__decap_4 | 3.89e-08 | 0.003802 |
+| kontakt_sc__decap_4 | ff_n40C_1v95 | 4.059e-08 | sky130_fd_sc_hd__decap_4 | 3.89e-08 | 0.003802 |
 | kontakt_sc__decap_8 | tt_025C_1v80 | -1.405e-08 | sky130_fd_sc_hd__decap_8 | -1.561e-09 | 0.00324 |
-| kontakt_sc__decap_8 | ss_100C_1v60 | 2.082e-08 | sky130_fd_sc_hd__decap_8 | 0 | 0.003434 |
+| kontakt_sc__decap_8 | ss_100C_1v60 | 2.22e-08 | sky130_fd_sc_hd__decap_8 | 0 | 0.003434 |
 | kontakt_sc__decap_8 | ff_n40C_1v95 | 3.721e-08 | sky130_fd_sc_hd__decap_8 | 2.368e-08 | 0.003802 |
 | kontakt_sc__fill_1 | tt_025C_1v80 | 0 | sky130_fd_sc_hd__fill_1 | 0 | not in the kit Liberty |
 | kontakt_sc__fill_1 | ss_100C_1v60 | 0 | sky130_fd_sc_hd__fill_1 | 0 | not in the kit Liberty |
@@ -56,10 +56,10 @@ Both simulated on this bench in the same DC pass, one deck a cell with the same 
 | kontakt_sc__inv_2 | ff_n40C_1v95 | 0.009777 | sky130_fd_sc_hd__inv_2 | 0.00945 | 0.006236 |
 | kontakt_sc__nand2_1 | tt_025C_1v80 | 0.003366 | sky130_fd_sc_hd__nand2_1 | 0.001448 | 0.002118 |
 | kontakt_sc__nand2_1 | ss_100C_1v60 | 0.009538 | sky130_fd_sc_hd__nand2_1 | 0.004987 | 2.268 |
-| kontakt_sc__nand2_1 | ff_n40C_1v95 | 0.006732 | sky130_fd_sc_hd__nand2_1 | nan | 0.003121 |
+| kontakt_sc__nand2_1 | ff_n40C_1v95 | 0.006732 | sky130_fd_sc_hd__nand2_1 | 0.004725 | 0.003121 |
 | kontakt_sc__nor2_1 | tt_025C_1v80 | 0.00286 | sky130_fd_sc_hd__nor2_1 | 0.001485 | 0.00197 |
 | kontakt_sc__nor2_1 | ss_100C_1v60 | 0.006794 | sky130_fd_sc_hd__nor2_1 | 0.005435 | 2.117 |
-| kontakt_sc__nor2_1 | ff_n40C_1v95 | 0.009893 | sky130_fd_sc_hd__nor2_1 | 0.004782 | 0.003254 |
+| kontakt_sc__nor2_1 | ff_n40C_1v95 | 0.009895 | sky130_fd_sc_hd__nor2_1 | 0.004782 | 0.003254 |
 | kontakt_sc__tap_1 | tt_025C_1v80 | 2.352e-08 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 2.352e-08 | not in the kit Liberty |
 | kontakt_sc__tap_1 | ss_100C_1v60 | 0.0005666 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 0.0005666 | not in the kit Liberty |
 | kontakt_sc__tap_1 | ff_n40C_1v95 | 2.949e-14 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 2.949e-14 | not in the kit Liberty |
@@ -68,7 +68,7 @@ Both simulated on this bench in the same DC pass, one deck a cell with the same 
 | kontakt_sc__tiehi_1 | ff_n40C_1v95 | 0.009772 | sky130_fd_sc_hd__conb_1 | 0 | 0.003802 |
 | kontakt_sc__tielo_1 | tt_025C_1v80 | 0.0001984 | sky130_fd_sc_hd__conb_1 | 0 | 0.00324 |
 | kontakt_sc__tielo_1 | ss_100C_1v60 | 0.006625 | sky130_fd_sc_hd__conb_1 | 0 | 0.003033 |
-| kontakt_sc__tielo_1 | ff_n40C_1v95 | 5.734e-06 | sky130_fd_sc_hd__conb_1 | 0 | 0.003802 |
+| kontakt_sc__tielo_1 | ff_n40C_1v95 | 5.735e-06 | sky130_fd_sc_hd__conb_1 | 0 | 0.003802 |
 
 Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__model__parasitic__diode_pd2nw` of the combined model library, anode VGND, cathode VPWR):
 
@@ -210,42 +210,42 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | capacitance C1 | [3][3] | 0.00422058 | 0.00422147 | 0.9998 | 5% | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | rise_capacitance C1 | [3][3] | 0.00432757 | 0.00432853 | 0.9998 | 5% | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | fall_capacitance C1 | [3][3] | 0.00411359 | 0.00411442 | 0.9998 | 5% | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&!B1&!B2&!C1 | DC | 9.59669e-05 | 9.59842e-05 | 0.9998 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&!B1&!B2&C1 | DC | 0.000632014 | 0.00063201 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&!B1&!B2&!C1 | DC | 9.59669e-05 | 9.59669e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&!B1&!B2&C1 | DC | 0.000632014 | 0.000632014 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&!B1&B2&!C1 | DC | 0.00043084 | 0.00043084 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&!B1&B2&C1 | DC | 0.0135061 | 0.0135061 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&B1&!B2&!C1 | DC | 0.00043084 | 0.000430824 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&B1&!B2&!C1 | DC | 0.00043084 | 0.00043084 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&B1&!B2&C1 | DC | 0.00577839 | 0.00577839 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&B1&B2&!C1 | DC | 0.000430824 | 0.000430869 | 0.9999 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&B1&B2&C1 | DC | 0.0134854 | 0.0134854 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&B1&B2&!C1 | DC | 0.000430824 | 0.000430795 | 1.0001 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&!A2&B1&B2&C1 | DC | 0.0134854 | 0.0134853 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&!B1&!B2&!C1 | DC | 0.000457232 | 0.000457232 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&!B1&!B2&C1 | DC | 0.000993227 | 0.000993249 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&!B1&!B2&C1 | DC | 0.000993227 | 0.000993227 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&!B1&B2&!C1 | DC | 0.000792075 | 0.000792075 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&!B1&B2&C1 | DC | 0.0135061 | 0.0135061 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&B1&!B2&!C1 | DC | 0.000792063 | 0.000792113 | 0.9999 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&B1&!B2&!C1 | DC | 0.000792063 | 0.000792063 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&B1&!B2&C1 | DC | 0.00577839 | 0.00577839 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&B1&B2&!C1 | DC | 0.000792086 | 0.000792109 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&B1&B2&!C1 | DC | 0.000792086 | 0.000792073 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when !A1&A2&B1&B2&C1 | DC | 0.0134854 | 0.0134854 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&!B1&!B2&!C1 | DC | 0.000366386 | 0.000366382 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&!B1&!B2&C1 | DC | 0.000902354 | 0.000902413 | 0.9999 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&!B1&B2&!C1 | DC | 0.00070122 | 0.000701254 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&!B1&!B2&!C1 | DC | 0.000366386 | 0.000366386 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&!B1&!B2&C1 | DC | 0.000902354 | 0.000902354 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&!B1&B2&!C1 | DC | 0.00070122 | 0.00070122 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&!B1&B2&C1 | DC | 0.0135061 | 0.0135061 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&B1&!B2&!C1 | DC | 0.000701267 | 0.000701245 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&B1&!B2&C1 | DC | 0.00577839 | 0.00577841 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&B1&B2&!C1 | DC | 0.000701217 | 0.000701233 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&B1&!B2&!C1 | DC | 0.000701267 | 0.000701267 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&B1&!B2&C1 | DC | 0.00577839 | 0.00577839 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&B1&B2&!C1 | DC | 0.000701217 | 0.000701217 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&!A2&B1&B2&C1 | DC | 0.0134854 | 0.0134854 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&!B1&!B2&!C1 | DC | 0.000653087 | 0.000653112 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&!B1&!B2&C1 | DC | 0.00602197 | 0.00602197 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&!B1&B2&!C1 | DC | 0.00887423 | 0.00887354 | 1.0001 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&!B1&B2&C1 | DC | 0.0134734 | 0.0134734 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&B1&!B2&!C1 | DC | 0.00117617 | 0.00117617 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&B1&!B2&C1 | DC | 0.00575484 | 0.00575484 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&B1&B2&!C1 | DC | 0.0088945 | 0.00889456 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&B1&!B2&!C1 | DC | 0.00117617 | 0.0011762 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&B1&!B2&C1 | DC | 0.00575484 | 0.00575491 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&B1&B2&!C1 | DC | 0.0088945 | 0.0088945 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | tt_025C_1v80 | leakage_power when A1&A2&B1&B2&C1 | DC | 0.0134723 | 0.0134723 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | cell_leakage_power | DC | 0.0051828 | 0.00518279 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | tt_025C_1v80 | cell_leakage_power | DC | 0.0051828 | 0.00518278 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__decap_12 | tt_025C_1v80 | cell_leakage_power | DC | 0 | -1.09288e-08 | -0.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__decap_3 | tt_025C_1v80 | cell_leakage_power | DC | 0 | -2.498e-08 | -0.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__decap_4 | tt_025C_1v80 | cell_leakage_power | DC | 0 | -1.09288e-08 | -0.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__decap_4 | tt_025C_1v80 | cell_leakage_power | DC | 0 | -1.249e-08 | -0.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__decap_8 | tt_025C_1v80 | cell_leakage_power | DC | 0 | -1.40513e-08 | -0.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__fill_1 | tt_025C_1v80 | cell_leakage_power | DC | 0 | 0 |  | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__fill_2 | tt_025C_1v80 | cell_leakage_power | DC | 0 | 0 |  | 10%, 0: < 1e-06 nW | pass |
@@ -276,9 +276,9 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__inv_2 | tt_025C_1v80 | capacitance A | [3][3] | 0.00503697 | 0.00503818 | 0.9998 | 5% | pass |
 | kontakt_sc__inv_2 | tt_025C_1v80 | rise_capacitance A | [3][3] | 0.00528117 | 0.00528237 | 0.9998 | 5% | pass |
 | kontakt_sc__inv_2 | tt_025C_1v80 | fall_capacitance A | [3][3] | 0.00479278 | 0.00479398 | 0.9997 | 5% | pass |
-| kontakt_sc__inv_2 | tt_025C_1v80 | leakage_power when !A | DC | 0.000395321 | 0.000395328 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__inv_2 | tt_025C_1v80 | leakage_power when A | DC | 0.00540243 | 0.00540245 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__inv_2 | tt_025C_1v80 | cell_leakage_power | DC | 0.00289888 | 0.00289889 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__inv_2 | tt_025C_1v80 | leakage_power when !A | DC | 0.000395321 | 0.000395321 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__inv_2 | tt_025C_1v80 | leakage_power when A | DC | 0.00540243 | 0.00540243 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__inv_2 | tt_025C_1v80 | cell_leakage_power | DC | 0.00289888 | 0.00289888 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nand2_1 | tt_025C_1v80 | function Y | DC vectors | (!(A&B)) | 00->1, 01->1, 10->1, 11->0 |  | equal | pass |
 | kontakt_sc__nand2_1 | tt_025C_1v80 | timing_sense A->Y | DC vectors | negative_unate | negative_unate |  | equal | pass |
 | kontakt_sc__nand2_1 | tt_025C_1v80 | cell_rise A->Y | [0][0] 0.01 ns, 0.0005 pF | 0.0734621 | 0.073467 | 0.9999 | 2% or 1 ps | pass |
@@ -332,11 +332,11 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__nand2_1 | tt_025C_1v80 | capacitance B | [3][3] | 0.00380458 | 0.00380551 | 0.9998 | 5% | pass |
 | kontakt_sc__nand2_1 | tt_025C_1v80 | rise_capacitance B | [3][3] | 0.00383431 | 0.00383545 | 0.9997 | 5% | pass |
 | kontakt_sc__nand2_1 | tt_025C_1v80 | fall_capacitance B | [3][3] | 0.00377484 | 0.00377557 | 0.9998 | 5% | pass |
-| kontakt_sc__nand2_1 | tt_025C_1v80 | leakage_power when !A&!B | DC | 3.34873e-05 | 3.34749e-05 | 1.0004 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nand2_1 | tt_025C_1v80 | leakage_power when !A&B | DC | 0.000303696 | 0.000303691 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nand2_1 | tt_025C_1v80 | leakage_power when A&!B | DC | 0.000395789 | 0.000395796 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nand2_1 | tt_025C_1v80 | leakage_power when A&B | DC | 0.0127295 | 0.0127293 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nand2_1 | tt_025C_1v80 | cell_leakage_power | DC | 0.00336563 | 0.00336557 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | tt_025C_1v80 | leakage_power when !A&!B | DC | 3.34873e-05 | 3.34873e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | tt_025C_1v80 | leakage_power when !A&B | DC | 0.000303696 | 0.000303696 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | tt_025C_1v80 | leakage_power when A&!B | DC | 0.000395789 | 0.000395789 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | tt_025C_1v80 | leakage_power when A&B | DC | 0.0127295 | 0.0127295 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | tt_025C_1v80 | cell_leakage_power | DC | 0.00336563 | 0.00336563 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nor2_1 | tt_025C_1v80 | function Y | DC vectors | (!(A|B)) | 00->1, 01->0, 10->0, 11->0 |  | equal | pass |
 | kontakt_sc__nor2_1 | tt_025C_1v80 | timing_sense A->Y | DC vectors | negative_unate | negative_unate |  | equal | pass |
 | kontakt_sc__nor2_1 | tt_025C_1v80 | cell_rise A->Y | [0][0] 0.01 ns, 0.0005 pF | 0.0573229 | 0.0573261 | 0.9999 | 2% or 1 ps | pass |
@@ -393,8 +393,8 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__nor2_1 | tt_025C_1v80 | leakage_power when !A&!B | DC | 0.000395571 | 0.000395571 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nor2_1 | tt_025C_1v80 | leakage_power when !A&B | DC | 0.0054027 | 0.0054027 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nor2_1 | tt_025C_1v80 | leakage_power when A&!B | DC | 0.000252024 | 0.000252024 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nor2_1 | tt_025C_1v80 | leakage_power when A&B | DC | 0.00538962 | 0.00538962 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nor2_1 | tt_025C_1v80 | cell_leakage_power | DC | 0.00285998 | 0.00285998 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nor2_1 | tt_025C_1v80 | leakage_power when A&B | DC | 0.00538962 | 0.00538969 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nor2_1 | tt_025C_1v80 | cell_leakage_power | DC | 0.00285998 | 0.00286 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__tap_1 | tt_025C_1v80 | cell_leakage_power | DC | 2.35184e-08 | 2.35184e-08 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__tiehi_1 | tt_025C_1v80 | function HI | DC vectors | 1 | ->1 |  | equal | pass |
 | kontakt_sc__tiehi_1 | tt_025C_1v80 | cell_leakage_power | DC | 0.00270196 | 0.00270219 | 0.9999 | 10%, 0: < 1e-06 nW | pass |
@@ -533,7 +533,7 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | fall_capacitance C1 | [3][3] | 0.00404279 | 0.00404485 | 0.9995 | 5% | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&!A2&!B1&!B2&!C1 | DC | 0.0128407 | 0.0128407 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&!A2&!B1&!B2&C1 | DC | 0.0316649 | 0.0316649 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&!A2&!B1&B2&!C1 | DC | 0.0166726 | 0.0166724 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&!A2&!B1&B2&!C1 | DC | 0.0166726 | 0.0166726 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&!A2&!B1&B2&C1 | DC | 0.0110352 | 0.0110352 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&!A2&B1&!B2&!C1 | DC | 0.0166724 | 0.0166724 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&!A2&B1&!B2&C1 | DC | 0.0133476 | 0.0133476 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
@@ -544,14 +544,14 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&A2&!B1&B2&!C1 | DC | 0.0218385 | 0.0218385 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&A2&!B1&B2&C1 | DC | 0.0110352 | 0.0110352 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&A2&B1&!B2&!C1 | DC | 0.0218386 | 0.0218386 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&A2&B1&!B2&C1 | DC | 0.0133475 | 0.0133476 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&A2&B1&!B2&C1 | DC | 0.0133475 | 0.0133475 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&A2&B1&B2&!C1 | DC | 0.0218385 | 0.0218385 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when !A1&A2&B1&B2&C1 | DC | 0.0102828 | 0.0102828 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&!A2&!B1&!B2&!C1 | DC | 0.0217181 | 0.0217181 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&!A2&!B1&!B2&C1 | DC | 0.0405414 | 0.0405414 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&!A2&!B1&B2&!C1 | DC | 0.0255496 | 0.0255494 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&!A2&!B1&B2&!C1 | DC | 0.0255496 | 0.0255496 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&!A2&!B1&B2&C1 | DC | 0.0110352 | 0.0110352 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&!A2&B1&!B2&!C1 | DC | 0.0255494 | 0.0255492 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&!A2&B1&!B2&!C1 | DC | 0.0255494 | 0.0255494 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&!A2&B1&!B2&C1 | DC | 0.0133476 | 0.0133476 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&!A2&B1&B2&!C1 | DC | 0.0255496 | 0.0255496 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&!A2&B1&B2&C1 | DC | 0.0102828 | 0.0102828 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
@@ -560,14 +560,14 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&A2&!B1&B2&!C1 | DC | 0.0225891 | 0.0225891 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&A2&!B1&B2&C1 | DC | 0.0101987 | 0.0101987 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&A2&B1&!B2&!C1 | DC | 0.0214283 | 0.0214283 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&A2&B1&!B2&C1 | DC | 0.0124699 | 0.0124699 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&A2&B1&!B2&C1 | DC | 0.0124699 | 0.0124701 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&A2&B1&B2&!C1 | DC | 0.0205096 | 0.0205096 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | leakage_power when A1&A2&B1&B2&C1 | DC | 0.0100177 | 0.0100176 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ss_100C_1v60 | cell_leakage_power | DC | 0.0187034 | 0.0187034 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__decap_12 | ss_100C_1v60 | cell_leakage_power | DC | 0 | 2.35923e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__decap_3 | ss_100C_1v60 | cell_leakage_power | DC | 0 | 1.31839e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__decap_12 | ss_100C_1v60 | cell_leakage_power | DC | 0 | 2.08167e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__decap_3 | ss_100C_1v60 | cell_leakage_power | DC | 0 | 1.17961e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__decap_4 | ss_100C_1v60 | cell_leakage_power | DC | 0 | 2.35923e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__decap_8 | ss_100C_1v60 | cell_leakage_power | DC | 0 | 2.08167e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__decap_8 | ss_100C_1v60 | cell_leakage_power | DC | 0 | 2.22045e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__fill_1 | ss_100C_1v60 | cell_leakage_power | DC | 0 | 0 |  | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__fill_2 | ss_100C_1v60 | cell_leakage_power | DC | 0 | 0 |  | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__inv_2 | ss_100C_1v60 | function Y | DC vectors | (!A) | 0->1, 1->0 |  | equal | pass |
@@ -653,11 +653,11 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__nand2_1 | ss_100C_1v60 | capacitance B | [3][3] | 0.00367858 | 0.00368039 | 0.9995 | 5% | pass |
 | kontakt_sc__nand2_1 | ss_100C_1v60 | rise_capacitance B | [3][3] | 0.00367214 | 0.00367297 | 0.9998 | 5% | pass |
 | kontakt_sc__nand2_1 | ss_100C_1v60 | fall_capacitance B | [3][3] | 0.00368502 | 0.00368782 | 0.9992 | 5% | pass |
-| kontakt_sc__nand2_1 | ss_100C_1v60 | leakage_power when !A&!B | DC | 0.00507536 | 0.00507535 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | ss_100C_1v60 | leakage_power when !A&!B | DC | 0.00507536 | 0.00507536 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nand2_1 | ss_100C_1v60 | leakage_power when !A&B | DC | 0.0124981 | 0.0124981 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nand2_1 | ss_100C_1v60 | leakage_power when A&!B | DC | 0.0109713 | 0.0109713 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nand2_1 | ss_100C_1v60 | leakage_power when A&B | DC | 0.00960535 | 0.00960535 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nand2_1 | ss_100C_1v60 | cell_leakage_power | DC | 0.00953752 | 0.00953751 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | ss_100C_1v60 | cell_leakage_power | DC | 0.00953752 | 0.00953752 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nor2_1 | ss_100C_1v60 | function Y | DC vectors | (!(A|B)) | 00->1, 01->0, 10->0, 11->0 |  | equal | pass |
 | kontakt_sc__nor2_1 | ss_100C_1v60 | timing_sense A->Y | DC vectors | negative_unate | negative_unate |  | equal | pass |
 | kontakt_sc__nor2_1 | ss_100C_1v60 | cell_rise A->Y | [0][0] 0.01 ns, 0.0005 pF | 0.0815056 | 0.0815087 | 1.0000 | 2% or 1 ps | pass |
@@ -852,42 +852,42 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | capacitance C1 | [3][3] | 0.0043851 | 0.00438647 | 0.9997 | 5% | pass |
 | kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | rise_capacitance C1 | [3][3] | 0.00454902 | 0.00455055 | 0.9997 | 5% | pass |
 | kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | fall_capacitance C1 | [3][3] | 0.00422117 | 0.00422239 | 0.9997 | 5% | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&!B1&!B2&!C1 | DC | 2.73661e-06 | not resolved (no gmin-independent Newton solution) |  |  | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&!B1&!B2&C1 | DC | 1.83884e-05 | 1.8385e-05 | 1.0002 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&!B1&B2&!C1 | DC | 1.3382e-05 | 1.33752e-05 | 1.0005 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&!B1&!B2&!C1 | DC | 2.73661e-06 | 2.66896e-06 | 1.0253 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&!B1&!B2&C1 | DC | 1.83884e-05 | 1.83884e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&!B1&B2&!C1 | DC | 1.3382e-05 | 1.33516e-05 | 1.0023 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&!B1&B2&C1 | DC | 0.0488583 | 0.0488583 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&B1&!B2&!C1 | DC | 1.3382e-05 | 1.34158e-05 | 0.9975 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&B1&!B2&!C1 | DC | 1.3382e-05 | 1.33854e-05 | 0.9997 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&B1&!B2&C1 | DC | 0.0202561 | 0.0202561 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&B1&B2&!C1 | DC | 0.000291512 | not resolved (no gmin-independent Newton solution) |  |  | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&B1&B2&C1 | DC | 0.0490995 | 0.0488603 | 1.0049 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&!B1&!B2&!C1 | DC | 0.000307306 | 1.37034e-05 | 22.4256 | 10%, 0: < 1e-06 nW | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&!B1&!B2&C1 | DC | 0.000344296 | 2.94127e-05 | 11.7057 | 10%, 0: < 1e-06 nW | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&!B1&B2&!C1 | DC | 0.0003174 | 2.43386e-05 | 13.0410 | 10%, 0: < 1e-06 nW | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&!B1&B2&C1 | DC | 0.049115 | 0.0488583 | 1.0053 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&B1&!B2&!C1 | DC | 0.000317332 | 2.44164e-05 | 12.9967 | 10%, 0: < 1e-06 nW | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&B1&!B2&C1 | DC | 0.0204866 | 0.0202561 | 1.0114 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&B1&B2&!C1 | DC | 0.000302002 | 0.000302042 | 0.9999 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&B1&B2&C1 | DC | 0.0490995 | 0.0488573 | 1.0050 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&!B1&!B2&!C1 | DC | 0.000320048 | not resolved (no gmin-independent Newton solution) |  |  | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&!B1&!B2&C1 | DC | 0.000356947 | 2.63783e-05 | 13.5318 | 10%, 0: < 1e-06 nW | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&!B1&B2&!C1 | DC | 0.000330071 | 2.13313e-05 | 15.4736 | 10%, 0: < 1e-06 nW | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&!B1&B2&C1 | DC | 0.049115 | 0.0488583 | 1.0053 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&B1&!B2&!C1 | DC | 0.000330031 | 2.13009e-05 | 15.4938 | 10%, 0: < 1e-06 nW | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&B1&!B2&C1 | DC | 0.0204866 | 0.0202561 | 1.0114 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&B1&B2&!C1 | DC | 0.000314677 | 0.000314917 | 0.9992 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&B1&B2&C1 | DC | 0.0490995 | 0.0488604 | 1.0049 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&!B1&!B2&!C1 | DC | 0.00140213 | 0.00121833 | 1.1509 | 10%, 0: < 1e-06 nW | FAIL |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&!B1&!B2&C1 | DC | 0.020814 | 0.0206294 | 1.0090 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&!B1&B2&!C1 | DC | 0.0310676 | 0.0308808 | 1.0060 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&!B1&B2&C1 | DC | 0.0490697 | 0.0488602 | 1.0043 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&B1&!B2&!C1 | DC | 0.00255492 | 0.00237136 | 1.0774 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&B1&!B2&C1 | DC | 0.0204608 | 0.0202591 | 1.0100 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&B1&B2&!C1 | DC | 0.0311676 | 0.0309763 | 1.0062 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&B1&B2&C1 | DC | 0.0490732 | 0.0509536 | 0.9631 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | cell_leakage_power | DC | 0.0176502 | nan | nan | 10%, 0: < 1e-06 nW | FAIL |
-| kontakt_sc__decap_12 | ff_n40C_1v95 | cell_leakage_power | DC | 0 | 3.89012e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&B1&B2&!C1 | DC | 0.000291512 | 0.000291559 | 0.9998 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&!A2&B1&B2&C1 | DC | 0.0488604 | 0.0488573 | 1.0001 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&!B1&!B2&!C1 | DC | 1.37034e-05 | 1.37034e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&!B1&!B2&C1 | DC | 2.94094e-05 | 2.94094e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&!B1&B2&!C1 | DC | 2.43386e-05 | 2.43386e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&!B1&B2&C1 | DC | 0.0488583 | 0.0488583 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&B1&!B2&!C1 | DC | 2.43791e-05 | 2.43791e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&B1&!B2&C1 | DC | 0.0202561 | 0.0202561 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&B1&B2&!C1 | DC | 0.000302002 | 0.000302005 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when !A1&A2&B1&B2&C1 | DC | 0.0488573 | 0.0488572 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&!B1&!B2&!C1 | DC | 1.06657e-05 | 1.06826e-05 | 0.9984 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&!B1&!B2&C1 | DC | 2.63783e-05 | 2.63783e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&!B1&B2&!C1 | DC | 2.13212e-05 | 2.13212e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&!B1&B2&C1 | DC | 0.0488583 | 0.0488583 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&B1&!B2&!C1 | DC | 2.13348e-05 | 2.13348e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&B1&!B2&C1 | DC | 0.0202561 | 0.0202561 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&B1&B2&!C1 | DC | 0.000314677 | 0.00031466 | 1.0001 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&!A2&B1&B2&C1 | DC | 0.0488573 | 0.0488551 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&!B1&!B2&!C1 | DC | 0.00121946 | 0.00121833 | 1.0009 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&!B1&!B2&C1 | DC | 0.0206294 | 0.0206294 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&!B1&B2&!C1 | DC | 0.0308813 | 0.0308813 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&!B1&B2&C1 | DC | 0.0488612 | 0.048855 | 1.0001 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&B1&!B2&!C1 | DC | 0.00237136 | 0.00237136 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&B1&!B2&C1 | DC | 0.0202591 | 0.0202558 | 1.0002 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&B1&B2&!C1 | DC | 0.0309718 | 0.0309714 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | leakage_power when A1&A2&B1&B2&C1 | DC | 0.0488758 | 0.0488612 | 1.0003 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__a2o21oi_1 | ff_n40C_1v95 | cell_leakage_power | DC | 0.0174723 | 0.0174714 | 1.0001 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__decap_12 | ff_n40C_1v95 | cell_leakage_power | DC | 0 | 4.05926e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__decap_3 | ff_n40C_1v95 | cell_leakage_power | DC | 0 | 4.05926e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__decap_4 | ff_n40C_1v95 | cell_leakage_power | DC | 0 | 3.89012e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__decap_4 | ff_n40C_1v95 | cell_leakage_power | DC | 0 | 4.05926e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__decap_8 | ff_n40C_1v95 | cell_leakage_power | DC | 0 | 3.72099e-08 | 0.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__fill_1 | ff_n40C_1v95 | cell_leakage_power | DC | 0 | 0 |  | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__fill_2 | ff_n40C_1v95 | cell_leakage_power | DC | 0 | 0 |  | 10%, 0: < 1e-06 nW | pass |
@@ -918,7 +918,7 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__inv_2 | ff_n40C_1v95 | capacitance A | [3][3] | 0.00520688 | 0.00520811 | 0.9998 | 5% | pass |
 | kontakt_sc__inv_2 | ff_n40C_1v95 | rise_capacitance A | [3][3] | 0.00549682 | 0.005498 | 0.9998 | 5% | pass |
 | kontakt_sc__inv_2 | ff_n40C_1v95 | fall_capacitance A | [3][3] | 0.00491694 | 0.00491823 | 0.9997 | 5% | pass |
-| kontakt_sc__inv_2 | ff_n40C_1v95 | leakage_power when !A | DC | 1.14031e-05 | 1.14065e-05 | 0.9997 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | leakage_power when !A | DC | 1.14031e-05 | 1.14031e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__inv_2 | ff_n40C_1v95 | leakage_power when A | DC | 0.0195431 | 0.0195431 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__inv_2 | ff_n40C_1v95 | cell_leakage_power | DC | 0.00977724 | 0.00977724 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nand2_1 | ff_n40C_1v95 | function Y | DC vectors | (!(A&B)) | 00->1, 01->1, 10->1, 11->0 |  | equal | pass |
@@ -974,11 +974,11 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__nand2_1 | ff_n40C_1v95 | capacitance B | [3][3] | 0.00401741 | 0.00401853 | 0.9997 | 5% | pass |
 | kontakt_sc__nand2_1 | ff_n40C_1v95 | rise_capacitance B | [3][3] | 0.00415983 | 0.00416081 | 0.9998 | 5% | pass |
 | kontakt_sc__nand2_1 | ff_n40C_1v95 | fall_capacitance B | [3][3] | 0.00387499 | 0.00387624 | 0.9997 | 5% | pass |
-| kontakt_sc__nand2_1 | ff_n40C_1v95 | leakage_power when !A&!B | DC | 7.66184e-07 | 7.13753e-07 | 1.0735 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nand2_1 | ff_n40C_1v95 | leakage_power when !A&B | DC | 8.74262e-06 | 8.66819e-06 | 1.0086 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nand2_1 | ff_n40C_1v95 | leakage_power when A&!B | DC | 1.17659e-05 | 1.17253e-05 | 1.0035 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | ff_n40C_1v95 | leakage_power when !A&!B | DC | 7.66184e-07 | 7.12906e-07 | 1.0747 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | ff_n40C_1v95 | leakage_power when !A&B | DC | 8.67328e-06 | 8.67328e-06 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | ff_n40C_1v95 | leakage_power when A&!B | DC | 1.17253e-05 | 1.17253e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nand2_1 | ff_n40C_1v95 | leakage_power when A&B | DC | 0.0269055 | 0.0269055 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nand2_1 | ff_n40C_1v95 | cell_leakage_power | DC | 0.00673169 | 0.00673165 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nand2_1 | ff_n40C_1v95 | cell_leakage_power | DC | 0.00673166 | 0.00673165 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nor2_1 | ff_n40C_1v95 | function Y | DC vectors | (!(A|B)) | 00->1, 01->0, 10->0, 11->0 |  | equal | pass |
 | kontakt_sc__nor2_1 | ff_n40C_1v95 | timing_sense A->Y | DC vectors | negative_unate | negative_unate |  | equal | pass |
 | kontakt_sc__nor2_1 | ff_n40C_1v95 | cell_rise A->Y | [0][0] 0.01 ns, 0.0005 pF | 0.0468876 | 0.046889 | 1.0000 | 2% or 1 ps | pass |
@@ -1032,13 +1032,13 @@ Well taps: the n-well/substrate junction added from the layout (`sky130_fd_pr__m
 | kontakt_sc__nor2_1 | ff_n40C_1v95 | capacitance B | [3][3] | 0.00356974 | 0.00357068 | 0.9997 | 5% | pass |
 | kontakt_sc__nor2_1 | ff_n40C_1v95 | rise_capacitance B | [3][3] | 0.00387846 | 0.00387947 | 0.9997 | 5% | pass |
 | kontakt_sc__nor2_1 | ff_n40C_1v95 | fall_capacitance B | [3][3] | 0.00326103 | 0.00326189 | 0.9997 | 5% | pass |
-| kontakt_sc__nor2_1 | ff_n40C_1v95 | leakage_power when !A&!B | DC | 1.16822e-05 | 1.17042e-05 | 0.9981 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nor2_1 | ff_n40C_1v95 | leakage_power when !A&!B | DC | 1.16822e-05 | 1.16822e-05 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nor2_1 | ff_n40C_1v95 | leakage_power when !A&B | DC | 0.0195433 | 0.0195433 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__nor2_1 | ff_n40C_1v95 | leakage_power when A&!B | DC | 0.000475136 | 0.000475137 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nor2_1 | ff_n40C_1v95 | leakage_power when A&B | DC | 0.0195489 | 0.0195431 | 1.0003 | 10%, 0: < 1e-06 nW | pass |
-| kontakt_sc__nor2_1 | ff_n40C_1v95 | cell_leakage_power | DC | 0.00989476 | 0.0098933 | 1.0001 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nor2_1 | ff_n40C_1v95 | leakage_power when A&B | DC | 0.0195489 | 0.0195489 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__nor2_1 | ff_n40C_1v95 | cell_leakage_power | DC | 0.00989476 | 0.00989476 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__tap_1 | ff_n40C_1v95 | cell_leakage_power | DC | 2.9491e-14 | 2.9491e-14 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__tiehi_1 | ff_n40C_1v95 | function HI | DC vectors | 1 | ->1 |  | equal | pass |
 | kontakt_sc__tiehi_1 | ff_n40C_1v95 | cell_leakage_power | DC | 0.00977153 | 0.00977165 | 1.0000 | 10%, 0: < 1e-06 nW | pass |
 | kontakt_sc__tielo_1 | ff_n40C_1v95 | function LO | DC vectors | 0 | ->0 |  | equal | pass |
-| kontakt_sc__tielo_1 | ff_n40C_1v95 | cell_leakage_power | DC | 6.06351e-06 | 5.7337e-06 | 1.0575 | 10%, 0: < 1e-06 nW | pass |
+| kontakt_sc__tielo_1 | ff_n40C_1v95 | cell_leakage_power | DC | 6.06351e-06 | 5.73539e-06 | 1.0572 | 10%, 0: < 1e-06 nW | pass |

@@ -31,7 +31,7 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 
 | leakage nW | kontakt_sc__decap_4 simulated | sky130_fd_sc_hd__decap_4 simulated | sky130_fd_sc_hd__decap_4 kit Liberty |
 |---|---|---|---|
-| tt_025C_1v80 | 6.089e-08 | 0 | 0.00324 |
+| tt_025C_1v80 | -1.249e-08 | 3.903e-08 | 0.00324 |
 
 ## ss_100C_1v60 (ss, 100 C, 1.6 V)
 
@@ -44,7 +44,7 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 
 | leakage nW | kontakt_sc__decap_4 simulated | sky130_fd_sc_hd__decap_4 simulated | sky130_fd_sc_hd__decap_4 kit Liberty |
 |---|---|---|---|
-| ss_100C_1v60 | -6.245e-09 | 1.318e-08 | 0.003113 |
+| ss_100C_1v60 | 2.359e-08 | 2.082e-08 | 0.003113 |
 
 ## ff_n40C_1v95 (ff, -40 C, 1.95 V)
 
@@ -57,7 +57,7 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 
 | leakage nW | kontakt_sc__decap_4 simulated | sky130_fd_sc_hd__decap_4 simulated | sky130_fd_sc_hd__decap_4 kit Liberty |
 |---|---|---|---|
-| ff_n40C_1v95 | -1.691e-09 | -1.691e-08 | 0.003802 |
+| ff_n40C_1v95 | 4.059e-08 | 3.89e-08 | 0.003802 |
 
 ## Decap capacitance and leakage
 

@@ -29,12 +29,12 @@ At input slew 0.122474 ns, load 12.873 fF (the kit's table point [3][3]).
 | figure | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
 |---|---|---|---|
 | area um2 | 3.754 | 3.754 | 1.000 |
-| leakage nW | 0.002899 | 0.004248 | 0.683 |
+| leakage nW | 0.002899 | 0.004248 | 0.682 |
 | A capacitance fF | 5.037 | 4.459 | 1.130 |
-| cell_fall ps | 74.18 | 68.92 | 1.076 |
+| cell_fall ps | 74.19 | 68.92 | 1.076 |
 | cell_rise ps | 125.5 | 107.5 | 1.167 |
-| fall_transition ps | 52.69 | 49.53 | 1.064 |
-| rise_transition ps | 91.83 | 72.29 | 1.270 |
+| fall_transition ps | 52.76 | 49.53 | 1.065 |
+| rise_transition ps | 91.86 | 72.29 | 1.271 |
 | fall_power fJ | -24.45 | -24.94 | 0.980 |
 | rise_power fJ | 35.09 | 32.85 | 1.068 |
 
@@ -42,7 +42,7 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 
 | leakage nW | kontakt_sc__inv_2 simulated | sky130_fd_sc_hd__inv_2 simulated | sky130_fd_sc_hd__inv_2 kit Liberty |
 |---|---|---|---|
-| tt_025C_1v80 | 0.0029 | 0.002913 | 0.004248 |
+| tt_025C_1v80 | 0.002899 | 0.002911 | 0.004248 |
 
 ## ss_100C_1v60 (ss, 100 C, 1.6 V)
 
@@ -51,12 +51,12 @@ At input slew 0.223607 ns, load 18.7745 fF (the kit's table point [3][3]).
 | figure | kontakt_sc__inv_2 | sky130_fd_sc_hd__inv_2 | ratio |
 |---|---|---|---|
 | area um2 | 3.754 | 3.754 | 1.000 |
-| leakage nW | 0.006874 | 4.574 | 0.002 |
+| leakage nW | 0.006875 | 4.574 | 0.002 |
 | A capacitance fF | 4.884 | 4.455 | 1.096 |
 | cell_fall ps | 155.5 | 177.3 | 0.877 |
 | cell_rise ps | 238.2 | 220.4 | 1.081 |
-| fall_transition ps | 99.18 | 99.85 | 0.993 |
-| rise_transition ps | 169 | 152.3 | 1.110 |
+| fall_transition ps | 99.21 | 99.85 | 0.994 |
+| rise_transition ps | 169.1 | 152.3 | 1.110 |
 | fall_power fJ | -26.77 | -27.32 | 0.980 |
 | rise_power fJ | 35.62 | 33.96 | 1.049 |
 
@@ -64,7 +64,7 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 
 | leakage nW | kontakt_sc__inv_2 simulated | sky130_fd_sc_hd__inv_2 simulated | sky130_fd_sc_hd__inv_2 kit Liberty |
 |---|---|---|---|
-| ss_100C_1v60 | 0.006875 | 0.006787 | 4.574 |
+| ss_100C_1v60 | 0.006875 | 0.006786 | 4.574 |
 
 ## ff_n40C_1v95 (ff, -40 C, 1.95 V)
 
@@ -74,19 +74,19 @@ At input slew 0.122474 ns, load 14.7304 fF (the kit's table point [3][3]).
 |---|---|---|---|
 | area um2 | 3.754 | 3.754 | 1.000 |
 | leakage nW | 0.009777 | 0.006236 | 1.568 |
-| A capacitance fF | 5.208 | 4.469 | 1.165 |
+| A capacitance fF | 5.207 | 4.469 | 1.165 |
 | cell_fall ps | 56.92 | 44.69 | 1.274 |
 | cell_rise ps | 118.4 | 94.6 | 1.251 |
-| fall_transition ps | 49.99 | 47.54 | 1.052 |
-| rise_transition ps | 95.18 | 66.89 | 1.423 |
+| fall_transition ps | 50.04 | 47.54 | 1.053 |
+| rise_transition ps | 95.2 | 66.89 | 1.423 |
 | fall_power fJ | -32.23 | -32.18 | 1.002 |
-| rise_power fJ | 44.31 | 42.21 | 1.050 |
+| rise_power fJ | 44.3 | 42.21 | 1.050 |
 
 Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same DC pass; mean over the input states.
 
 | leakage nW | kontakt_sc__inv_2 simulated | sky130_fd_sc_hd__inv_2 simulated | sky130_fd_sc_hd__inv_2 kit Liberty |
 |---|---|---|---|
-| ff_n40C_1v95 | 0.009777 | 0.009451 | 0.006236 |
+| ff_n40C_1v95 | 0.009777 | 0.00945 | 0.006236 |
 
 ## Ours beside the kit's cell on the same bench
 
@@ -94,24 +94,25 @@ From `reports/same_bench.md`.
 
 | cell | corner | figure | point | ours | kit cell | kit | ours / kit |
 |---|---|---|---|---|---|---|---|
+| kontakt_sc__inv_2 | any | area um2 | LEF SIZE | 3.754 | sky130_fd_sc_hd__inv_2 | 3.754 | 1.000 |
 | kontakt_sc__inv_2 | tt_025C_1v80 | cell_rise ps | A->Y slew 0.122474 ns load 12.873 fF | 125.5 | sky130_fd_sc_hd__inv_2 | 124.6 | 1.007 |
 | kontakt_sc__inv_2 | tt_025C_1v80 | cell_fall ps | A->Y slew 0.122474 ns load 12.873 fF | 74.19 | sky130_fd_sc_hd__inv_2 | 73.63 | 1.008 |
-| kontakt_sc__inv_2 | tt_025C_1v80 | rise_transition ps | A->Y slew 0.122474 ns load 12.873 fF | 91.82 | sky130_fd_sc_hd__inv_2 | 90.5 | 1.014 |
-| kontakt_sc__inv_2 | tt_025C_1v80 | fall_transition ps | A->Y slew 0.122474 ns load 12.873 fF | 52.67 | sky130_fd_sc_hd__inv_2 | 52.16 | 1.010 |
+| kontakt_sc__inv_2 | tt_025C_1v80 | rise_transition ps | A->Y slew 0.122474 ns load 12.873 fF | 91.82 | sky130_fd_sc_hd__inv_2 | 90.51 | 1.014 |
+| kontakt_sc__inv_2 | tt_025C_1v80 | fall_transition ps | A->Y slew 0.122474 ns load 12.873 fF | 52.68 | sky130_fd_sc_hd__inv_2 | 52.18 | 1.010 |
 | kontakt_sc__inv_2 | tt_025C_1v80 | rise_power fJ | A->Y slew 0.122474 ns load 12.873 fF | 35.09 | sky130_fd_sc_hd__inv_2 | 34.62 | 1.013 |
 | kontakt_sc__inv_2 | tt_025C_1v80 | fall_power fJ | A->Y slew 0.122474 ns load 12.873 fF | -24.45 | sky130_fd_sc_hd__inv_2 | -24.25 | 1.008 |
 | kontakt_sc__inv_2 | tt_025C_1v80 | A capacitance fF | charge on its own ramp | 5.038 | sky130_fd_sc_hd__inv_2 | 4.574 | 1.101 |
 | kontakt_sc__inv_2 | ss_100C_1v60 | cell_rise ps | A->Y slew 0.223607 ns load 18.7745 fF | 238.2 | sky130_fd_sc_hd__inv_2 | 236.7 | 1.006 |
 | kontakt_sc__inv_2 | ss_100C_1v60 | cell_fall ps | A->Y slew 0.223607 ns load 18.7745 fF | 155.5 | sky130_fd_sc_hd__inv_2 | 154.1 | 1.009 |
 | kontakt_sc__inv_2 | ss_100C_1v60 | rise_transition ps | A->Y slew 0.223607 ns load 18.7745 fF | 169 | sky130_fd_sc_hd__inv_2 | 166.9 | 1.013 |
-| kontakt_sc__inv_2 | ss_100C_1v60 | fall_transition ps | A->Y slew 0.223607 ns load 18.7745 fF | 99.14 | sky130_fd_sc_hd__inv_2 | 98.15 | 1.010 |
+| kontakt_sc__inv_2 | ss_100C_1v60 | fall_transition ps | A->Y slew 0.223607 ns load 18.7745 fF | 99.15 | sky130_fd_sc_hd__inv_2 | 98.17 | 1.010 |
 | kontakt_sc__inv_2 | ss_100C_1v60 | rise_power fJ | A->Y slew 0.223607 ns load 18.7745 fF | 35.62 | sky130_fd_sc_hd__inv_2 | 35.25 | 1.011 |
 | kontakt_sc__inv_2 | ss_100C_1v60 | fall_power fJ | A->Y slew 0.223607 ns load 18.7745 fF | -26.77 | sky130_fd_sc_hd__inv_2 | -26.61 | 1.006 |
-| kontakt_sc__inv_2 | ss_100C_1v60 | A capacitance fF | charge on its own ramp | 4.886 | sky130_fd_sc_hd__inv_2 | 4.428 | 1.103 |
+| kontakt_sc__inv_2 | ss_100C_1v60 | A capacitance fF | charge on its own ramp | 4.885 | sky130_fd_sc_hd__inv_2 | 4.428 | 1.103 |
 | kontakt_sc__inv_2 | ff_n40C_1v95 | cell_rise ps | A->Y slew 0.122474 ns load 14.7304 fF | 118.4 | sky130_fd_sc_hd__inv_2 | 116.9 | 1.013 |
-| kontakt_sc__inv_2 | ff_n40C_1v95 | cell_fall ps | A->Y slew 0.122474 ns load 14.7304 fF | 56.92 | sky130_fd_sc_hd__inv_2 | 56.67 | 1.005 |
-| kontakt_sc__inv_2 | ff_n40C_1v95 | rise_transition ps | A->Y slew 0.122474 ns load 14.7304 fF | 95.16 | sky130_fd_sc_hd__inv_2 | 92.28 | 1.031 |
-| kontakt_sc__inv_2 | ff_n40C_1v95 | fall_transition ps | A->Y slew 0.122474 ns load 14.7304 fF | 49.95 | sky130_fd_sc_hd__inv_2 | 49.46 | 1.010 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | cell_fall ps | A->Y slew 0.122474 ns load 14.7304 fF | 56.92 | sky130_fd_sc_hd__inv_2 | 56.66 | 1.005 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | rise_transition ps | A->Y slew 0.122474 ns load 14.7304 fF | 95.17 | sky130_fd_sc_hd__inv_2 | 92.29 | 1.031 |
+| kontakt_sc__inv_2 | ff_n40C_1v95 | fall_transition ps | A->Y slew 0.122474 ns load 14.7304 fF | 49.96 | sky130_fd_sc_hd__inv_2 | 49.48 | 1.010 |
 | kontakt_sc__inv_2 | ff_n40C_1v95 | rise_power fJ | A->Y slew 0.122474 ns load 14.7304 fF | 44.31 | sky130_fd_sc_hd__inv_2 | 43.78 | 1.012 |
 | kontakt_sc__inv_2 | ff_n40C_1v95 | fall_power fJ | A->Y slew 0.122474 ns load 14.7304 fF | -32.23 | sky130_fd_sc_hd__inv_2 | -32.02 | 1.007 |
 | kontakt_sc__inv_2 | ff_n40C_1v95 | A capacitance fF | charge on its own ramp | 5.208 | sky130_fd_sc_hd__inv_2 | 4.741 | 1.099 |

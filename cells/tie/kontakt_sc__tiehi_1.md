@@ -32,7 +32,7 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 
 | leakage nW | kontakt_sc__tiehi_1 simulated | sky130_fd_sc_hd__conb_1 simulated | sky130_fd_sc_hd__conb_1 kit Liberty |
 |---|---|---|---|
-| tt_025C_1v80 | 0.002702 | 6.557e-08 | 0.00324 |
+| tt_025C_1v80 | 0.002702 | 0 | 0.00324 |
 
 ## ss_100C_1v60 (ss, 100 C, 1.6 V)
 
@@ -45,7 +45,7 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 
 | leakage nW | kontakt_sc__tiehi_1 simulated | sky130_fd_sc_hd__conb_1 simulated | sky130_fd_sc_hd__conb_1 kit Liberty |
 |---|---|---|---|
-| ss_100C_1v60 | 0.003847 | 1.388e-08 | 0.003033 |
+| ss_100C_1v60 | 0.003848 | 0 | 0.003033 |
 
 ## ff_n40C_1v95 (ff, -40 C, 1.95 V)
 
@@ -58,7 +58,7 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 
 | leakage nW | kontakt_sc__tiehi_1 simulated | sky130_fd_sc_hd__conb_1 simulated | sky130_fd_sc_hd__conb_1 kit Liberty |
 |---|---|---|---|
-| ff_n40C_1v95 | 0.009772 | 7.442e-08 | 0.003802 |
+| ff_n40C_1v95 | 0.009772 | 0 | 0.003802 |
 
 ## Tie output levels
 

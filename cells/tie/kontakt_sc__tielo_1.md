@@ -32,7 +32,7 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 
 | leakage nW | kontakt_sc__tielo_1 simulated | sky130_fd_sc_hd__conb_1 simulated | sky130_fd_sc_hd__conb_1 kit Liberty |
 |---|---|---|---|
-| tt_025C_1v80 | 0.0001987 | 6.557e-08 | 0.00324 |
+| tt_025C_1v80 | 0.0001984 | 0 | 0.00324 |
 
 ## ss_100C_1v60 (ss, 100 C, 1.6 V)
 
@@ -45,20 +45,20 @@ Leakage, nW, simulated on the independent bench (`reports/independent_verificati
 
 | leakage nW | kontakt_sc__tielo_1 simulated | sky130_fd_sc_hd__conb_1 simulated | sky130_fd_sc_hd__conb_1 kit Liberty |
 |---|---|---|---|
-| ss_100C_1v60 | 0.006626 | 1.388e-08 | 0.003033 |
+| ss_100C_1v60 | 0.006625 | 0 | 0.003033 |
 
 ## ff_n40C_1v95 (ff, -40 C, 1.95 V)
 
 | figure | kontakt_sc__tielo_1 | sky130_fd_sc_hd__conb_1 | ratio |
 |---|---|---|---|
 | area um2 | 6.256 | 3.754 | 1.667 |
-| leakage nW | 6.057e-06 | 0.003802 | 0.002 |
+| leakage nW | 6.064e-06 | 0.003802 | 0.002 |
 
 Leakage, nW, simulated on the independent bench (`reports/independent_verification.md`): ours and the kit's cell cut from the kit GDS, extracted and simulated the same way in the same DC pass; mean over the input states.
 
 | leakage nW | kontakt_sc__tielo_1 simulated | sky130_fd_sc_hd__conb_1 simulated | sky130_fd_sc_hd__conb_1 kit Liberty |
 |---|---|---|---|
-| ff_n40C_1v95 | 6.06e-06 | 7.442e-08 | 0.003802 |
+| ff_n40C_1v95 | 5.735e-06 | 0 | 0.003802 |
 
 ## Tie output levels
 
