@@ -400,8 +400,8 @@ def leak_at_floor(points: list[tuple[float, float, float, bool]], what: str) -> 
 
 
 def characterize_combinational(cell: str, netlist: Path, corner: Corner, run: Path) -> dict:
-    """Every arc of a one-output cell (arcs()) at every table point, and its leakage at every input
-    state, in one ngspice session."""
+    """Every arc of a one-output cell (arcs()) at every table point, in one ngspice session on the R+C
+    netlist, and its leakage at every input state, in one session on the netlist's DC form."""
     slews, loads = INDEX[corner.name]
     vdd = corner.vdd
     inputs = cells.signal_pins(cell, "input")
@@ -414,22 +414,17 @@ def characterize_combinational(cell: str, netlist: Path, corner: Corner, run: Pa
         "INPUTS": "\n".join(f"V{p.lower()} {p.lower()} 0 DC 0 PULSE(0 0 1e-11 1e-11 1e-11 1e-9 1)"
                             for p in inputs),
         "OUT": out.lower(),
-        "ARCS": "\n".join(_arc_block(k, a, inputs, vdd) for k, a in enumerate(cell_arcs)),
-        "LEAKAGE": "\n".join(_leak_block(s, out, inputs, vdd) for s in states),
-    })
-    values.update({
         # slews and loads in seconds and farads, written so the echo gives them back unchanged
         "SLEWS": " ".join(f"{s:g}e-9" for s in slews),
         "LOADS": " ".join(f"{c:g}e-12" for c in loads),
         "RAMP_FRACTION": SLEW_HI - SLEW_LO,
-        # largest time step: ramp/400 plus 125 ns per nF of load (at ss, 1600 steps gave every
-        # figure within 0.1 % or 0.5 ps of these)
         "RAMP_STEPS": RAMP_STEPS, "TMAX_FLOOR": TMAX_FLOOR,
         "SETTLE": SETTLE_S, "SETTLE_PER_F": SETTLE_S_PER_F,
     })
-    # the arc and leakage blocks carry placeholders of their own, filled after them (dict order).
-    # Two sessions: the arcs on the R+C netlist, the leakage on its DC form (dc_netlist)
-    arcs_text, leak_text = values.pop("ARCS"), values.pop("LEAKAGE")
+    arcs_text = "\n".join(_arc_block(k, a, inputs, vdd) for k, a in enumerate(cell_arcs))
+    leak_text = "\n".join(_leak_block(s, out, inputs, vdd) for s in states)
+    # the arc and leakage blocks carry placeholders of their own: they go first, so that the values
+    # after them fill those in (_fill replaces in dict order)
     rows, seconds = _run_ngspice(_fill("comb_bench.sp", {"ARCS": arcs_text, "LEAKAGE": "", **values}),
                                  Path(run) / "arcs")
     dc = dc_netlist(netlist, cell, Path(run) / "leakage" / f"{cell}.dc.spice")

@@ -13,3 +13,6 @@ One row a figure the library does not meet yet. CI prints this list; no release 
 | QA kit speed over the kit (`python3 -m kontaktlint kit --bench --jobs 2`) | the bench's output (`make` prints it) | 300x to 410x one read of the kit GDS, as the machine is loaded (9.5 s against a 32 ms read; 9.1 s against 22 ms; 2 workers, the read the fastest of 5, warm). CPU per part: extraction 3.2-4.7 s, abutment (each cell beside itself, 5 ways) 3.5-5.3 s, contact count 3.3-5.1 s, LEF against GDS 0.6-0.9 s, pin access 0.4-0.7 s, the rest under 0.4 s each; reading the kit's LEF and Liberty alone takes 0.64 s, 20x the read | at most 20x one read |
 | nand2_1 and nor2_1 area | cells/nand/kontakt_sc__nand2_1.py, cells/nor/kontakt_sc__nor2_1.py | 6 sites each (7.5072 um2): the stack's devices scaled by the notes' rule take two fingers each, four gates on one diffusion; the three signal columns side by side need li1 0.08 um past their licons sideways (li.5; below them the rail's li1 leaves no room), a 0.505 um column pitch, so four gates take 2.26 um or more of diffusion, past 5 sites (2.03 um) | the kit's nand2_1 / nor2_1: 3 sites (3.7536 um2), with unscaled stacks |
 | AOI area | cells/aoi/kontakt_sc__a2o21oi_1.py | 16 sites (20.0192 um2): 14 pfet and 10 nfet fingers at the notes' scaling (pA1, pA2, pB1, pB2 3 x 0.985 um, pC1 2 x, every nfet 2 x 0.64 um); signal-signal columns at 0.51 um pitch for li.5 | the kit's o21a_1 + a21oi_1 composing the function: 10 sites (12.512 um2) |
+| nand2_1, nor2_1 and AOI delay at [3][3] against the kit, same bench | reports/same_bench.md | at tt, where ours is slower: nand2_1 cell_rise A 225.9 ps (1.23x the kit's nand2_1, 184.2), B 200.6 (1.03x), its pull-up two 0.495 um fingers a pfet; nor2_1 cell_fall A 121.0 (1.12x), B 108.4 (1.04x); AOI cell_fall A1 150.9 (1.01x), A2 159.7 (1.07x) against o21a_1 + a21oi_1. Every other arc is faster (nand2 fall 0.70x, nor2 rise 0.62-0.67x, AOI rise 0.50-0.64x) | the kit's delay on every arc |
+| nand2_1, nor2_1 and AOI input capacitance and internal energy, same bench | reports/same_bench.md | at tt: input capacitance 1.48x-2.35x the kit's (nand2 A 4.37 fF against 2.31, the AOI's A2 5.52 against 2.35): the notes' rule scales the series devices by their stack, the kit's are unit; rise_power up to 2.46x (AOI A2 96.0 fJ against 39.1) | the kit's cells' capacitance and energy with the stacks scaled |
+
