@@ -169,7 +169,7 @@ def _run_ngspice(deck_text: str, run: Path) -> tuple[list[list[str]], float]:
     return rows[:-1], seconds
 
 
-def dc_netlist(netlist: Path, cell: str, out: Path) -> Path:
+def dc_netlist(netlist: Path, cell: str, out: Path, name: str | None = None) -> Path:
     """The extracted subckt `cell` for DC: each parasitic resistor a short (its nodes one node, named
     by a port where one is among them), each capacitor dropped, the devices as extracted. On the R+C
     netlist the supply currents of the leakage points carry ~1e-14 A of rounding through 0.04 ohm
@@ -204,8 +204,9 @@ def dc_netlist(netlist: Path, cell: str, out: Path) -> Path:
         body.append(" ".join([words[0]] + [root(n) for n in words[1:1 + nodes]] + words[1 + nodes:]))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
+    name = name or cell           # the subckt's name: the cell's, or another beside the R+C one
     out.write_text("\n".join([f"* {cell}: the DC form of {Path(netlist).name} (signoff/characterize.py)",
-                              f".subckt {cell} {' '.join(ports)}", *body, f".ends {cell}", ""]))
+                              f".subckt {name} {' '.join(ports)}", *body, f".ends {name}", ""]))
     return out
 
 

@@ -96,17 +96,24 @@ def _node(bench: Bench, port: str) -> str:
 # ---------------------------------------------------------------------------------------------
 # Decap
 # ---------------------------------------------------------------------------------------------
-def decap_deck(bench: Bench, corner: Corner) -> str:
+def decap_deck(bench: Bench, corner: Corner, dc_form: Path) -> str:
+    """Capacitance from the R+C netlist (AC); leakage from a second copy, the netlist's DC form
+    (subckt <cell>_dc, its resistors shorted: the R+C supply current carries ~10 fA of rounding in a
+    12-site decap), on a supply of its own."""
     lines = _deck_head(bench, corner, "decap capacitance and leakage")
+    lines.insert(3, f'.include "{Path(dc_form).resolve()}"')
+    nodes = " ".join(_node(bench, p) for p in bench.ports)
     lines += [f"Vvpwr vpwr 0 DC {corner.vdd} AC 1", "Vvgnd vgnd 0 DC 0",
-              f"Xdut {' '.join(_node(bench, p) for p in bench.ports)} {bench.cell}",
+              f"Xdut {nodes} {bench.cell}",
+              f"Vvleak vleak 0 DC {corner.vdd}",
+              f"Xdc {nodes.replace('vpwr', 'vleak')} {bench.cell}_dc",
               ".control",
               "op",                                 # from ngspice's defaults down, one point at a time
               "option gmin=1e-15 abstol=1e-15",
               "op",
               f"option {DC_OPTIONS}",
               "op",
-              "let ileak = -i(vvpwr)",
+              "let ileak = -i(vvleak)",
               'echo "LEAK $&ileak"',
               f"ac lin 1 {DECAP_AC_HZ:g} {DECAP_AC_HZ:g}",
               f"let cap = -imag(i(vvpwr)) / (2 * pi * {DECAP_AC_HZ:g})",
@@ -117,7 +124,9 @@ def decap_deck(bench: Bench, corner: Corner) -> str:
 
 
 def decap_figures(bench: Bench, corner: Corner, run: Path) -> dict:
-    rows, _ = _run_ngspice(decap_deck(bench, corner), run)
+    from signoff.characterize import dc_netlist
+    dc_form = dc_netlist(bench.netlist, bench.cell, Path(run) / f"{bench.cell}.dc.spice", name=f"{bench.cell}_dc")
+    rows, _ = _run_ngspice(decap_deck(bench, corner, dc_form), run)
     leak = [r for r in rows if r[0] == "LEAK"]
     cap = [r for r in rows if r[0] == "POINT"]
     if len(leak) != 1 or len(cap) != 1:
@@ -212,7 +221,7 @@ def decap_report(rows: list[dict], path: Path) -> Path:
              "netlists, our decaps and the kit's cell of the same width on the same bench in the same run. "
              f"C: one AC point at {DECAP_AC_HZ / 1e6:g} MHz between the rails at Vdd; leakage: the DC "
              f"current from VPWR at Vdd (`{DC_OPTIONS}`; the models have no gate tunnelling current, "
-             "igcmod = igbmod = 0, so this is junction and subthreshold current; a few aA is the bench's "
+             "igcmod = igbmod = 0, so this is junction and subthreshold current, taken from the netlist's DC form; 0.1 fA is the bench's "
              "resolution, where the sign can change between corners: the Liberty publishes a decap's "
              "leakage below 1 fW as 0). Checked against an independent "
              "charge-step bench in tests/test_43_dc_figures.py.", "",

@@ -1440,7 +1440,7 @@ def decap_charge(dut: Dut, corner: Corner, run: Path) -> dict[str, float]:
         f".meas tran i_dc find i(vstep) at={t0 / 2}n",
         f".meas tran q integ i(vstep) from={t0}n to={t0 + DECAP_SETTLE_NS}n", ".end", ""]
     meas, _ = run_deck("\n".join(tran), run, "decap_tran")
-    dc = _header(f"decap DC current at {corner.name}", corner, [dut]) + dut_lines + [
+    dc = _header(f"decap DC current at {corner.name}", corner, [dut], dc=True) + dut_lines + [
         f"vstep rail_p 0 DC {vdd}", "vsweep sweep 0 DC 0",
         ".option " + " ".join(f"{k}={v:g}" for k, v in LEAK_OPTIONS.items()),
         ".dc vsweep 0 1 1", ".meas dc i_leak find i(vstep) at=0", ".end", ""]

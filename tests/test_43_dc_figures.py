@@ -27,7 +27,12 @@ TIE_REPORT = REPO / "reports" / dc_bench.TIE_REPORT
 CORNERS = {c.name: c for c in dc_bench.DC_CORNERS}
 
 TOL_C = 0.05                  # capacitance: 5 %
-TOL_LEAK, LEAK_FLOOR_FA = 0.10, 0.002   # leakage: 10 % or 2 aA (the figures are aA..fA)
+# leakage: 10 % or 0.1 fA. Both benches take a decap's leakage from the netlist's DC form (resistors
+# shorted); on the R+C netlist the supply current carried ~10 fA of rounding (the kit's decap_12 at
+# ss: 33.6 fA on one bench, 19.4 on the other). On the DC form every decap, ours and the kit's, draws
+# under 0.1 fA at tt and ss, and the two benches differ there by up to 0.03 fA: that is the benches'
+# resolution, and a published figure below it reads as "under 0.1 fA".
+TOL_LEAK, LEAK_FLOOR_FA = 0.10, 0.1
 TOL_TIE_V = 0.001             # tie level: 1 mV
 
 
@@ -44,6 +49,9 @@ def decap_problems(published: list[dict[str, str]], simulated: dict[tuple[str, s
             out.append(f"{key}: not simulated")
             continue
         sim = simulated[key]
+        vdd = {k.name: k.vdd for k in tech.CORNERS}[row["corner"]]
+        if abs(float(row["Vdd V"]) - vdd) > 1e-9:
+            out.append(f"{key}: Vdd {row['Vdd V']} V published, the corner's is {vdd:g} V")
         c, leak = float(row["C fF"]), float(row["leakage fA"])
         if not _close(c, sim["c_ff"], TOL_C):
             out.append(f"{key}: C {c} fF published, {sim['c_ff']:.4g} simulated")
@@ -153,7 +161,7 @@ def _damaged(rows, key, how):
 DECAP_DAMAGE = {
     "C doubled": lambda r: r.update({"C fF": str(2 * float(r["C fF"])),
                                      "C fF/um2": str(2 * float(r["C fF/um2"]))}),
-    "leakage x10": lambda r: r.update({"leakage fA": str(10 * float(r["leakage fA"]) + 0.01)}),
+    "leakage x10 and 0.2 fA": lambda r: r.update({"leakage fA": str(10 * float(r["leakage fA"]) + 2 * LEAK_FLOOR_FA)}),
     "C per um2 not C / area": lambda r: r.update({"C fF/um2": str(float(r["C fF/um2"]) * 1.01)}),
 }
 
@@ -176,12 +184,18 @@ def test_decap_tolerance_just_past_and_inside(independent):
     (cell, corner), sim = next(iter(independent["decap"].items()))
     def row(c):
         return {"cell": cell, "corner": corner, "C fF": str(c), "leakage fA": str(sim["leak_fa"]),
-                "area um2": "1", "C fF/um2": str(c)}
+                "area um2": "1", "C fF/um2": str(c), "Vdd V": str({k.name: k.vdd for k in tech.CORNERS}[corner])}
     c = sim["c_ff"]
     assert decap_problems([row(c * (1 + TOL_C * 0.98))], independent["decap"]) == []
     assert decap_problems([row(c * (1 - TOL_C * 0.98))], independent["decap"]) == []
     assert decap_problems([row(c * (1 + TOL_C * 1.1))], independent["decap"])
     assert decap_problems([row(c * (1 - TOL_C * 1.1))], independent["decap"])
+    # leakage: a decap draws under the floor, so the floor rules; just inside it passes, just past fails
+    leak = sim["leak_fa"]
+    assert abs(leak) * TOL_LEAK < LEAK_FLOOR_FA
+    for off, ok in ((0.98, True), (-0.98, True), (1.1, False), (-1.1, False)):
+        r = dict(row(c), **{"leakage fA": str(leak + off * LEAK_FLOOR_FA)})
+        assert (decap_problems([r], independent["decap"]) == []) is ok, (off, r)
 
 
 def test_tie_tolerance_just_past_and_inside(published, independent):
